@@ -1,0 +1,17 @@
+bodia input-referred noise at setting 1000
+.include include/blocks.spice
+
+.param vdd=1.8 vref=0.75 ibias=1u rel_s=1k rel_p=51k cel_p=47n vcm_pk=0.05 vos_el=0.03 cload=10p
+
+vdd vdd 0 {vdd}
+vsig sig body dc 0 ac 1
+x1 vdd 0 sig body out 0 0 vdd channel vos={vos_el}
+
+.control
+set num_threads=1
+op
+noise v(out) vsig dec 50 0.5 100
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,21 @@
+bodia input-referred PSRR at 60 Hz, setting 1000
+.include include/blocks.spice
+
+.param vdd=1.8 vref=0.75 ibias=1u rel_s=1k rel_p=51k cel_p=47n vcm_pk=0.05 vos_el=0.03 cload=10p
+
+vdd vdd 0 dc {vdd} ac 0
+vsig sig body dc 0 ac 1
+x1 vdd 0 sig body out 0 0 vdd channel vos={vos_el}
+
+.control
+set num_threads=1
+save out
+op
+ac lin 1 60 60
+wrdata diff.txt v(out)
+alter @vsig[acmag]=0
+alter @vdd[acmag]=1
+ac lin 1 60 60
+wrdata supply.txt v(out)
+.endc
+.end

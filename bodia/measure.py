@@ -1,0 +1,119 @@
+"""Figures that the benches hand to Python: integrated noise, CMRR, PSRR, tone amplitude and THD."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_columns(path, columns):
+    """Read an ngspice wrdata file and return its columns as float arrays.
+
+    wrdata repeats the scale before every vector, so a file of n vectors has 2 n columns.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    for number, row in enumerate(rows, 1):
+        if len(row) != columns:
+            raise MeasureError(f"{path} line {number}: {len(row)} columns, expected {columns}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return [data[:, index] for index in range(columns)]
+
+
+def integrated_noise(freq, density, f_low, f_high):
+    """RMS of a noise density (V/sqrt(Hz)) from f_low to f_high, trapezoidal in power."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.size < 2 or freq.shape != density.shape:
+        raise MeasureError("noise spectrum needs at least two points with one density each")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("noise frequencies must rise")
+    if np.any(density < 0):
+        raise MeasureError("noise density must not be negative")
+    if freq[0] > f_low * (1 + 1e-9) or freq[-1] < f_high * (1 - 1e-9):
+        raise MeasureError(f"spectrum {freq[0]:g} to {freq[-1]:g} Hz does not span {f_low:g} to {f_high:g} Hz")
+    inside = (freq >= f_low * (1 - 1e-9)) & (freq <= f_high * (1 + 1e-9))
+    power = density[inside] ** 2
+    band = freq[inside]
+    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(band))))
+
+
+def rejection_db(wanted, unwanted):
+    """Ratio of a wanted gain to an unwanted one, in dB (CMRR, PSRR)."""
+    wanted = abs(complex(wanted))
+    unwanted = abs(complex(unwanted))
+    if wanted <= 0:
+        raise MeasureError("the wanted gain is zero")
+    if unwanted <= 0:
+        raise MeasureError("the unwanted gain is zero, so the ratio is not defined")
+    return 20 * math.log10(wanted / unwanted)
+
+
+def _whole_cycles(time, value, f0, cycles):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 4:
+        raise MeasureError("waveform needs matching time and value arrays")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    span = cycles / f0
+    start = time[-1] - span
+    if start < time[0] - 1e-12:
+        raise MeasureError(f"waveform is {time[-1] - time[0]:g} s long, shorter than {cycles} cycles")
+    # resample on a uniform grid, because ngspice steps are uneven
+    points = max(64 * cycles, 4096)
+    grid = start + span * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def harmonics(time, value, f0, cycles, count):
+    """Amplitudes (peak) of the first count harmonics of f0 over the last whole cycles."""
+    grid, samples = _whole_cycles(time, value, f0, cycles)
+    phase = 2 * np.pi * f0 * (grid - grid[0])
+    result = []
+    for order in range(1, count + 1):
+        cosine = np.mean(samples * np.cos(order * phase))
+        sine = np.mean(samples * np.sin(order * phase))
+        result.append(2 * math.hypot(cosine, sine))
+    return result
+
+
+def tone_amplitude(time, value, f0, cycles):
+    """Peak amplitude of the f0 component over the last whole cycles."""
+    return harmonics(time, value, f0, cycles, 1)[0]
+
+
+def thd_db(time, value, f0, cycles, count=10):
+    """Total harmonic distortion, harmonics 2 to count against the fundamental, in dB."""
+    amplitudes = harmonics(time, value, f0, cycles, count)
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    distortion = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    if distortion <= 0:
+        raise MeasureError("no harmonic at all, so THD is not defined")
+    return 20 * math.log10(distortion / amplitudes[0])
+
+
+def worst(values, pick):
+    """The worst of several figures: pick is 'max' or 'min'."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasureError("no finite figure to pick from")
+    if pick == "max":
+        return max(values)
+    if pick == "min":
+        return min(values)
+    raise MeasureError(f"unknown pick {pick}")

@@ -1,0 +1,81 @@
+"""Post scripts of the benches: read what a deck wrote in $SIGNOFF_DIR and print figures as name = value."""
+
+import os
+import sys
+
+from bodia import measure
+
+SETTINGS = (10, 50, 100, 500, 1000)
+
+
+def _path(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def noise():
+    freq, density = measure.read_columns(_path("noise.txt"), 2)
+    return {"in_uvrms": 1e6 * measure.integrated_noise(freq, density, 0.5, 100.0)}
+
+
+def _gain_at_one_point(name):
+    freq, real, imag = measure.read_columns(_path(name), 3)
+    if freq.size != 1:
+        raise measure.MeasureError(f"{name}: expected one frequency, found {freq.size}")
+    return complex(real[0], imag[0])
+
+
+def cmrr():
+    return {"cmrr_db": measure.rejection_db(_gain_at_one_point("diff.txt"), _gain_at_one_point("common.txt"))}
+
+
+def psrr():
+    return {"psrr_db": measure.rejection_db(_gain_at_one_point("diff.txt"), _gain_at_one_point("supply.txt"))}
+
+
+def thd():
+    time, value = measure.read_columns(_path("thd.txt"), 2)
+    return {"thd_db": measure.thd_db(time, value, 10.0, 3), "thd_out_vpp": 2 * measure.tone_amplitude(time, value, 10.0, 3)}
+
+
+def _tone_gains(name, copies):
+    columns = measure.read_columns(_path(name), 4 * copies)
+    time = columns[0]
+    gains = []
+    for copy in range(copies):
+        source = columns[4 * copy + 1]
+        output = columns[4 * copy + 3]
+        gains.append(measure.tone_amplitude(time, output, 10.0, 3) / measure.tone_amplitude(time, source, 10.0, 3))
+    return gains
+
+
+def tran():
+    return {"tone_gain": _tone_gains("tran.txt", 1)[0]}
+
+
+def tran_settings():
+    gains = _tone_gains("tran_settings.txt", len(SETTINGS))
+    errors = [100 * abs(gain / nominal - 1) for gain, nominal in zip(gains, SETTINGS)]
+    figures = {f"tone_gain_g{nominal}": gain for gain, nominal in zip(gains, SETTINGS)}
+    figures["gain_err_pct"] = measure.worst(errors, "max")
+    return figures
+
+
+BENCHES = {"noise": noise, "cmrr": cmrr, "psrr": psrr, "thd": thd, "tran": tran, "tran_settings": tran_settings}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m bodia.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except measure.MeasureError as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

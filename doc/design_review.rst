@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases by hand from the kit's model cards and ran no simulation. Every case below was checked against the plan and the model cards, and the plan was changed as shown. No limit was eased.
+
+A second reading of the plan added cases 13 and 14. Both were run on the first transistor cut as described in their rows.
+
+The last column names the test or run that covers each case. "Corner closure" marks a run that belongs to the closure of corners and mismatch, which has not been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - A regular pfet_01v8 needs 0.9 to 1.07 V of \|Vgs\| at 2 uA at ss_cold, and A3's + input reaches 0.845 V, so a pfet_01v8 input pair and its tail can't fit under 1.71 V. Stacked PMOS diodes in a class-AB bias need about 2 V.
+     - serious
+     - Input pairs on pfet_01v8_lvt. No bias path stacks two PMOS diodes. Headroom taken at A3's 0.845 V.
+     - gain and main_tone rows at ss_cold (signoff run). The op-amp common-mode sweep at ss_cold belongs to corner closure.
+   * - 2
+     - The stack resistance spreads by three to five decades from ff_hot to ss_cold, so a sweep from 0.05 Hz finds no -3 dB point at tt or ss_cold.
+     - serious
+     - The ac and stability sweeps start at 1 uHz. A measurement that finds no crossing fails.
+     - highpass_1000 and stability at every corner (signoff run). The measurement of the corner fails by ngspice error when no crossing exists.
+   * - 3
+     - After power-up, an electrode step or a gain change the output stays clipped for minutes at tt and hours at ss_cold, and no bench that starts from the operating point sees it.
+     - serious
+     - Recovery is to be stated in the datasheet from a recorded run. A fast-settle switch is the first mode planned beyond the specification.
+     - Not built yet: the power-up recovery target belongs to corner closure and is listed in signoff/pending.
+   * - 4
+     - ngspice's default gmin of 1e-12 S exceeds a stack's 1e-15 S at ss_cold and sets the servo's operating point.
+     - serious
+     - Every simulation runs with gmin 1e-18 S. Each pair's well is tied to its midpoint.
+     - gmin in signoff/bodia.toml. The tenfold gmin run of highpass_1000 and out_dc belongs to corner closure and is listed in signoff/pending.
+   * - 5
+     - At ff_hot a pfet_01v8 junction leaks thousands of times the channel's zero-bias current, so leakage would set the corner and the output offset.
+     - serious
+     - Stacks of pfet_01v8_lvt pairs with junctions at zero bias, leakage times stack resistance in the output DC budget.
+     - highpass_1000 and out_dc at ff_hot (signoff run).
+   * - 6
+     - A1 and A2 with 1200 um2 input devices and short NMOS sinks give 3.9 uVrms together before electrodes or 70 C.
+     - serious
+     - Input devices of at least 2000 um2, long degenerated NMOS sinks, noise budgeted device by device at 70 C.
+     - noise_in at every corner (signoff run). The op-amp's device-by-device noise list belongs to corner closure.
+   * - 7
+     - The servo's pseudo-resistor noise was missing from the budget.
+     - moderate
+     - Unattenuated sense through a long stack, MIM of at least 10 pF each, 0.3 uVrms for the servo in the budget. Junction noise is absent in ngspice.
+     - noise_in at ff_hot (signoff run).
+   * - 8
+     - Units of 870 um2 and op-amps of 90 dB CMRR give 70.0 dB at 3 sigma.
+     - moderate
+     - Units of at least 1600 um2 and op-amps of at least 100 dB CMRR at 60 Hz.
+     - cmrr_60hz with twenty samples at every corner (signoff run).
+   * - 9
+     - A half-cell source in both electrode models makes the offset common mode, so out_dc and main_tone test no offset.
+     - moderate
+     - The offset sits in the inp electrode only, of either sign. The dc bench prints ref as well.
+     - out_dc, with ref_pos_v, ref_neg_v and ref_shift_v printed by the dc bench.
+   * - 10
+     - The gain string returns signal current to vref, so a 100 ohm source and a 1 Mohm string err by 1 percent, and five copies on one source by 3.3 percent.
+     - serious
+     - vref through 10 ohm, a string of at least 2 Mohm, a vref source and body network for every copy.
+     - gain_10 to gain_1000 (signoff run).
+   * - 11
+     - A tone started at t = 0 at ff_hot leaves a tail that reads 0.6 percent low over the first cycles.
+     - moderate
+     - Transients run 1.2 s and read the last three cycles.
+     - main_tone at ff_hot (signoff run).
+   * - 12
+     - At setting 10 the gain stage is a follower, and a 1 Vpp output needs 1.25 V at a PMOS input, out of range at 1.71 V. No row covers it.
+     - moderate
+     - The datasheet states the output range at each setting from a recorded run.
+     - Not built yet: the output-range run belongs to corner closure and is listed in signoff/pending.

@@ -1,0 +1,142 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bodia import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_white_noise_integrates_to_root_bandwidth():
+    freq = np.logspace(np.log10(0.5), 2, 2001)
+    density = np.full_like(freq, 10e-9)
+    rms = measure.integrated_noise(freq, density, 0.5, 100.0)
+    assert rms == pytest.approx(10e-9 * math.sqrt(99.5), rel=1e-6)
+
+
+def test_flicker_noise_integrates_to_log_ratio():
+    freq = np.logspace(-1, 3, 8001)
+    density = np.sqrt(1e-14 / freq)
+    rms = measure.integrated_noise(freq, density, 0.5, 100.0)
+    assert rms == pytest.approx(math.sqrt(1e-14 * math.log(200)), rel=1e-3)
+
+
+def test_noise_band_outside_spectrum_fails():
+    freq = np.logspace(0, 2, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(freq, np.ones_like(freq), 0.5, 100.0)
+
+
+def test_noise_falling_frequencies_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise([100.0, 0.5], [1.0, 1.0], 0.5, 100.0)
+
+
+def test_rejection_sign_follows_order():
+    assert measure.rejection_db(1000, 0.1) == pytest.approx(80.0)
+    assert measure.rejection_db(0.1, 1000) == pytest.approx(-80.0)
+    assert measure.rejection_db(complex(0, -1000), complex(0.06, 0.08)) == pytest.approx(80.0)
+
+
+def test_rejection_of_zero_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(1000, 0)
+
+
+def _waveform(parts, length=1.2, step=1e-4, jitter=True):
+    time = np.arange(0, length, step)
+    if jitter:
+        time = time + 0.3 * step * np.sin(17 * time)
+    value = 0.75 + sum(amplitude * np.sin(2 * np.pi * freq * time + phase) for freq, amplitude, phase in parts)
+    return time, value
+
+
+def test_tone_amplitude_ignores_interference_and_offset():
+    time, value = _waveform([(10, 0.5, 0.3), (60, 0.2, 1.0)])
+    assert measure.tone_amplitude(time, value, 10.0, 3) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_thd_of_known_harmonics():
+    time, value = _waveform([(10, 0.5, 0.0), (20, 0.005, 0.4)])
+    assert measure.thd_db(time, value, 10.0, 3) == pytest.approx(-40.0, abs=0.05)
+    time, value = _waveform([(10, 1.0, 0.0), (20, 1e-3, 0.0), (30, 1e-3, 1.0)])
+    assert measure.thd_db(time, value, 10.0, 3) == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-3), abs=0.05)
+
+
+def test_thd_needs_whole_cycles():
+    time, value = _waveform([(10, 0.5, 0.0)], length=0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, 10.0, 3)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([1.5, 0.2], "max") == 1.5
+    assert measure.worst([0.2, 1.5], "max") == 1.5
+    assert measure.worst([71.0, 69.0], "min") == 69.0
+    assert measure.worst([69.0, 71.0], "min") == 69.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], "max")
+
+
+def _post(bench, folder):
+    return subprocess.run([sys.executable, "-m", "bodia.post", bench], cwd=ROOT, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+
+
+def _figures(output):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines())}
+
+
+def test_post_cmrr_reads_both_runs(tmp_path):
+    (tmp_path / "diff.txt").write_text(" 6.0e+01  -9.9e+02  1.0e+02\n")
+    (tmp_path / "common.txt").write_text(" 6.0e+01  3.0e-01  -4.0e-01\n")
+    result = _post("cmrr", tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = 20 * math.log10(math.hypot(990, 100) / 0.5)
+    assert _figures(result.stdout)["cmrr_db"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_post_noise_in_microvolts(tmp_path):
+    freq = np.logspace(np.log10(0.5), 2, 501)
+    np.savetxt(tmp_path / "noise.txt", np.column_stack([freq, np.full_like(freq, 100e-9)]))
+    result = _post("noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert _figures(result.stdout)["in_uvrms"] == pytest.approx(0.1 * math.sqrt(99.5), rel=1e-4)
+
+
+def test_post_settings_picks_worst(tmp_path):
+    time = np.arange(0, 1.2, 1e-4)
+    columns = []
+    for nominal, error in zip((10, 50, 100, 500, 1000), (0.01, -0.03, 0.0, 0.005, 0.002)):
+        source = 0.1 / nominal * np.sin(2 * np.pi * 10 * time)
+        output = 0.75 + nominal * (1 + error) * source
+        columns += [time, source, time, output]
+    np.savetxt(tmp_path / "tran_settings.txt", np.column_stack(columns))
+    result = _post("tran_settings", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = _figures(result.stdout)
+    assert figures["gain_err_pct"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["tone_gain_g50"] == pytest.approx(48.5, rel=1e-3)
+
+
+def test_post_missing_file_fails(tmp_path):
+    result = _post("thd", tmp_path)
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr
+
+
+def test_post_garbled_file_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text("0.5 1e-8\n1.0 nan\n100 1e-8\n")
+    assert _post("noise", tmp_path).returncode == 1
+    (tmp_path / "noise.txt").write_text("0.5 1e-8\n1.0\n100 1e-8\n")
+    assert _post("noise", tmp_path).returncode == 1
+    (tmp_path / "noise.txt").write_text("0.5 1e-8\n1.0 ten\n100 1e-8\n")
+    assert _post("noise", tmp_path).returncode == 1
+
+
+def test_post_unknown_bench_fails(tmp_path):
+    assert _post("nothing", tmp_path).returncode == 2
