@@ -9,7 +9,14 @@ x1 vdd 0 sig body out 0 0 vdd channel vos={vos_el}
 
 .control
 set num_threads=1
+* the operating point is only valid where the servo's inputs balance; ngspice falls back on
+* an unsettled pseudo-transient where Newton fails, which must not pass for a figure
 op
+let balance = abs(v(x1.xdut.xservo.p) - v(x1.xdut.xservo.m))
+if balance > 10m
+  echo "Error: no operating point, servo inputs $&balance V apart in x1.xdut.xservo"
+  quit
+end
 noise v(out) vsig dec 50 0.5 100
 setplot noise1
 wrdata noise.txt inoise_spectrum

@@ -9,8 +9,15 @@ x1 vdd 0 sig body out 0 0 vdd channel vos={vos_el}
 
 .control
 set num_threads=1
-save out
+save out x1.xdut.xservo.p x1.xdut.xservo.m
+* the operating point is only valid where the servo's inputs balance; ngspice falls back on
+* an unsettled pseudo-transient where Newton fails, which must not pass for a figure
 op
+let balance = abs(v(x1.xdut.xservo.p) - v(x1.xdut.xservo.m))
+if balance > 10m
+  echo "Error: no operating point, servo inputs $&balance V apart in x1.xdut.xservo"
+  quit
+end
 ac lin 1 60 60
 wrdata diff.txt v(out)
 alter @vsig[acmag]=0

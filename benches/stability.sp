@@ -213,9 +213,21 @@ rpin1 r10k_1 vdd 10k
 .control
 set num_threads=1
 save xt1.ty xt1.tx xt2.ty xt2.tx xt3.ty xt4.ty xt5.ty xt6.ty xt7.ty xt8.ty xt9.ty xt10.ty xt11.ty
-save tx3 tx4 tx5 tx6 tx7 tx8 tx9 tx10 tx11
+save tx3 tx4 tx5 tx6 tx7 tx8 tx9 tx10 tx11 xs1.p xs1.m xt11.xservo.p xt11.xservo.m
 save v.xt1.vinj#branch v.xt2.vinj#branch v.xt3.vinj#branch v.xt4.vinj#branch v.xt5.vinj#branch v.xt6.vinj#branch v.xt7.vinj#branch v.xt8.vinj#branch v.xt9.vinj#branch v.xt10.vinj#branch v.xt11.vinj#branch
+* the operating point is only valid where the servo's inputs balance; ngspice falls back on
+* an unsettled pseudo-transient where Newton fails, which must not pass for a figure
 op
+let balance = abs(v(xs1.p) - v(xs1.m))
+if balance > 10m
+  echo "Error: no operating point, servo inputs $&balance V apart in xs1"
+  quit
+end
+let balance = abs(v(xt11.xservo.p) - v(xt11.xservo.m))
+if balance > 10m
+  echo "Error: no operating point, servo inputs $&balance V apart in xt11.xservo"
+  quit
+end
 
 * voltage injection
 foreach k 1 2 3 4 5 6 7 8 9 10 11

@@ -7,10 +7,69 @@ vdd vdd 0 {vdd}
 vsig sig body dc 0 sin(0 100u 10)
 x1 vdd 0 sig body out 0 0 vdd channel vos={vos_el}
 
+* servo held for the operating point only, released at the first time step: its output
+* at the trial value, and both integrator inputs at the stacks' usual level so that no
+* weak node is left floating
+.param delta=0 vsign=1
+bhold x1.xdut.ref 0 i=(time <= 0) * 100 * (v(x1.xdut.ref) - ({vref - 10*vsign*vos_el + delta}))
+bholdp x1.xdut.xservo.p 0 i=(time <= 0) * 100 * (v(x1.xdut.xservo.p) - ({vref - 0.03}))
+bholdm x1.xdut.xservo.m 0 i=(time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref - 0.03}))
+
 .control
 set num_threads=1
+* servo state: the chain's operating point does not converge with the pseudo-resistors
+* at tt and ss_cold, so the servo output is held at trial values and bisected until the
+* output sits at vref; the transient then starts from that operating point
+let lo = -0.15
+let hi = 0.15
+let step = 0
+while step < 14
+  let trial = (lo + hi) / 2
+  alterparam delta = $&trial
+  reset
+  tran 1n 2n
+  let err = v(out)[0] - v(x1.vref)[0]
+  if err > 0
+    let lo = trial
+  else
+    let hi = trial
+  end
+  let step = step + 1
+end
+let trial = (lo + hi) / 2
+
+* the held chain now and then lands on a second solution; retry with a nudge
+let gain2 = 100
+let attempt = 0
+while attempt < 4
+  alterparam delta = $&trial
+  reset
+  tran 1n 2n
+  let err = v(out)[0] - v(x1.vref)[0]
+  if abs(err) < 5m
+    break
+  end
+  if abs(err) < 0.2
+    let trial = trial + err / gain2
+  else
+    let trial = trial + 2u
+  end
+  let attempt = attempt + 1
+end
+if abs(err) > 5m
+  echo "Error: no settled servo state, output $&err V from vref"
+end
+
 save out sig body
 tran 100u 1.2 0 100u
+meas tran out_max max v(out) from=0.9 to=1.2
+meas tran out_min min v(out) from=0.9 to=1.2
+if out_max > 1.6
+  echo "Error: output clipped high at $&out_max V"
+end
+if out_min < 0.15
+  echo "Error: output clipped low at $&out_min V"
+end
 let source = v(sig) - v(body)
 wrdata tran.txt source v(out)
 .endc

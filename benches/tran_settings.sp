@@ -1,29 +1,106 @@
-bodia main transient at the five settings, 100 mV peak at each output
+bodia main transient at the five settings in turn, 100 mV peak at the output
 .include include/blocks.spice
 
 .param vdd=1.8 vref=0.75 ibias=1u rel_s=1k rel_p=51k cel_p=47n vcm_pk=0.05 vos_el=0.03 cload=10p
 
 vdd vdd 0 {vdd}
-vs1 sig1 body1 dc 0 sin(0 10m 10)
-x1 vdd 0 sig1 body1 out1 0 0 0 channel vos={vos_el}
-vs2 sig2 body2 dc 0 sin(0 2m 10)
-x2 vdd 0 sig2 body2 out2 vdd 0 0 channel vos={vos_el}
-vs3 sig3 body3 dc 0 sin(0 1m 10)
-x3 vdd 0 sig3 body3 out3 0 vdd 0 channel vos={vos_el}
-vs4 sig4 body4 dc 0 sin(0 200u 10)
-x4 vdd 0 sig4 body4 out4 vdd vdd 0 channel vos={vos_el}
-vs5 sig5 body5 dc 0 sin(0 100u 10)
-x5 vdd 0 sig5 body5 out5 0 0 vdd channel vos={vos_el}
+
+* gain pins and tone follow the setting
+.param code0=0 code1=0 code2=0 amp=10m
+vsel0 gsel0 0 {code0*vdd}
+vsel1 gsel1 0 {code1*vdd}
+vsel2 gsel2 0 {code2*vdd}
+vsig sig body dc 0 sin(0 {amp} 10)
+x1 vdd 0 sig body out gsel0 gsel1 gsel2 channel vos={vos_el}
+
+* servo held for the operating point only, released at the first time step: its output
+* at the trial value, and both integrator inputs at the stacks' usual level so that no
+* weak node is left floating
+.param delta=0 vsign=1
+bhold x1.xdut.ref 0 i=(time <= 0) * 100 * (v(x1.xdut.ref) - ({vref - 10*vsign*vos_el + delta}))
+bholdp x1.xdut.xservo.p 0 i=(time <= 0) * 100 * (v(x1.xdut.xservo.p) - ({vref - 0.03}))
+bholdm x1.xdut.xservo.m 0 i=(time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref - 0.03}))
 
 .control
 set num_threads=1
-save out1 out2 out3 out4 out5 sig1 sig2 sig3 sig4 sig5 body1 body2 body3 body4 body5
-tran 100u 1.2 0 100u
-let s1 = v(sig1) - v(body1)
-let s2 = v(sig2) - v(body2)
-let s3 = v(sig3) - v(body3)
-let s4 = v(sig4) - v(body4)
-let s5 = v(sig5) - v(body5)
-wrdata tran_settings.txt s1 v(out1) s2 v(out2) s3 v(out3) s4 v(out4) s5 v(out5)
+foreach setting 10 50 100 500 1000
+  if $setting = 10
+    alterparam code0 = 0
+    alterparam code1 = 0
+    alterparam code2 = 0
+  end
+  if $setting = 50
+    alterparam code0 = 1
+  end
+  if $setting = 100
+    alterparam code0 = 0
+    alterparam code1 = 1
+  end
+  if $setting = 500
+    alterparam code0 = 1
+  end
+  if $setting = 1000
+    alterparam code0 = 0
+    alterparam code1 = 0
+    alterparam code2 = 1
+  end
+  let amp = 0.1 / $setting
+  alterparam amp = $&amp
+  * servo state: the chain's operating point does not converge with the pseudo-resistors
+  * at tt and ss_cold, so the servo output is held at trial values and bisected until the
+  * output sits at vref; the transient then starts from that operating point
+  let lo = -0.15
+  let hi = 0.15
+  let step = 0
+  while step < 14
+    let trial = (lo + hi) / 2
+    alterparam delta = $&trial
+    reset
+    tran 1n 2n
+    let err = v(out)[0] - v(x1.vref)[0]
+    if err > 0
+      let lo = trial
+    else
+      let hi = trial
+    end
+    let step = step + 1
+  end
+  let trial = (lo + hi) / 2
+
+  * the held chain now and then lands on a second solution; retry with a nudge
+  let gain2 = $setting / 10
+  let attempt = 0
+  while attempt < 4
+    alterparam delta = $&trial
+    reset
+    tran 1n 2n
+    let err = v(out)[0] - v(x1.vref)[0]
+    if abs(err) < 5m
+      break
+    end
+    if abs(err) < 0.2
+      let trial = trial + err / gain2
+    else
+      let trial = trial + 2u
+    end
+    let attempt = attempt + 1
+  end
+  if abs(err) > 5m
+    echo "Error: no settled servo state, output $&err V from vref"
+  end
+
+  save out sig body x1.vref
+  tran 100u 1.2 0 100u
+  meas tran out_max max v(out) from=0.9 to=1.2
+  meas tran out_min min v(out) from=0.9 to=1.2
+  if out_max > 1.6
+    echo "Error: output clipped high at $&out_max V"
+  end
+  if out_min < 0.15
+    echo "Error: output clipped low at $&out_min V"
+  end
+  let source = v(sig) - v(body)
+  wrdata tran_g{$setting}.txt source v(out)
+end
 .endc
 .end

@@ -37,23 +37,17 @@ def thd():
     return {"thd_db": measure.thd_db(time, value, 10.0, 3), "thd_out_vpp": 2 * measure.tone_amplitude(time, value, 10.0, 3)}
 
 
-def _tone_gains(name, copies):
-    columns = measure.read_columns(_path(name), 4 * copies)
-    time = columns[0]
-    gains = []
-    for copy in range(copies):
-        source = columns[4 * copy + 1]
-        output = columns[4 * copy + 3]
-        gains.append(measure.tone_amplitude(time, output, 10.0, 3) / measure.tone_amplitude(time, source, 10.0, 3))
-    return gains
+def _tone_gain(name):
+    time, source, _, output = measure.read_columns(_path(name), 4)
+    return measure.tone_amplitude(time, output, 10.0, 3) / measure.tone_amplitude(time, source, 10.0, 3)
 
 
 def tran():
-    return {"tone_gain": _tone_gains("tran.txt", 1)[0]}
+    return {"tone_gain": _tone_gain("tran.txt")}
 
 
 def tran_settings():
-    gains = _tone_gains("tran_settings.txt", len(SETTINGS))
+    gains = [_tone_gain(f"tran_g{nominal}.txt") for nominal in SETTINGS]
     errors = [100 * abs(gain / nominal - 1) for gain, nominal in zip(gains, SETTINGS)]
     figures = {f"tone_gain_g{nominal}": gain for gain, nominal in zip(gains, SETTINGS)}
     figures["gain_err_pct"] = measure.worst(errors, "max")

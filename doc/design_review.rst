@@ -76,3 +76,18 @@ The last column names the test or run that covers each case. "Corner closure" ma
      - moderate
      - The datasheet states the output range at each setting from a recorded run.
      - Not built yet: the output-range run belongs to corner closure and is listed in signoff/pending.
+   * - 13
+     - The n-well of every pseudo-resistor pair sits about 0.75 V above the substrate, a reverse-biased junction that the kit's four-terminal PFET model leaves out. At ff_hot a stack of 2 Tohm would drop about 1 V for 1 pA of total leakage, and the well capacitance loads the first pairs at 10 Hz.
+     - serious
+     - Every well in servo_net carries the kit's nwell-to-substrate junction with its drawn area (42 um2) and perimeter (48 um). At ff_hot it leaks 124 fA and adds 25.5 fF per well. Because a lvt pair measures only 3.85 Gohm at ff_hot, the stacks are 16 pairs behind a 1/10 sense divider, so the leakage drop is 61 mV on each stack and cancels between the two to within the channel mismatch.
+     - Block runs of servo_net at tt and ff_hot with gmin 1e-18 and 1e-19 S. The thd and out_dc rows include the junctions; out_dc at tt and ss_cold is listed in signoff/pending.
+   * - 14
+     - The gain stage's 4 pF input gate on the string tap puts a pole near the loop's crossover at setting 50, where the tap sees about 320 kohm, and a stability run at setting 1000 alone would not show it.
+     - serious
+     - A 1.5 pF MIM from the stage output to its inverting input gives phase lead. Block runs of the gain stage alone gave at least 58 degrees at every setting and corner (least at setting 10, ss_cold). The stability bench breaks the gain stage's loop at all five settings, besides every other op-amp loop and the servo loop.
+     - stability at every corner (signoff run), listed in signoff/pending at tt and ss_cold where the operating point does not converge.
+   * - 15
+     - The whole chain has no DC operating point in ngspice at tt and ss_cold. The pseudo-resistor stacks in the servo loop stall Newton, gmin and source stepping, and ngspice reports the end of a 10 us pseudo-transient instead, which is far from the servo's equilibrium.
+     - serious
+     - Found in the first runs. The transient benches hold the servo output at the operating point only and bisect its value until the servo op-amp's inputs balance. The small-signal benches refuse to report a figure when the servo's inputs do not balance. A robust operating point is open.
+     - doc/failures.rst; the check in every small-signal bench; signoff/pending.

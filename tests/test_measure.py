@@ -110,12 +110,10 @@ def test_post_noise_in_microvolts(tmp_path):
 
 def test_post_settings_picks_worst(tmp_path):
     time = np.arange(0, 1.2, 1e-4)
-    columns = []
     for nominal, error in zip((10, 50, 100, 500, 1000), (0.01, -0.03, 0.0, 0.005, 0.002)):
         source = 0.1 / nominal * np.sin(2 * np.pi * 10 * time)
         output = 0.75 + nominal * (1 + error) * source
-        columns += [time, source, time, output]
-    np.savetxt(tmp_path / "tran_settings.txt", np.column_stack(columns))
+        np.savetxt(tmp_path / f"tran_g{nominal}.txt", np.column_stack([time, source, time, output]))
     result = _post("tran_settings", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = _figures(result.stdout)

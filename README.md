@@ -1,0 +1,65 @@
+# BODIA
+
+BODIA is a single-channel EEG analog front end on SKY130 1.8 V devices, for a scalp-recording chip in an ambulatory headset. Two scalp electrodes drive a three-op-amp instrumentation amplifier of gain 10, a programmable gain stage of 1 to 100, a second-order Butterworth low-pass at 150 Hz and a DC servo that holds the output at VREF whatever the electrode offset. It runs from 1.71 to 1.89 V over 0 to 70 C, with every block at transistor level on the kit's devices, res_high_po resistors and MIM capacitors.
+
+```
+ inp --+-- A1 (x5) --+                                                    +--> out
+       |   ina_rnet  +-- A3 (x2) --> ina_out --> PGA x1..x100 --> LPF -1 -+   10 pF
+ inn --+-- A2 (x5) --+    ^ ref                  ^ gain_decode            |
+                          +------------- servo (integrator, +1/s) <-------+
+ vref, ibias --> bias --> pbias nbias pcas ncas to every op-amp
+```
+
+In the passband, out - vref = G (inp - inn) with G = 10, 50, 100, 500 or 1000.
+
+It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Integrated Circuit for Amplification and Treatment of the Brain Electrical Signal, sections 2 and 3.2) to a single 1.8 V supply. What changed and why:
+
+| Then | Now | Reason |
+|---|---|---|
+| plus and minus 5 V | one supply, 1.71 to 1.89 V, signals about VREF = 0.75 V | the headset's single cell and regulator |
+| external gain resistors | on-chip res_high_po networks with dummies | no pins to spare, ratios matched on chip |
+| gain in one stage | 10 in the instrumentation amplifier, 1 to 100 in the gain stage | 30 mV of electrode offset times 1000 would not fit the rail |
+| none | integrator servo into the difference amplifier's reference | at 1.8 V the offset must be removed before the gain stage |
+| external filter parts | MFB low-pass on MIM and res_high_po | no external parts |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, 0 V |
+| inp, inn | input | electrodes, near vref |
+| vref | input | 0.75 V reference from the system |
+| ibias | input | 1 uA into the pin |
+| g0, g1, g2 | input | static gain select, CMOS levels |
+| out | output | about vref, drives a 10 pF sampling capacitor |
+
+| g2 g1 g0 | 000 | 001 | 010 | 011 | 1xx |
+|---|---|---|---|---|---|
+| gain | 10 | 50 | 100 | 500 | 1000 |
+
+## Results
+
+RESULTS_TABLE
+
+## Tools and running
+
+The project needs ngspice, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners and the mismatch run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints.
+
+| Command | What it does |
+|---|---|
+| `make test` | Python tests, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make sim` | the main transient at tt, with its figures |
+| `signoff sim signoff/bodia.toml BENCH --corner tt` | one bench at one corner |
+
+`.ci/run` installs the Python packages, checks that the tools are there and calls `make test`.
+
+## Files
+
+| Path | Content |
+|---|---|
+| cells/ | one subcircuit a file: the leaf cells bias, opamp, ina_rnet, pga_net, gain_decode, lpf_net, servo_net, the blocks ina, pga, lpf, servo and the top bodia |
+| benches/ | ngspice decks, one a bench, and the channel fixture that every bench uses |
+| bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD) |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | tests of the measurements, and the planted fault |
+| doc/ | the design review table and the design failures |
