@@ -20,10 +20,10 @@ foreach sign 1 -1
   * servo state: the chain's operating point does not converge with the pseudo-resistors
   * at tt and ss_cold, so the servo output is held at trial values and bisected until its
   * op-amp's inputs agree; the transient then starts from that operating point
-  let lo = -0.15
-  let hi = 0.15
+  let lo = -0.05
+  let hi = 0.05
   let step = 0
-  while step < 14
+  while step < 10
     let trial = (lo + hi) / 2
     alterparam delta = $&trial
     reset

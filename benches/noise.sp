@@ -17,7 +17,7 @@ if balance > 10m
   echo "Error: no operating point, servo inputs $&balance V apart in x1.xdut.xservo"
   quit
 end
-noise v(out) vsig dec 50 0.5 100
+noise v(out) vsig dec 50 0.4 125
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc

@@ -34,20 +34,26 @@ def read_columns(path, columns):
 
 
 def integrated_noise(freq, density, f_low, f_high):
-    """RMS of a noise density (V/sqrt(Hz)) from f_low to f_high, trapezoidal in power."""
+    """RMS of a noise density (V/sqrt(Hz)) from f_low to f_high, trapezoidal in power.
+
+    The band edges need not be sweep points: the power density is interpolated there on
+    logarithmic axes, as ngspice sweeps by decades.
+    """
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
     if freq.size < 2 or freq.shape != density.shape:
         raise MeasureError("noise spectrum needs at least two points with one density each")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("noise frequencies must rise")
-    if np.any(density < 0):
-        raise MeasureError("noise density must not be negative")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("noise frequencies must be positive and rise")
+    if np.any(density <= 0):
+        raise MeasureError("noise density must be positive")
     if freq[0] > f_low * (1 + 1e-9) or freq[-1] < f_high * (1 - 1e-9):
         raise MeasureError(f"spectrum {freq[0]:g} to {freq[-1]:g} Hz does not span {f_low:g} to {f_high:g} Hz")
-    inside = (freq >= f_low * (1 - 1e-9)) & (freq <= f_high * (1 + 1e-9))
-    power = density[inside] ** 2
-    band = freq[inside]
+    log_freq = np.log(freq)
+    log_power = np.log(density ** 2)
+    inside = (freq > f_low) & (freq < f_high)
+    band = np.concatenate([[f_low], freq[inside], [f_high]])
+    power = np.exp(np.interp(np.log(band), log_freq, log_power))
     return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(band))))
 
 

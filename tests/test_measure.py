@@ -31,6 +31,13 @@ def test_noise_band_outside_spectrum_fails():
         measure.integrated_noise(freq, np.ones_like(freq), 0.5, 100.0)
 
 
+def test_noise_band_edges_between_sweep_points():
+    freq = np.logspace(-1, 3, 201)
+    density = np.full_like(freq, 20e-9)
+    rms = measure.integrated_noise(freq, density, 0.5, 100.0)
+    assert rms == pytest.approx(20e-9 * math.sqrt(99.5), rel=1e-9)
+
+
 def test_noise_falling_frequencies_fail():
     with pytest.raises(measure.MeasureError):
         measure.integrated_noise([100.0, 0.5], [1.0, 1.0], 0.5, 100.0)
