@@ -7,28 +7,33 @@ vdd vdd 0 {vdd}
 vsig sig body dc 0
 x1 vdd 0 sig body out 0 0 vdd channel vos={vsign*vos_el}
 
-* servo output hold for the operating point only, released at the first time step
-.param delta=0 vsign=1
+* servo held for the operating point: its output at the trial value, and while pmhold
+* is set, both integrator inputs at the stacks' usual level
+.param delta=0 vsign=1 pmhold=1
 bhold x1.xdut.ref 0 i=(time <= 0) * 100 * (v(x1.xdut.ref) - ({vref - 10*vsign*vos_el + delta}))
+bholdp x1.xdut.xservo.p 0 i=(time <= 0) * {pmhold} * 100 * (v(x1.xdut.xservo.p) - ({vref - 0.03}))
+bholdm x1.xdut.xservo.m 0 i=(time <= 0) * {pmhold} * 100 * (v(x1.xdut.xservo.m) - ({vref - 0.03}))
 
-* each sign in turn, read 20 ms after the hold is released
+* The chain's operating point does not converge with the pseudo-resistors at tt and
+* ss_cold. For each sign, ref is bisected with p and m held until the output sits at vref;
+* then p and m are freed and settle on the stacks' leakage drops with ref still held. The
+* servo would move the output until p and m agree, by the sense division (10) times their
+* difference, which is the figure. The servo op-amp's own offset is not included.
 .control
 set num_threads=1
 set out_dev = 0
 foreach sign 1 -1
   alterparam vsign = $sign
-  * servo state: the chain's operating point does not converge with the pseudo-resistors
-  * at tt and ss_cold, so the servo output is held at trial values and bisected until its
-  * op-amp's inputs agree; the transient then starts from that operating point
+  alterparam pmhold = 1
   let lo = -0.05
   let hi = 0.05
   let step = 0
-  while step < 10
+  while step < 11
     let trial = (lo + hi) / 2
     alterparam delta = $&trial
     reset
     tran 1n 2n
-    let err = v(x1.xdut.xservo.p)[0] - v(x1.xdut.xservo.m)[0]
+    let err = v(out)[0] - v(x1.vref)[0]
     if err > 0
       let lo = trial
     else
@@ -38,22 +43,28 @@ foreach sign 1 -1
   end
   let trial = (lo + hi) / 2
   alterparam delta = $&trial
+  alterparam pmhold = 0
   reset
-
-  save out x1.vref x1.xdut.ref x1.xdut.xservo.p x1.xdut.xservo.m
-  tran 20u 20m 0 20u
-  let last = length(time) - 1
-  let dev = abs(v(out)[last] - v(x1.vref)[last])
-  let ref_end = v(x1.xdut.ref)[last]
+  tran 1n 2n
+  let offset = abs(v(out)[0] - v(x1.vref)[0])
+  let imbalance = v(x1.xdut.xservo.p)[0] - v(x1.xdut.xservo.m)[0]
+  if offset > 5m
+    echo "Error: held state not found, output $&offset V from vref"
+  end
+  if abs(imbalance) > 20m
+    echo "Error: no settled stacks, servo inputs $&imbalance V apart"
+  end
+  let dev = 10 * abs(imbalance)
+  let ref_value = v(x1.xdut.ref)[0]
   if dev > $out_dev
     set out_dev = "$&dev"
   end
   if $sign > 0
-    echo "ref_pos_v = $&ref_end"
-    set ref_pos = "$&ref_end"
+    echo "ref_pos_v = $&ref_value"
+    set ref_pos = "$&ref_value"
   else
-    echo "ref_neg_v = $&ref_end"
-    let ref_shift = abs(ref_end - $ref_pos)
+    echo "ref_neg_v = $&ref_value"
+    let ref_shift = abs(ref_value - $ref_pos)
     echo "ref_shift_v = $&ref_shift"
   end
 end

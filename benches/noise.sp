@@ -9,12 +9,18 @@ x1 vdd 0 sig body out 0 0 vdd channel vos={vos_el}
 
 .control
 set num_threads=1
-* the operating point is only valid where the servo's inputs balance; ngspice falls back on
-* an unsettled pseudo-transient where Newton fails, which must not pass for a figure
+* the operating point is valid only where the servo balances and centres the output;
+* where Newton fails, ngspice falls back on an unsettled pseudo-transient, which must
+* not pass for a figure
 op
 let balance = abs(v(x1.xdut.xservo.p) - v(x1.xdut.xservo.m))
+let offset = abs(v(out) - v(x1.vref))
 if balance > 10m
-  echo "Error: no operating point, servo inputs $&balance V apart in x1.xdut.xservo"
+  echo "Error: no operating point, servo inputs $&balance V apart"
+  quit
+end
+if offset > 0.25
+  echo "Error: no operating point, output $&offset V from vref"
   quit
 end
 noise v(out) vsig dec 50 0.4 125

@@ -119,12 +119,18 @@ foreach setting 1000 10 50 100 500
   end
   reset
 
-  * the operating point is only valid where the servo's inputs balance; ngspice falls back
-  * on an unsettled pseudo-transient where Newton fails, which must not pass for a figure
+  * the operating point is valid only where the servo balances and centres the output;
+  * where Newton fails, ngspice falls back on an unsettled pseudo-transient, which must
+  * not pass for a figure
   op
   let balance = abs(v(xservo.p) - v(xservo.m))
+  let offset = abs(v(out) - v(vref))
   if balance > 10m
     echo "Error: no operating point at setting $setting, servo inputs $&balance V apart"
+    quit
+  end
+  if offset > 0.25
+    echo "Error: no operating point at setting $setting, output $&offset V from vref"
     quit
   end
 

@@ -93,7 +93,7 @@ foreach setting 10 50 100 500 1000
   tran 100u 1.2 0 100u
   meas tran out_max max v(out) from=0.9 to=1.2
   meas tran out_min min v(out) from=0.9 to=1.2
-  if out_max > 1.6
+  if out_max > 1.35
     echo "Error: output clipped high at $&out_max V"
   end
   if out_min < 0.15
