@@ -39,7 +39,7 @@ foreach setting 10 50 100 500 1000
     alterparam code2 = 1
   end
   reset
-  save out x1.vref x1.xdut.xservo.p x1.xdut.xservo.m
+  save out x1.vref x1.xdut.xservo.p x1.xdut.xservo.m x1.xdut.ref x1.xdut.ncas x1.xdut.pcas
 
   * the operating point is valid only where the servo balances and centres the output;
   * where Newton fails, ngspice falls back on an unsettled pseudo-transient, which must
@@ -53,6 +53,20 @@ foreach setting 10 50 100 500 1000
   end
   if offset > 0.25
     echo "Error: no operating point at setting $setting, output $&offset V from vref"
+    quit
+  end
+  * a true operating point stays put; the fallback state is still starting up
+  tran 1u 200u
+  let drift = 0
+  foreach node out x1.xdut.ref x1.xdut.ncas x1.xdut.pcas
+    let wave = v($node)
+    let change = abs(wave[length(wave) - 1] - wave[0])
+    if change > drift
+      let drift = change
+    end
+  end
+  if drift > 5m
+    echo "Error: no operating point, nodes move by $&drift V within 200 us"
     quit
   end
 

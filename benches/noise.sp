@@ -23,6 +23,20 @@ if offset > 0.25
   echo "Error: no operating point, output $&offset V from vref"
   quit
 end
+* a true operating point stays put; the fallback state is still starting up
+tran 1u 200u
+let drift = 0
+foreach node out x1.xdut.ref x1.xdut.ncas x1.xdut.pcas
+  let wave = v($node)
+  let change = abs(wave[length(wave) - 1] - wave[0])
+  if change > drift
+    let drift = change
+  end
+end
+if drift > 5m
+  echo "Error: no operating point, nodes move by $&drift V within 200 us"
+  quit
+end
 noise v(out) vsig dec 50 0.4 125
 setplot noise1
 wrdata noise.txt inoise_spectrum

@@ -133,6 +133,20 @@ foreach setting 1000 10 50 100 500
     echo "Error: no operating point at setting $setting, output $&offset V from vref"
     quit
   end
+  * a true operating point stays put; the fallback state is still starting up
+  tran 1u 200u
+  let drift = 0
+  foreach node out ref ncas pcas
+    let wave = v($node)
+    let change = abs(wave[length(wave) - 1] - wave[0])
+    if change > drift
+      let drift = change
+    end
+  end
+  if drift > 5m
+    echo "Error: no operating point, nodes move by $&drift V within 200 us"
+    quit
+  end
 
   * every loop at setting 1000, the gain stage alone at the others
   if $setting = 1000
