@@ -17,6 +17,9 @@ bholdm x1.xdut.xservo.m 0 i=(time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref - 
 
 .control
 set num_threads=1
+* where Newton fails on the held operating point (ss_cold), a 10 ms pseudo-transient with
+* the holds in place lets the bias start and the low-pass settle before the run starts
+optran 1 1 1 10u 10m 0
 * servo state: the chain's operating point does not converge with the pseudo-resistors
 * at tt and ss_cold, so the servo output is held at trial values and bisected until the
 * output sits at vref; the transient then starts from that operating point

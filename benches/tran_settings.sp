@@ -23,6 +23,9 @@ bholdm x1.xdut.xservo.m 0 i=(time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref - 
 
 .control
 set num_threads=1
+* where Newton fails on the held operating point (ss_cold), a 10 ms pseudo-transient with
+* the holds in place lets the bias start and the low-pass settle before the run starts
+optran 1 1 1 10u 10m 0
 foreach setting 10 50 100 500 1000
   if $setting = 10
     alterparam code0 = 0

@@ -19,7 +19,7 @@ The last column names the test or run that covers each case. "Corner closure" ma
    * - 1
      - A regular pfet_01v8 needs 0.9 to 1.07 V of \|Vgs\| at 2 uA at ss_cold, and A3's + input reaches 0.845 V, so a pfet_01v8 input pair and its tail can't fit under 1.71 V. Stacked PMOS diodes in a class-AB bias need about 2 V.
      - serious
-     - Input pairs on pfet_01v8_lvt. No bias path stacks two PMOS diodes. Headroom taken at A3's 0.845 V.
+     - Input pairs on pfet_01v8_lvt. No bias path stacks two PMOS diodes, except the op-amp's class-AB replica, which puts a pfet_01v8_lvt diode under a pfet_01v8 one and leaves about 0.4 V for its NMOS sink at ss_cold. Headroom taken at A3's 0.845 V.
      - gain and main_tone rows at ss_cold (signoff run). The op-amp common-mode sweep at ss_cold belongs to corner closure.
    * - 2
      - The stack resistance spreads by three to five decades from ff_hot to ss_cold, so a sweep from 0.05 Hz finds no -3 dB point at tt or ss_cold.

@@ -12,7 +12,7 @@ The transient benches (tran, tran_settings, thd, supply, dc) work round it witho
 
 The dc bench holds only ref and bisects until the servo op-amp's inputs p and m agree, so its figure includes the leakage drops of both stacks. It leaves out the servo op-amp's own offset and any drift slower than its 20 ms run.
 
-At ss_cold even the held operating point falls back on the pseudo-transient, in which the bias has not started yet, so the output runs to the rail once the transient starts and main_tone and thd give no figure there. The bias cell with one op-amp converges on its own at ss_cold, so the failure again lies in the chain as a whole.
+At ss_cold even the held operating point fails Newton. ngspice's default fallback, a 10 us pseudo-transient, ends before the bias has started (it takes 44 us there), so at first the output ran to the rail once the run started and main_tone and thd gave no figure. The transient benches now set the fallback to 10 ms with the holds in place, which lets the bias start and the low-pass settle, and main_tone and thd are met at ss_cold. The bias cell with one op-amp converges on its own at ss_cold, so Newton's failure again lies in the chain as a whole.
 
 The small-signal benches (ac, noise, cmrr, psrr, stability) keep ngspice's own operating point. Each checks that the servo's inputs agree within 10 mV, that the output sits within 0.25 V of vref and that no node moves by more than 5 mV in a 200 us transient from that point, and otherwise prints an error and stops, so no figure comes from the unsettled fallback. The last check was added after the fallback at ss_cold passed the first two with the bias not yet started, and gave a CMRR of -6 dB. At ff_hot the operating point converges and every small-signal row is measured. At tt and ss_cold these rows stay in signoff/pending with this reason.
 
