@@ -21,9 +21,6 @@ bholdm x1.xdut.xservo.m 0 i=(time <= 0) * {pmhold} * 100 * (v(x1.xdut.xservo.m) 
 * difference, which is the figure. The servo op-amp's own offset is not included.
 .control
 set num_threads=1
-* where Newton fails on the held operating point (ss_cold), a 10 ms pseudo-transient with
-* the holds in place lets the bias start and the low-pass settle before the run starts
-optran 1 1 1 10u 10m 0
 set out_dev = 0
 foreach sign 1 -1
   alterparam vsign = $sign

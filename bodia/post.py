@@ -24,8 +24,15 @@ def _gain_at_one_point(name):
     return complex(real[0], imag[0])
 
 
+def _tone_gain_at(name, freq, cycles):
+    time, source, _, output = measure.read_columns(_path(name), 4)
+    return measure.tone_amplitude(time, output, freq, cycles) / measure.tone_amplitude(time, source, freq, cycles)
+
+
 def cmrr():
-    return {"cmrr_db": measure.rejection_db(_gain_at_one_point("diff.txt"), _gain_at_one_point("common.txt"))}
+    differential = _tone_gain_at("differential.txt", 60.0, 6)
+    common = _tone_gain_at("common.txt", 60.0, 6)
+    return {"adm_60hz": differential, "acm_60hz": common, "cmrr_db": measure.rejection_db(differential, common)}
 
 
 def psrr():
@@ -38,8 +45,7 @@ def thd():
 
 
 def _tone_gain(name):
-    time, source, _, output = measure.read_columns(_path(name), 4)
-    return measure.tone_amplitude(time, output, 10.0, 3) / measure.tone_amplitude(time, source, 10.0, 3)
+    return _tone_gain_at(name, 10.0, 3)
 
 
 def tran():

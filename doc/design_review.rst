@@ -55,7 +55,7 @@ The last column names the test or run that covers each case. "Corner closure" ma
      - Units of 870 um2 and op-amps of 90 dB CMRR give 70.0 dB at 3 sigma.
      - moderate
      - Units of at least 1600 um2 and op-amps of at least 100 dB CMRR at 60 Hz.
-     - cmrr_60hz with twenty samples at every corner (signoff run).
+     - cmrr_60hz with twenty samples at every corner, from two transients of each sample (signoff run).
    * - 9
      - A half-cell source in both electrode models makes the offset common mode, so out_dc and main_tone test no offset.
      - moderate

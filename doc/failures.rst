@@ -8,13 +8,15 @@ Operating point of the whole chain
 
 The DC operating point of the whole chain does not converge in ngspice at tt and ss_cold. Newton iteration, gmin stepping and source stepping all fail, and ngspice then falls back on a 10 us pseudo-transient whose end state it reports as the operating point. The servo settles in tens of seconds at tt and hours at ss_cold, so that state is far from equilibrium and its figures are invalid (out_dev_v of 0.5 to 0.7 V on the first runs). The cause is the pseudo-resistor stacks inside the servo loop: with a linear 100 Tohm resistor in place of each stack the same chain converges at once, and with the stacks it converges at ff_hot, where they conduct about a hundred times more. Looser tolerances (abstol, vntol, reltol), pivtol, rshunt, nodesets on every servo node and a longer pseudo-transient were tried and did not help.
 
-The transient benches (tran, tran_settings, thd, supply, dc) work round it without touching the circuit. For the operating point only, a behavioural source in the testbench holds the servo output ref at a trial value, which turns the operating point into that of an open chain. The tone benches also hold both integrator inputs at the stacks' usual level, so that no weak node is left floating, and bisect the trial value until the output sits at vref. The hold is released at the first time step, and the transient runs from that state. The integrator inputs then drift at the stacks' own rate, which a 1.2 s run barely sees (the tone benches read the last three cycles). A run whose held operating point does not settle within 5 mV of vref, or whose output clips in the last three cycles, prints an error and gives no figure.
+The transient benches (tran, tran_settings, thd, supply, dc, cmrr) work round it without touching the circuit. For the operating point only, a behavioural source in the testbench holds the servo output ref at a trial value, which turns the operating point into that of an open chain. The tone benches also hold both integrator inputs at the stacks' usual level, so that no weak node is left floating, and bisect the trial value until the output sits at vref. The hold is released at the first time step, and the transient runs from that state. The integrator inputs then drift at the stacks' own rate, which a 1.2 s run barely sees (the tone benches read the last three cycles). A run whose held operating point does not settle within 5 mV of vref, or whose output clips in the last three cycles, prints an error and gives no figure.
 
 The dc bench holds only ref and bisects until the servo op-amp's inputs p and m agree, so its figure includes the leakage drops of both stacks. It leaves out the servo op-amp's own offset and any drift slower than its 20 ms run.
 
 At ss_cold even the held operating point fails Newton. ngspice's default fallback, a 10 us pseudo-transient, ends before the bias has started (it takes 44 us there), so at first the output ran to the rail once the run started and main_tone and thd gave no figure. The transient benches now set the fallback to 10 ms with the holds in place, which lets the bias start and the low-pass settle, and main_tone and thd are met at ss_cold. The bias cell with one op-amp converges on its own at ss_cold, so Newton's failure again lies in the chain as a whole.
 
-The small-signal benches (ac, noise, cmrr, psrr, stability) keep ngspice's own operating point. Each checks that the servo's inputs agree within 10 mV, that the output sits within 0.25 V of vref and that no node moves by more than 5 mV in a 200 us transient from that point, and otherwise prints an error and stops, so no figure comes from the unsettled fallback. The last check was added after the fallback at ss_cold passed the first two with the bias not yet started, and gave a CMRR of -6 dB. At ff_hot the operating point converges and every small-signal row is measured. At tt and ss_cold these rows stay in signoff/pending with this reason.
+The CMRR is taken from two transients of each mismatch sample for the same reason: the body's 60 Hz interference alone, then a 10 uV differential tone at 60 Hz alone, each read over the last six cycles.
+
+The small-signal benches (ac, noise, psrr, stability) keep ngspice's own operating point. Each checks that the servo's inputs agree within 10 mV, that the output sits within 0.25 V of vref and that no node moves by more than 5 mV in a 200 us transient from that point, and otherwise prints an error and stops, so no figure comes from the unsettled fallback. The last check was added after the fallback at ss_cold passed the first two with the bias not yet started, and gave a CMRR of -6 dB. At ff_hot the operating point converges and every small-signal row is measured. At tt and ss_cold these rows stay in signoff/pending with this reason.
 
 Servo corner with a plain stack
 -------------------------------

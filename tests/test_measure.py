@@ -98,13 +98,28 @@ def _figures(output):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines())}
 
 
-def test_post_cmrr_reads_both_runs(tmp_path):
-    (tmp_path / "diff.txt").write_text(" 6.0e+01  -9.9e+02  1.0e+02\n")
-    (tmp_path / "common.txt").write_text(" 6.0e+01  3.0e-01  -4.0e-01\n")
+def test_post_cmrr_from_two_transients(tmp_path):
+    time = np.arange(0, 0.2, 5e-5)
+    common = 0.05 * np.sin(2 * np.pi * 60 * time)
+    np.savetxt(tmp_path / "common.txt", np.column_stack([time, common, time, 0.75 + 0.02 * common]))
+    source = 10e-6 * np.sin(2 * np.pi * 60 * time + 0.3)
+    np.savetxt(tmp_path / "differential.txt", np.column_stack([time, source, time, 0.75 - 950 * source]))
     result = _post("cmrr", tmp_path)
     assert result.returncode == 0, result.stderr
-    expected = 20 * math.log10(math.hypot(990, 100) / 0.5)
-    assert _figures(result.stdout)["cmrr_db"] == pytest.approx(expected, abs=1e-3)
+    figures = _figures(result.stdout)
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(950 / 0.02), abs=1e-3)
+    assert figures["acm_60hz"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_post_cmrr_runs_swapped_reads_negative(tmp_path):
+    time = np.arange(0, 0.2, 5e-5)
+    large = 10e-6 * np.sin(2 * np.pi * 60 * time)
+    small = 0.05 * np.sin(2 * np.pi * 60 * time)
+    np.savetxt(tmp_path / "differential.txt", np.column_stack([time, small, time, 0.75 + 0.02 * small]))
+    np.savetxt(tmp_path / "common.txt", np.column_stack([time, large, time, 0.75 + 950 * large]))
+    result = _post("cmrr", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert _figures(result.stdout)["cmrr_db"] == pytest.approx(-20 * math.log10(950 / 0.02), abs=1e-3)
 
 
 def test_post_noise_in_microvolts(tmp_path):

@@ -16,8 +16,8 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 
 | Then | Now | Reason |
 |---|---|---|
-| plus and minus 5 V | one supply, 1.71 to 1.89 V, signals about VREF = 0.75 V | the headset's single cell and regulator |
-| external gain resistors | on-chip res_high_po networks with dummies | no pins to spare, ratios matched on chip |
+| plus and minus 5 V | one supply, 1.71 to 1.89 V, signals about VREF = 0.75 V | SKY130's 1.8 V devices |
+| external gain pins and resistors | on-chip res_high_po networks with dummies, selected by three static pins | ratios matched on chip, no external parts |
 | gain in one stage | 10 in the instrumentation amplifier, 1 to 100 in the gain stage | 30 mV of electrode offset times 1000 would not fit the rail |
 | none | integrator servo into the difference amplifier's reference | at 1.8 V the offset must be removed before the gain stage |
 | external filter parts | MFB low-pass on MIM and res_high_po | no external parts |
