@@ -68,11 +68,34 @@ if abs(err) > 5m
   echo "Error: no settled servo state, output $&err V from vref"
 end
 
+* the servo op-amp's own offset kicks ref by its value once released, which the gain
+* stage multiplies by 100; move the hold against the kick seen 5 ms after release
+set trial_value = "$&trial"
+tran 10u 5m
+let kick = v(out)[length(v(out)) - 1] - v(x1.vref)[length(v(out)) - 1]
+let trial = $trial_value + kick / 100
+alterparam delta = $&trial
+reset
+set trial_value = "$&trial"
+tran 10u 5m
+let kick = v(out)[length(v(out)) - 1] - v(x1.vref)[length(v(out)) - 1]
+let trial = $trial_value + kick / 100
+alterparam delta = $&trial
+reset
+
 
 save out body sig x1.vref
 tran 50u 0.2 0 50u
 let common = v(body) - v(x1.vref)
 wrdata common.txt common v(out)
+meas tran common_max max v(out) from=0.1 to=0.2
+meas tran common_min min v(out) from=0.1 to=0.2
+if common_max > 1.35
+  echo "Error: output clipped high at $&common_max V"
+end
+if common_min < 0.15
+  echo "Error: output clipped low at $&common_min V"
+end
 
 alterparam cmon = 0
 alterparam dmamp = 10u
@@ -81,5 +104,13 @@ save out body sig x1.vref
 tran 50u 0.2 0 50u
 let source = v(sig) - v(body)
 wrdata differential.txt source v(out)
+meas tran differential_max max v(out) from=0.1 to=0.2
+meas tran differential_min min v(out) from=0.1 to=0.2
+if differential_max > 1.35
+  echo "Error: output clipped high at $&differential_max V"
+end
+if differential_min < 0.15
+  echo "Error: output clipped low at $&differential_min V"
+end
 .endc
 .end

@@ -89,5 +89,5 @@ The last column names the test or run that covers each case. "Corner closure" ma
    * - 15
      - The whole chain has no DC operating point in ngspice at tt and ss_cold. The pseudo-resistor stacks in the servo loop stall Newton, gmin and source stepping, and ngspice reports the end of a 10 us pseudo-transient instead, which is far from the servo's equilibrium.
      - serious
-     - Found in the first runs. The transient benches hold the servo output at the operating point only and bisect its value until the servo op-amp's inputs balance. The small-signal benches refuse to report a figure when the servo's inputs do not balance. A robust operating point is open.
+     - Found in the first runs. The transient benches hold the servo at the operating point only and bisect its output until the chip output sits at vref, and the CMRR is taken from two transients. The small-signal benches refuse any operating point that does not balance the servo, centre the output and stay put for 200 us. A robust operating point for the small-signal benches is open.
      - doc/failures.rst; the check in every small-signal bench; signoff/pending.
