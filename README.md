@@ -39,27 +39,27 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 
 ## Results
 
-The figures below come from `signoff run signoff/bodia.toml` on commit 4fde730 (2026-12-24), every block simulated from its SPICE netlist (no layout extracted yet). A dash means that the bench gave no figure at that corner, because ngspice finds no operating point of the whole chain there (see doc/failures.rst). Every row that is not met at every corner stands in `signoff/pending`.
+The figures below come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 35b0bb6 (2026-12-24), every block simulated from its SPICE netlist (no layout extracted yet). A dash means that the bench gave no figure at that corner, because ngspice finds no operating point of the whole chain there (see doc/failures.rst). Every row that is not met at every corner stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | main_settings_typ, worst tone gain error of five settings | 2 % | 0.77 % | | | met |
+| main_tone, tone gain at setting 1000 | 980 to 1020 | 992.3 | 990.3 | 1013.8 | met |
+| thd, 1 Vpp at 10 Hz, setting 100 | -50 dB | -97.0 dB | -94.1 dB | -84.8 dB | met |
 | supply current, 1.8 V, 27 C | 110 uA | 76.8 uA | | | met |
 | startup, bias settling after the supply ramp | 100 us | 37.4 us | 44.0 us | 29.9 us | met |
 | decode, errors over eight codes | 0 | 0 | 0 | 0 | met |
-| main_tone, tone gain at setting 1000 | 980 to 1020 | 992.3 | - | 1013.8 | pending |
-| thd, 1 Vpp at 10 Hz, setting 100 | -50 dB | -97.0 dB | - | -84.8 dB | pending |
+| cmrr_60hz, worst of 20 samples | 70 dB | 73.8 dB (19 of 20) | 71.9 dB | 75.6 dB (14 of 20) | pending |
+| out_dc, worst of 20 samples | 0.25 V | 0.013 V (12 of 20) | - | 0.026 V | pending |
 | gain_10 / 50 / 100 / 500 / 1000 at 10 Hz | 2 % | - | - | 9.998 / 50.02 / 100.12 / 503.6 / 1013.9 | pending |
 | passband, 2 to 70 Hz | 1 dB | - | - | 0.41 dB | pending |
 | stopband, 500 Hz | 12 dB | - | - | 16.96 dB | pending |
 | highpass_1000 | 1 Hz | - | - | 0.727 Hz | pending |
 | noise_in, 0.5 to 100 Hz | 3 uVrms | - | - | 1.41 uVrms | pending |
-| cmrr_60hz, worst of 20 samples | 70 dB | - | - | 75.6 dB (14 of 20 samples) | pending |
-| out_dc, worst of 20 samples | 0.25 V | 0.013 V (12 of 20 samples) | - | 0.026 V | pending |
 | stability, least phase margin | 45 deg | - | - | 67.3 deg | pending |
 | model_agreement, logic, flow rows | | not built | | | pending |
 
-The five transient tone gains at tt are 9.996, 49.96, 99.89, 498.0 and 992.3. The stretch rows (2 uVrms of noise and 70 dB of PSRR at tt) have no figure at tt yet.
+A sample count in parentheses means that the other samples gave no figure (their output clipped, or their stacks did not settle). The five transient tone gains at tt are 9.996, 49.96, 99.89, 498.0 and 992.3, so the gain rows would be met at tt by the transient, but the rows are judged on the ac bench. The stretch rows (2 uVrms of noise and 70 dB of PSRR at tt) have no figure at tt yet.
 
 ## Tools and running
 
