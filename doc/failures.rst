@@ -27,3 +27,13 @@ Well leakage with the deep-nwell junction
 -----------------------------------------
 
 The combined model library has no nwell-to-substrate junction. Its deep-nwell junction leaks about 15 pA per well at ff_hot, more than a pair carries, and with it both stacks collapse towards 0 V even at tt. servo_net therefore carries the kit's ps2nw junction card as a local model at unit multipliers, with drawn area and perimeter on every well.
+
+Gain stage margin at setting 50
+-------------------------------
+
+With a plain string the gain stage had 23 degrees of phase margin at setting 50 (gain 5) and 49 degrees at setting 100, because the tap resistance of about 320 kohm and the op-amp's input capacitance (about 6 pF, not the 4 pF assumed) put a pole near the loop's crossover. A 1.5 pF MIM from the stage output to its inverting input adds the lead that brings every setting to at least 58 degrees in block runs at all three corners.
+
+Op-amp follower margin
+----------------------
+
+The first op-amp had 29 degrees of margin as a unity follower, so the gain stage at setting 10 and the low-pass could not reach 45 degrees. Larger Miller capacitors (about 3.3 pF a side) with 40 kohm zero resistors brought the follower with 10 pF to 52 degrees at ss_cold and 60 degrees at tt. Cascode compensation gave 80 degrees as a follower but almost no gain margin at gain 5 and was dropped.
