@@ -5,7 +5,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
 
 A second reading of the plan added cases 13 and 14. Both were run on the first transistor cut as described in their rows.
 
-The last column names the test or run that covers each case. "Corner closure" marks a run that belongs to the closure of corners and mismatch, which has not been made yet.
+The last column names the test or run that covers each case. Figures in rows 13 and 14 come from block runs, scratch ngspice decks of the block alone at the named corners that were not kept in the project. "Corner closure" marks a run that belongs to the closure of corners and mismatch, which has not been made yet.
 
 .. list-table::
    :header-rows: 1
