@@ -30,8 +30,8 @@ def _tone_gain_at(name, freq, cycles):
 
 
 def cmrr():
-    differential = _tone_gain_at("differential.txt", 60.0, 6)
-    common = _tone_gain_at("common.txt", 60.0, 6)
+    differential = abs(_gain_at_one_point("diff.txt"))
+    common = abs(_gain_at_one_point("common.txt"))
     return {"adm_60hz": differential, "acm_60hz": common, "cmrr_db": measure.rejection_db(differential, common)}
 
 

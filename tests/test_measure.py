@@ -98,28 +98,32 @@ def _figures(output):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines())}
 
 
-def test_post_cmrr_from_two_transients(tmp_path):
-    time = np.arange(0, 0.2, 5e-5)
-    common = 0.05 * np.sin(2 * np.pi * 60 * time)
-    np.savetxt(tmp_path / "common.txt", np.column_stack([time, common, time, 0.75 + 0.02 * common]))
-    source = 10e-6 * np.sin(2 * np.pi * 60 * time + 0.3)
-    np.savetxt(tmp_path / "differential.txt", np.column_stack([time, source, time, 0.75 - 950 * source]))
+def _ac_point(path, value):
+    np.savetxt(path, [[60.0, value.real, value.imag]])
+
+
+def test_post_cmrr_from_two_ac_runs(tmp_path):
+    _ac_point(tmp_path / "diff.txt", 950 * complex(math.cos(0.3), math.sin(0.3)))
+    _ac_point(tmp_path / "common.txt", complex(0.012, -0.016))
     result = _post("cmrr", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = _figures(result.stdout)
     assert figures["cmrr_db"] == pytest.approx(20 * math.log10(950 / 0.02), abs=1e-3)
-    assert figures["acm_60hz"] == pytest.approx(0.02, rel=1e-3)
+    assert figures["acm_60hz"] == pytest.approx(0.02, rel=1e-6)
 
 
 def test_post_cmrr_runs_swapped_reads_negative(tmp_path):
-    time = np.arange(0, 0.2, 5e-5)
-    large = 10e-6 * np.sin(2 * np.pi * 60 * time)
-    small = 0.05 * np.sin(2 * np.pi * 60 * time)
-    np.savetxt(tmp_path / "differential.txt", np.column_stack([time, small, time, 0.75 + 0.02 * small]))
-    np.savetxt(tmp_path / "common.txt", np.column_stack([time, large, time, 0.75 + 950 * large]))
+    _ac_point(tmp_path / "diff.txt", complex(0.02, 0.0))
+    _ac_point(tmp_path / "common.txt", complex(-950.0, 0.0))
     result = _post("cmrr", tmp_path)
     assert result.returncode == 0, result.stderr
     assert _figures(result.stdout)["cmrr_db"] == pytest.approx(-20 * math.log10(950 / 0.02), abs=1e-3)
+
+
+def test_post_cmrr_sweep_instead_of_point_fails(tmp_path):
+    np.savetxt(tmp_path / "diff.txt", [[50.0, 900.0, 0.0], [60.0, 950.0, 0.0]])
+    _ac_point(tmp_path / "common.txt", complex(0.02, 0.0))
+    assert _post("cmrr", tmp_path).returncode == 1
 
 
 def test_post_noise_in_microvolts(tmp_path):
