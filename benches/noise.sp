@@ -94,7 +94,9 @@ meas tran settle_out1 avg v(out) from=3000 to=4000
 meas tran settle_out2 avg v(out) from=4000 to=5000
 meas tran settle_ref1 avg v(x1.xdut.ref) from=3000 to=4000
 meas tran settle_ref2 avg v(x1.xdut.ref) from=4000 to=5000
+meas tran settle_p1 avg v(x1.xdut.xservo.p) from=3000 to=4000
 meas tran settle_p2 avg v(x1.xdut.xservo.p) from=4000 to=5000
+meas tran settle_m1 avg v(x1.xdut.xservo.m) from=3000 to=4000
 meas tran settle_m2 avg v(x1.xdut.xservo.m) from=4000 to=5000
 meas tran settle_vref2 avg v(x1.vref) from=4000 to=5000
 let settle_drift = abs(settle_out2 - settle_out1)
@@ -104,6 +106,19 @@ end
 echo "settle: out and ref means move by $&settle_drift V between the last two 1000 s windows"
 if settle_drift > 500u
   echo "Error: servo not settled after 5000 s, out or ref means move by $&settle_drift V"
+  quit
+end
+
+* where the stacks are too slow to settle in the run, p and m are still creeping; 0.1 mV
+* in 1000 s leaves at most 10 mV of common mode to go at a 1e5 s time constant, which
+* moves no figure
+let settle_creep = abs(settle_p2 - settle_p1)
+if abs(settle_m2 - settle_m1) > settle_creep
+  let settle_creep = abs(settle_m2 - settle_m1)
+end
+echo "settle: p and m means move by $&settle_creep V between the last two 1000 s windows"
+if settle_creep > 100u
+  echo "Error: servo inputs not settled after 5000 s, p or m means move by $&settle_creep V"
   quit
 end
 let settle_out = settle_out2
@@ -153,7 +168,8 @@ if settle_iref > 0.5u
   echo "Error: the servo op-amp carries $&settle_iref A of hold current"
   quit
 end
-if settle_shift > 1m
+* the transient resolves ref to about 10 uV, which the gain stage makes 1 mV at the output
+if settle_shift > 2m
   echo "Error: held state $&settle_shift V from the settled transient"
   quit
 end

@@ -1,9 +1,11 @@
-"""Types out the settled-servo block of every small-signal deck.
+"""Types out the servo-state blocks that the benches share.
 
-A deck marks where the block goes with a line '* begin settle NAME' and '* end settle',
-NAME being a chain in the deck (x1 for a channel instance, top for a chain wired at the top
-level). Run 'python3 benches/settle.py' after changing the text below; the tests check that
-the decks carry the current text.
+A deck marks where a block goes with '* begin settle NAME' ... '* end settle', NAME being a
+chain in the deck (x1 for a channel instance, top for a chain wired at the top level). Above
+.control the marker takes the hold elements; inside it, the held search followed by the
+settling release. '* begin held NAME' ... '* end held' inside .control takes the held search
+alone, for transients that start from the held state. Run 'python3 benches/settle.py' after
+changing the text below; the tests check that the decks carry the current text.
 """
 
 import pathlib
@@ -39,7 +41,7 @@ rsettle_m settle_m1 settle_m2 {{settle_lhold}}
 vsettle_m settle_m2 0 {{vref + settle_mu*1e-6}}
 """
 
-CONTROL = """\
+SEARCH = """\
 * settled servo state, typed out by benches/settle.py
 * ngspice forgets optran on reset, so it is given again after each one
 alterparam settle_hold = 1
@@ -92,7 +94,9 @@ if abs(settle_err) > 5m
   echo "Error: no held state with the output at vref, $&settle_err V off"
   quit
 end
+"""
 
+RELEASE = """\
 * release the holds and let the servo settle
 save {out} {ref} {p} {m} {vref}
 tran 1u 5000 0 10
@@ -102,7 +106,9 @@ meas tran settle_out1 avg v({out}) from=3000 to=4000
 meas tran settle_out2 avg v({out}) from=4000 to=5000
 meas tran settle_ref1 avg v({ref}) from=3000 to=4000
 meas tran settle_ref2 avg v({ref}) from=4000 to=5000
+meas tran settle_p1 avg v({p}) from=3000 to=4000
 meas tran settle_p2 avg v({p}) from=4000 to=5000
+meas tran settle_m1 avg v({m}) from=3000 to=4000
 meas tran settle_m2 avg v({m}) from=4000 to=5000
 meas tran settle_vref2 avg v({vref}) from=4000 to=5000
 let settle_drift = abs(settle_out2 - settle_out1)
@@ -112,6 +118,19 @@ end
 echo "settle: out and ref means move by $&settle_drift V between the last two 1000 s windows"
 if settle_drift > 500u
   echo "Error: servo not settled after 5000 s, out or ref means move by $&settle_drift V"
+  quit
+end
+
+* where the stacks are too slow to settle in the run, p and m are still creeping; 0.1 mV
+* in 1000 s leaves at most 10 mV of common mode to go at a 1e5 s time constant, which
+* moves no figure
+let settle_creep = abs(settle_p2 - settle_p1)
+if abs(settle_m2 - settle_m1) > settle_creep
+  let settle_creep = abs(settle_m2 - settle_m1)
+end
+echo "settle: p and m means move by $&settle_creep V between the last two 1000 s windows"
+if settle_creep > 100u
+  echo "Error: servo inputs not settled after 5000 s, p or m means move by $&settle_creep V"
   quit
 end
 let settle_out = settle_out2
@@ -161,7 +180,8 @@ if settle_iref > 0.5u
   echo "Error: the servo op-amp carries $&settle_iref A of hold current"
   quit
 end
-if settle_shift > 1m
+* the transient resolves ref to about 10 uV, which the gain stage makes 1 mV at the output
+if settle_shift > 2m
   echo "Error: held state $&settle_shift V from the settled transient"
   quit
 end
@@ -183,19 +203,24 @@ def fill(deck):
     index = 0
     while index < len(lines):
         line = lines[index]
-        match = re.match(r"^(\s*)\* begin settle (\w+)$", line)
+        match = re.match(r"^(\s*)\* begin (settle|held) (\w+)$", line)
         if not match:
             result.append(line)
             index += 1
             continue
-        indent, chain = match.groups()
+        indent, kind, chain = match.groups()
         end = index + 1
-        while end < len(lines) and lines[end].strip() != "* end settle":
+        while end < len(lines) and lines[end].strip() != f"* end {kind}":
             end += 1
         if end == len(lines):
-            raise ValueError("'* begin settle' without '* end settle'")
+            raise ValueError(f"'* begin {kind}' without '* end {kind}'")
         inside_control = any(l.strip().lower() == ".control" for l in lines[:index])
-        template = CONTROL if inside_control else NETLIST
+        if not inside_control:
+            template = NETLIST
+        elif kind == "settle":
+            template = SEARCH + "\n" + RELEASE
+        else:
+            template = SEARCH
         result.append(line)
         result.extend(block(template, chain, indent))
         result.append(lines[end])

@@ -4,65 +4,183 @@ bodia supply current, setting 1000, electrode offset applied
 .param vdd=1.8 vref=0.75 ibias=1u rel_s=1k rel_p=51k cel_p=47n vcm_pk=0.05 vos_el=0.03 cload=10p
 
 vdd vdd 0 {vdd}
-vsig sig body dc 0 sin(0 100u 10)
-x1 vdd 0 sig body out 0 0 vdd channel vos={vos_el}
+* quiescent: no tone and no interference, which would also hold the settling transient
+* to small steps
+vsig sig body dc 0
+x1 vdd 0 sig body out 0 0 vdd channel vos={vos_el} cm=0
 
-* servo held for the operating point only, released at the first time step: its output
-* at the trial value, and both integrator inputs at the stacks' usual level so that no
-* weak node is left floating
-.param delta=0 vsign=1
-bhold x1.xdut.ref 0 i=(time <= 0) * 100 * (v(x1.xdut.ref) - ({vref - 10*vsign*vos_el + delta}))
-bholdp x1.xdut.xservo.p 0 i=(time <= 0) * 100 * (v(x1.xdut.xservo.p) - ({vref - 0.03}))
-bholdm x1.xdut.xservo.m 0 i=(time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref - 0.03}))
+.param settle_guess={-10*vos_el}
+* begin settle x1
+* settled servo state, typed out by benches/settle.py
+* Newton fails on the chain with the pseudo-resistor stacks free (doc/failures.rst). ref, p
+* and m are held by conductances while ref is bisected to centre the output, released for a
+* long transient, and the end state, once stationary, is held through 1e24 H inductors,
+* which are open at every analysed frequency and carry no noise.
+.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=-30000 settle_mu=-30000
+bsettle_ref x1.xdut.ref 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.ref) - ({vref + settle_guess + settle_ru*1e-6}))
+bsettle_p x1.xdut.xservo.p 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.xservo.p) - ({vref + settle_pu*1e-6}))
+bsettle_m x1.xdut.xservo.m 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref + settle_mu*1e-6}))
+lsettle_ref x1.xdut.ref settle_ref1 1e24
+rsettle_ref settle_ref1 settle_ref2 {settle_lhold}
+vsettle_ref settle_ref2 0 {vref + settle_guess + settle_ru*1e-6}
+lsettle_p x1.xdut.xservo.p settle_p1 1e24
+rsettle_p settle_p1 settle_p2 {settle_lhold}
+vsettle_p settle_p2 0 {vref + settle_pu*1e-6}
+lsettle_m x1.xdut.xservo.m settle_m1 1e24
+rsettle_m settle_m1 settle_m2 {settle_lhold}
+vsettle_m settle_m2 0 {vref + settle_mu*1e-6}
+* end settle
 
 * the ibias source hangs on the same supply, so its 1 uA is counted too
 .control
 set num_threads=1
-* where Newton fails on the held operating point (ss_cold), a 10 ms pseudo-transient with
-* the holds in place lets the bias start and the low-pass settle before the run starts
-optran 1 1 1 10u 10m 0
-* servo state: the chain's operating point does not converge with the pseudo-resistors
-* at tt and ss_cold, so the servo output is held at trial values and bisected until the
-* output sits at vref; the transient then starts from that operating point
-let lo = -0.15
-let hi = 0.15
-let step = 0
-while step < 14
-  let trial = (lo + hi) / 2
-  alterparam delta = $&trial
-  reset
-  tran 1n 2n
-  let err = v(out)[0] - v(x1.vref)[0]
-  if err > 0
-    let lo = trial
-  else
-    let hi = trial
-  end
-  let step = step + 1
-end
-let trial = (lo + hi) / 2
+* begin settle x1
+* settled servo state, typed out by benches/settle.py
+* ngspice forgets optran on reset, so it is given again after each one
+alterparam settle_hold = 1
+alterparam settle_lhold = 1e30
+alterparam settle_pu = -30000
+alterparam settle_mu = -30000
 
-* the held chain now and then lands on a second solution; retry with a nudge
-let gain2 = 100
-let attempt = 0
-while attempt < 4
-  alterparam delta = $&trial
+* search the held ref, in uV from the guess, until the output sits at vref: secant
+* steps once the output is off the rails, halving the bracket while it is on them
+set settle_lo = -150000
+set settle_hi = 150000
+set settle_trial = 0
+set settle_have = 0
+foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  alterparam settle_ru = $settle_trial
   reset
-  tran 1n 2n
-  let err = v(out)[0] - v(x1.vref)[0]
-  if abs(err) < 5m
+  optran 1 1 1 10u 10m 0
+  op
+  let settle_err = v(out) - v(x1.vref)
+  let settle_base = v(x1.xdut.ref) - $settle_trial * 1u
+  set settle_base = "$&settle_base"
+  if abs(settle_err) < 1m
     break
   end
-  if abs(err) < 0.2
-    let trial = trial + err / gain2
+  if settle_err > 0
+    set settle_lo = $settle_trial
   else
-    let trial = trial + 2u
+    set settle_hi = $settle_trial
   end
-  let attempt = attempt + 1
+  let settle_next = ($settle_lo + $settle_hi) / 2
+  if abs(settle_err) < 0.3
+    if $settle_have = 1
+      let settle_next = $settle_trial - settle_err * ($settle_trial - $settle_tp) / (settle_err - $settle_ep)
+    else
+      let settle_next = $settle_trial + settle_err * 1e4
+    end
+    set settle_tp = $settle_trial
+    set settle_ep = "$&settle_err"
+    set settle_have = 1
+  end
+  if settle_next <= $settle_lo
+    let settle_next = ($settle_lo + $settle_hi) / 2
+  end
+  if settle_next >= $settle_hi
+    let settle_next = ($settle_lo + $settle_hi) / 2
+  end
+  set settle_trial = "$&settle_next"
 end
-if abs(err) > 5m
-  echo "Error: no settled servo state, output $&err V from vref"
+if abs(settle_err) > 5m
+  echo "Error: no held state with the output at vref, $&settle_err V off"
+  quit
 end
+
+* release the holds and let the servo settle
+save out x1.xdut.ref x1.xdut.xservo.p x1.xdut.xservo.m x1.vref
+tran 1u 5000 0 10
+* the output carries about 0.2 mV rms of numerical jitter from the transient's
+* tolerances, so the last two 1000 s windows are compared by their means
+meas tran settle_out1 avg v(out) from=3000 to=4000
+meas tran settle_out2 avg v(out) from=4000 to=5000
+meas tran settle_ref1 avg v(x1.xdut.ref) from=3000 to=4000
+meas tran settle_ref2 avg v(x1.xdut.ref) from=4000 to=5000
+meas tran settle_p1 avg v(x1.xdut.xservo.p) from=3000 to=4000
+meas tran settle_p2 avg v(x1.xdut.xservo.p) from=4000 to=5000
+meas tran settle_m1 avg v(x1.xdut.xservo.m) from=3000 to=4000
+meas tran settle_m2 avg v(x1.xdut.xservo.m) from=4000 to=5000
+meas tran settle_vref2 avg v(x1.vref) from=4000 to=5000
+let settle_drift = abs(settle_out2 - settle_out1)
+if abs(settle_ref2 - settle_ref1) > settle_drift
+  let settle_drift = abs(settle_ref2 - settle_ref1)
+end
+echo "settle: out and ref means move by $&settle_drift V between the last two 1000 s windows"
+if settle_drift > 500u
+  echo "Error: servo not settled after 5000 s, out or ref means move by $&settle_drift V"
+  quit
+end
+
+* where the stacks are too slow to settle in the run, p and m are still creeping; 0.1 mV
+* in 1000 s leaves at most 10 mV of common mode to go at a 1e5 s time constant, which
+* moves no figure
+let settle_creep = abs(settle_p2 - settle_p1)
+if abs(settle_m2 - settle_m1) > settle_creep
+  let settle_creep = abs(settle_m2 - settle_m1)
+end
+echo "settle: p and m means move by $&settle_creep V between the last two 1000 s windows"
+if settle_creep > 100u
+  echo "Error: servo inputs not settled after 5000 s, p or m means move by $&settle_creep V"
+  quit
+end
+let settle_out = settle_out2
+let settle_ru = (settle_ref2 - $settle_base) * 1e6
+let settle_pu = (settle_p2 - settle_vref2) * 1e6
+let settle_mu = (settle_m2 - settle_vref2) * 1e6
+set settle_out = "$&settle_out"
+set settle_ru = "$&settle_ru"
+set settle_pu = "$&settle_pu"
+set settle_mu = "$&settle_mu"
+delete all
+
+* hold the end state through the inductors, and move m until the servo op-amp's output
+* carries no hold current, so that its inputs balance as in the free circuit
+alterparam settle_hold = 0
+alterparam settle_lhold = 1
+alterparam settle_ru = $settle_ru
+alterparam settle_pu = $settle_pu
+alterparam settle_mu = $settle_mu
+reset
+optran 1 1 1 10u 10m 0
+op
+set settle_ma = $settle_mu
+let settle_ia = i(vsettle_ref)
+set settle_ia = "$&settle_ia"
+let settle_mb = $settle_mu + 1
+set settle_mb = "$&settle_mb"
+foreach settle_k 1 2 3 4 5
+  alterparam settle_mu = $settle_mb
+  reset
+  optran 1 1 1 10u 10m 0
+  op
+  if abs(i(vsettle_ref)) < 20n
+    break
+  end
+  let settle_mc = $settle_mb + ($settle_mb - $settle_ma) * i(vsettle_ref) / ($settle_ia - i(vsettle_ref))
+  let settle_ia = i(vsettle_ref)
+  set settle_ia = "$&settle_ia"
+  set settle_ma = $settle_mb
+  set settle_mb = "$&settle_mc"
+end
+let settle_iref = abs(i(vsettle_ref))
+let settle_shift = abs(v(out) - $settle_out)
+let settle_balance = abs(v(x1.xdut.xservo.p) - v(x1.xdut.xservo.m))
+echo "settle: held state $&settle_shift V from the transient's end, hold current $&settle_iref A"
+if settle_iref > 0.5u
+  echo "Error: the servo op-amp carries $&settle_iref A of hold current"
+  quit
+end
+* the transient resolves ref to about 10 uV, which the gain stage makes 1 mV at the output
+if settle_shift > 2m
+  echo "Error: held state $&settle_shift V from the settled transient"
+  quit
+end
+if settle_balance > 10m
+  echo "Error: servo inputs $&settle_balance V apart"
+  quit
+end
+* end settle
 
 save out vdd#branch
 tran 20u 20m 0 20u

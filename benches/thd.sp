@@ -7,74 +7,105 @@ vdd vdd 0 {vdd}
 
 * 5 mV peak at gain 100; the interference is off because 60 Hz is the sixth harmonic
 vsig sig body dc 0 sin(0 5m 10)
-x1 vdd 0 sig body out 0 vdd 0 channel vos={vos_el} cm=0
+x1 vdd 0 sig body out 0 vdd 0 channel vos={vsign*vos_el} cm=0
+.param vsign=1
 
-* servo held for the operating point only, released at the first time step: its output
-* at the trial value, and both integrator inputs at the stacks' usual level so that no
-* weak node is left floating
-.param delta=0 vsign=1
-bhold x1.xdut.ref 0 i=(time <= 0) * 100 * (v(x1.xdut.ref) - ({vref - 10*vsign*vos_el + delta}))
-bholdp x1.xdut.xservo.p 0 i=(time <= 0) * 100 * (v(x1.xdut.xservo.p) - ({vref - 0.03}))
-bholdm x1.xdut.xservo.m 0 i=(time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref - 0.03}))
+.param settle_guess={-10*vsign*vos_el}
+* begin settle x1
+* settled servo state, typed out by benches/settle.py
+* Newton fails on the chain with the pseudo-resistor stacks free (doc/failures.rst). ref, p
+* and m are held by conductances while ref is bisected to centre the output, released for a
+* long transient, and the end state, once stationary, is held through 1e24 H inductors,
+* which are open at every analysed frequency and carry no noise.
+.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=-30000 settle_mu=-30000
+bsettle_ref x1.xdut.ref 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.ref) - ({vref + settle_guess + settle_ru*1e-6}))
+bsettle_p x1.xdut.xservo.p 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.xservo.p) - ({vref + settle_pu*1e-6}))
+bsettle_m x1.xdut.xservo.m 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref + settle_mu*1e-6}))
+lsettle_ref x1.xdut.ref settle_ref1 1e24
+rsettle_ref settle_ref1 settle_ref2 {settle_lhold}
+vsettle_ref settle_ref2 0 {vref + settle_guess + settle_ru*1e-6}
+lsettle_p x1.xdut.xservo.p settle_p1 1e24
+rsettle_p settle_p1 settle_p2 {settle_lhold}
+vsettle_p settle_p2 0 {vref + settle_pu*1e-6}
+lsettle_m x1.xdut.xservo.m settle_m1 1e24
+rsettle_m settle_m1 settle_m2 {settle_lhold}
+vsettle_m settle_m2 0 {vref + settle_mu*1e-6}
+* end settle
 
 .control
 set num_threads=1
-* where Newton fails on the held operating point (ss_cold), a 10 ms pseudo-transient with
-* the holds in place lets the bias start and the low-pass settle before the run starts
-optran 1 1 1 10u 10m 0
-* servo state: the chain's operating point does not converge with the pseudo-resistors
-* at tt and ss_cold, so the servo output is held at trial values and bisected until the
-* output sits at vref; the transient then starts from that operating point
-let lo = -0.15
-let hi = 0.15
-let step = 0
-while step < 14
-  let trial = (lo + hi) / 2
-  alterparam delta = $&trial
-  reset
-  tran 1n 2n
-  let err = v(out)[0] - v(x1.vref)[0]
-  if err > 0
-    let lo = trial
-  else
-    let hi = trial
-  end
-  let step = step + 1
-end
-let trial = (lo + hi) / 2
+foreach sign 1 -1
+  alterparam vsign = $sign
+  * begin held x1
+  * settled servo state, typed out by benches/settle.py
+  * ngspice forgets optran on reset, so it is given again after each one
+  alterparam settle_hold = 1
+  alterparam settle_lhold = 1e30
+  alterparam settle_pu = -30000
+  alterparam settle_mu = -30000
 
-* the held chain now and then lands on a second solution; retry with a nudge
-let gain2 = 10
-let attempt = 0
-while attempt < 4
-  alterparam delta = $&trial
-  reset
-  tran 1n 2n
-  let err = v(out)[0] - v(x1.vref)[0]
-  if abs(err) < 5m
-    break
+  * search the held ref, in uV from the guess, until the output sits at vref: secant
+  * steps once the output is off the rails, halving the bracket while it is on them
+  set settle_lo = -150000
+  set settle_hi = 150000
+  set settle_trial = 0
+  set settle_have = 0
+  foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+    alterparam settle_ru = $settle_trial
+    reset
+    optran 1 1 1 10u 10m 0
+    op
+    let settle_err = v(out) - v(x1.vref)
+    let settle_base = v(x1.xdut.ref) - $settle_trial * 1u
+    set settle_base = "$&settle_base"
+    if abs(settle_err) < 1m
+      break
+    end
+    if settle_err > 0
+      set settle_lo = $settle_trial
+    else
+      set settle_hi = $settle_trial
+    end
+    let settle_next = ($settle_lo + $settle_hi) / 2
+    if abs(settle_err) < 0.3
+      if $settle_have = 1
+        let settle_next = $settle_trial - settle_err * ($settle_trial - $settle_tp) / (settle_err - $settle_ep)
+      else
+        let settle_next = $settle_trial + settle_err * 1e4
+      end
+      set settle_tp = $settle_trial
+      set settle_ep = "$&settle_err"
+      set settle_have = 1
+    end
+    if settle_next <= $settle_lo
+      let settle_next = ($settle_lo + $settle_hi) / 2
+    end
+    if settle_next >= $settle_hi
+      let settle_next = ($settle_lo + $settle_hi) / 2
+    end
+    set settle_trial = "$&settle_next"
   end
-  if abs(err) < 0.2
-    let trial = trial + err / gain2
-  else
-    let trial = trial + 2u
+  if abs(settle_err) > 5m
+    echo "Error: no held state with the output at vref, $&settle_err V off"
+    quit
   end
-  let attempt = attempt + 1
-end
-if abs(err) > 5m
-  echo "Error: no settled servo state, output $&err V from vref"
-end
+  * end held
 
-save out
-tran 100u 1.2 0 100u
-meas tran out_max max v(out) from=0.9 to=1.2
-meas tran out_min min v(out) from=0.9 to=1.2
-if out_max > 1.35
-  echo "Error: output clipped high at $&out_max V"
+  save out
+  tran 100u 1.2 0 100u
+  meas tran out_max max v(out) from=0.9 to=1.2
+  meas tran out_min min v(out) from=0.9 to=1.2
+  if out_max > 1.35
+    echo "Error: output clipped high at $&out_max V"
+  end
+  if out_min < 0.15
+    echo "Error: output clipped low at $&out_min V"
+  end
+  if $sign > 0
+    wrdata thd_pos.txt v(out)
+  else
+    wrdata thd_neg.txt v(out)
+  end
 end
-if out_min < 0.15
-  echo "Error: output clipped low at $&out_min V"
-end
-wrdata thd.txt v(out)
 .endc
 .end

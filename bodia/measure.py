@@ -123,3 +123,11 @@ def worst(values, pick):
     if pick == "min":
         return min(values)
     raise MeasureError(f"unknown pick {pick}")
+
+
+def farthest(values, nominal):
+    """The figure farthest from its nominal value, as a ratio, kept with its own sign."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values) or nominal == 0:
+        raise MeasureError("no finite figure to pick from")
+    return max(values, key=lambda v: abs(v / nominal - 1))

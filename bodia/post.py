@@ -39,9 +39,17 @@ def psrr():
     return {"psrr_db": measure.rejection_db(_gain_at_one_point("diff.txt"), _gain_at_one_point("supply.txt"))}
 
 
+SIGNS = ("pos", "neg")
+
+
 def thd():
-    time, value = measure.read_columns(_path("thd.txt"), 2)
-    return {"thd_db": measure.thd_db(time, value, 10.0, 3), "thd_out_vpp": 2 * measure.tone_amplitude(time, value, 10.0, 3)}
+    figures = {}
+    for sign in SIGNS:
+        time, value = measure.read_columns(_path(f"thd_{sign}.txt"), 2)
+        figures[f"thd_{sign}_db"] = measure.thd_db(time, value, 10.0, 3)
+        figures[f"thd_out_{sign}_vpp"] = 2 * measure.tone_amplitude(time, value, 10.0, 3)
+    figures["thd_db"] = measure.worst([figures[f"thd_{sign}_db"] for sign in SIGNS], "max")
+    return figures
 
 
 def _tone_gain(name):
@@ -49,7 +57,10 @@ def _tone_gain(name):
 
 
 def tran():
-    return {"tone_gain": _tone_gain("tran.txt")}
+    gains = {sign: _tone_gain(f"tran_{sign}.txt") for sign in SIGNS}
+    figures = {f"tone_gain_{sign}": gain for sign, gain in gains.items()}
+    figures["tone_gain"] = measure.farthest(list(gains.values()), 1000.0)
+    return figures
 
 
 def tran_settings():

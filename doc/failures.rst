@@ -6,17 +6,23 @@ Each note gives what failed, its cause and the fix or the state it was left in. 
 Operating point of the whole chain
 ----------------------------------
 
-The DC operating point of the whole chain does not converge in ngspice at tt and ss_cold. Newton iteration, gmin stepping and source stepping all fail, and ngspice then falls back on a 10 us pseudo-transient whose end state it reports as the operating point. The servo settles in tens of seconds at tt and hours at ss_cold, so that state is far from equilibrium and its figures are invalid (out_dev_v of 0.5 to 0.7 V in the first runs of the dc bench at tt, before commit a392f06). The cause is the pseudo-resistor stacks inside the servo loop: with a linear 100 Tohm resistor in place of each stack the same chain converges at once, and with the stacks it converges at ff_hot, where they conduct about a hundred times more. Looser tolerances (abstol, vntol, reltol), pivtol, rshunt, nodesets on every servo node and a longer pseudo-transient were tried and did not help.
+The DC operating point of the whole chain does not converge in ngspice at tt and ss_cold. Newton iteration, gmin stepping and source stepping all fail, and ngspice then falls back on a short pseudo-transient whose end state it reports as the operating point. The servo settles in minutes at tt and in days at ss_cold, so that state is far from equilibrium and its figures are invalid (out_dev_v of 0.5 to 0.7 V in the first runs of the dc bench at tt, before commit a392f06).
 
-The transient benches (tran, tran_settings, thd, supply, dc, cmrr) work round it without touching the circuit. For the operating point only, a behavioural source in the testbench holds the servo output ref at a trial value, which turns the operating point into that of an open chain. The tone benches also hold both integrator inputs at the stacks' usual level, so that no weak node is left floating, and bisect the trial value until the output sits at vref. The hold is released at the first time step, and the transient runs from that state. The integrator inputs then drift at the stacks' own rate, which a 1.2 s run barely sees (the tone benches read the last three cycles). A run whose held operating point does not settle within 5 mV of vref, or whose output clips in the last three cycles, prints an error and gives no figure.
+Scratch decks at tt narrowed the cause. servo_net alone, with sense and vref held and p and m open, converges at once (p at 0.7244 V, 26 mV of well-leakage drop). The op-amp with each input fed through 1e13 ohm converges too. The servo block (op-amp and servo_net) with its output held fails, and so does the whole chain with ref held and p and m free, while the chain with ref, p and m all held converges. No option rescued the servo block: itl1 2000, pivtol 1e-30, pivrel 1e-10, abstol down to 1e-20, vntol 1e-9, reltol 1e-6, KLU, gear, rshunt 1e18, gmin from 1e-17 to 1e-14 S, and nodesets at the right p and m were each tried. So Newton stalls where a stack's open end meets the op-amp's input gate, and p and m must be held for a DC solution.
 
-The dc bench first centres the output in the same way, then frees p and m with ref still held, so that they settle on the stacks' leakage drops. Once released, the servo would move the output until p and m agree, by the sense division (10) times their difference, which is the figure. It leaves out the servo op-amp's own offset. Where the freed stacks do not settle (8 of 20 samples at tt, every sample at ss_cold) the run prints an error and gives no figure.
+Three pseudo-transient routes were tried at tt and setting 1000 and recorded here.
 
-At ss_cold even the held operating point fails Newton. ngspice's default fallback, a 10 us pseudo-transient, ends before the bias has started (it takes 44 us there, startup row of the CI run of commit 35b0bb6), so at first the output ran to the rail once the run started and main_tone and thd gave no figure. The transient benches now set the fallback to 10 ms with the holds in place, which lets the bias start and the low-pass settle, and main_tone and thd are met at ss_cold. The bias cell with one op-amp converges on its own at ss_cold, so Newton's failure again lies in the chain as a whole.
+1. optran from a dead circuit, 3000 s in 0.1 s steps: the output ended at the 0 V rail with p and m at 0.652 V. The servo op-amp's input devices carry about 11 pF of gate capacitance each, so its tail kicks p and m by several hundred millivolts at power-up, and the stacks take hundreds of seconds to drain it.
+2. The same for 300 s with .ic on p, m and ref: the output ended at the 1.5 V rail with p and m at 1.22 V, for the same reason.
+3. optran from .ic on all 476 nodes of the held operating point: again at the rail, although a uic transient from the same state stays put for 2 s. The internal body nodes of the BSIM4 devices take no .ic, and their microsecond glitch at the start is not resolved by optran's fixed step.
 
-The CMRR is taken from two transients of each mismatch sample for the same reason: the body's 60 Hz interference alone, then a 10 uV differential tone at 60 Hz alone, each read over the last six cycles. In the first mismatch runs the servo op-amp's own offset kicked ref by its value on release, which the gain stage multiplied by 100 and which drove some samples to the rail (a CMRR of 37.9 dB at tt and below 60 dB at ff_hot in the CI run of commit 99e0eb6 came from such runs). The bench now moves the hold against the kick seen 5 ms after release, twice, and a run whose output clips in the read window gives no figure.
+What works is a transient from the held state. Every bench that needs the servo's state carries one shared block, typed out by benches/settle.py. ref, p and m are held by 100 S conductances (p and m at vref minus 30 mV), and ref is searched (secant steps once the output is off the rails) until the output sits within 1 mV of vref. The holds are released at the first time step of a 5000 s transient with no signal, ten stack time constants at tt. The state is accepted as stationary when the means of out and ref over the last two 1000 s windows agree within 0.5 mV, and those of p and m within 0.1 mV. The output carries about 0.2 mV rms of numerical jitter in this transient, which a window mean removes. Finally ref, p and m are held at those means through 1e24 H inductors, and m is moved by secant steps until the servo op-amp's output carries under 20 nA of hold current, so that its inputs balance as in the free circuit. This operating point converges by gmin stepping, and it must lie within 2 mV of the transient's mean output. The inductors are open at every frequency analysed (6e18 ohm at 1 uHz against 6e12 ohm for a stack at tt) and carry no noise. Any check that fails prints an error and no figure.
 
-The small-signal benches (ac, noise, psrr, stability) keep ngspice's own operating point. Each checks that the servo's inputs agree within 10 mV, that the output sits within 0.25 V of vref and that no node moves by more than 5 mV in a 200 us transient from that point, and otherwise prints an error and stops, so no figure comes from the unsettled fallback. The last check was added after the fallback at ss_cold passed the first two with the bias not yet started, and gave a CMRR of -6 dB in the run of commit 08a06fc. At ff_hot the operating point converges and every small-signal row is measured. At tt and ss_cold these rows stay in signoff/pending with this reason.
+At ff_hot the ac figures from this state (gain_g1000 1013.9, highpass_1000 0.7267 Hz, passband 0.405 dB, stopband 16.96 dB, `signoff sim` of the ac bench at ff_hot on the working tree of commit 043d7e6) equal those of ngspice's own converged operating point in the CI run of commit 35b0bb6. At ss_cold the release does not settle: after 5000 s the output means still move by 21.8 mV between windows and p and m by 2.1 mV (`signoff sim` of the noise and ac benches at ss_cold, same tree), because a stack there is near 3e15 ohm and the servo's time constant near 1e5 s. Newton fails at ss_cold even with ref, p and m held, so the inductive hold cannot be used there either. The small-signal rows at ss_cold stay in signoff/pending with a reason that starts with 'tool:'.
+
+The tone benches (tran, tran_settings, thd) use the held search alone and start their 1.2 s transients from the held state, since the servo moves far less than the tone in that time at every corner. At ss_cold the held operating point needs a 10 ms pseudo-transient with the holds in place, which lets the bias start (it takes 44 us there, startup row of the CI run of commit 35b0bb6).
+
+Earlier forms of these benches, replaced by the above: the small-signal benches took ngspice's operating point and refused it unless the servo balanced and nothing moved for 200 us, which left them without a figure at tt and ss_cold. The CMRR came from two transients of each sample, in which the servo op-amp's offset kicked ref on release (a CMRR of 37.9 dB at tt in the CI run of commit 99e0eb6 came from such runs). The dc bench freed p and m with ref held and read ten times their difference, which left out the servo op-amp's own offset.
 
 Servo corner with a plain stack
 -------------------------------

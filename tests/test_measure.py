@@ -147,6 +147,51 @@ def test_post_settings_picks_worst(tmp_path):
     assert figures["tone_gain_g50"] == pytest.approx(48.5, rel=1e-3)
 
 
+def _tone(path, gain, harmonic=0.0):
+    time = np.arange(0, 1.2, 1e-4)
+    source = 0.1 / 1000 * np.sin(2 * np.pi * 10 * time)
+    output = 0.75 + gain * source + harmonic * np.sin(2 * np.pi * 20 * time)
+    np.savetxt(path, np.column_stack([time, source, time, output]))
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_post_tran_picks_gain_farthest_from_nominal(tmp_path, low_first):
+    gains = (985.0, 1008.0) if low_first else (1008.0, 985.0)
+    for sign, gain in zip(("pos", "neg"), gains):
+        _tone(tmp_path / f"tran_{sign}.txt", gain)
+    result = _post("tran", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = _figures(result.stdout)
+    assert figures["tone_gain"] == pytest.approx(985.0, rel=1e-4)
+    assert figures["tone_gain_neg"] == pytest.approx(gains[1], rel=1e-4)
+
+
+def test_post_tran_needs_both_signs(tmp_path):
+    _tone(tmp_path / "tran_pos.txt", 1000.0)
+    assert _post("tran", tmp_path).returncode == 1
+
+
+@pytest.mark.parametrize("worse", ["pos", "neg"])
+def test_post_thd_picks_worse_sign(tmp_path, worse):
+    time = np.arange(0, 1.2, 1e-4)
+    for sign in ("pos", "neg"):
+        second = 5e-3 if sign == worse else 5e-4
+        value = 0.75 + 0.5 * np.sin(2 * np.pi * 10 * time) + second * np.sin(2 * np.pi * 20 * time)
+        np.savetxt(tmp_path / f"thd_{sign}.txt", np.column_stack([time, value]))
+    result = _post("thd", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = _figures(result.stdout)
+    assert figures["thd_db"] == pytest.approx(20 * math.log10(0.01), abs=0.05)
+    assert figures["thd_out_pos_vpp"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_farthest_keeps_sign_of_deviation():
+    assert measure.farthest([1019.0, 975.0], 1000.0) == 975.0
+    assert measure.farthest([975.0, 1030.0], 1000.0) == 1030.0
+    with pytest.raises(measure.MeasureError):
+        measure.farthest([1000.0, float("nan")], 1000.0)
+
+
 def test_post_missing_file_fails(tmp_path):
     result = _post("thd", tmp_path)
     assert result.returncode == 1
