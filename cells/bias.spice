@@ -2,7 +2,7 @@
 
 * ibias input, degenerated like the fold sinks
 XMref ibias ibias refdeg vss sky130_fd_pr__nfet_01v8 L=20 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1 ua, 1/2.5 of a fold sink
-XRref refdeg vss vss sky130_fd_pr__res_high_po W=0.69 L=529.7 $ 250k, 0.25 v drop like the sinks
+XRref refdeg vss vss sky130_fd_pr__res_high_po W=0.69 L=317.8 $ 150k, 0.15 v drop like the sinks
 
 * nbias filter
 XRnfilt ibias nbias vss sky130_fd_pr__res_high_po W=0.69 L=100 $ about 48k
@@ -10,7 +10,7 @@ XCnfilt nbias vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 * pbias
 XMpsink pbias nbias pdeg vss sky130_fd_pr__nfet_01v8 L=20 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1 ua
-XRpsink pdeg vss vss sky130_fd_pr__res_high_po W=0.69 L=529.7 $ 250k
+XRpsink pdeg vss vss sky130_fd_pr__res_high_po W=0.69 L=317.8 $ 150k
 XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 ua unit for every pmos source
 XCpfilt vdd pbias sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 

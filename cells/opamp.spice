@@ -8,8 +8,8 @@ XMinp fold2 inp tail tail sky130_fd_pr__pfet_01v8_lvt L=4 W=500 nf=20 ad=72.5 as
 * fold sinks, degenerated for flicker
 XMsink1 fold1 nbias deg1 vss sky130_fd_pr__nfet_01v8 L=20 W=60 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 2.5 ua, long and wide for flicker
 XMsink2 fold2 nbias deg2 vss sky130_fd_pr__nfet_01v8 L=20 W=60 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 2.5 ua, long and wide for flicker
-XRsink1 deg1 vss vss sky130_fd_pr__res_high_po W=0.69 L=211.3 $ 100k, 0.25 v drop
-XRsink2 deg2 vss vss sky130_fd_pr__res_high_po W=0.69 L=211.3 $ 100k, 0.25 v drop
+XRsink1 deg1 vss vss sky130_fd_pr__res_high_po W=0.69 L=126.8 $ 60k, 0.15 v drop keeps the sink saturated at ss_cold
+XRsink2 deg2 vss vss sky130_fd_pr__res_high_po W=0.69 L=126.8 $ 60k, 0.15 v drop keeps the sink saturated at ss_cold
 
 * cascodes
 XMncas1 mirror ncas fold1 vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 ua branch
