@@ -94,8 +94,9 @@ foreach sign 1 -1
   * release the holds and let the servo settle
   save out x1.xdut.ref x1.xdut.xservo.p x1.xdut.xservo.m x1.vref
   tran 1u 5000 0 10
-  * the output carries about 0.2 mV rms of numerical jitter from the transient's
-  * tolerances, so the last two 1000 s windows are compared by their means
+  * The output carries about 0.2 mV rms of numerical jitter from the transient's
+  * tolerances, and its 1000 s means wander by up to about 0.6 mV, so the last two 1000 s
+  * windows are compared by their means against 1 mV.
   meas tran settle_out1 avg v(out) from=3000 to=4000
   meas tran settle_out2 avg v(out) from=4000 to=5000
   meas tran settle_ref1 avg v(x1.xdut.ref) from=3000 to=4000
@@ -110,7 +111,7 @@ foreach sign 1 -1
     let settle_drift = abs(settle_ref2 - settle_ref1)
   end
   echo "settle: out and ref means move by $&settle_drift V between the last two 1000 s windows"
-  if settle_drift > 500u
+  if settle_drift > 1m
     echo "Error: servo not settled after 5000 s, out or ref means move by $&settle_drift V"
     quit
   end

@@ -3,9 +3,9 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases by hand from the kit's model cards and ran no simulation. Every case below was checked against the plan and the model cards, and the plan was changed as shown. No limit was eased.
 
-A second reading of the plan added cases 13 and 14. Both were run on the first transistor cut as described in their rows.
+Cases 1 to 12 come from that reading. Cases 13 to 19 come from a review of the first transistor cut by a reviewer who had no part in it, and cases 20 to 22 were found while the circuit was built and are kept here in the same form.
 
-The last column names the test or run that covers each case. Figures in rows 13 and 14 come from block runs, scratch ngspice decks of the block alone at the named corners that were not kept in the project. "Corner closure" marks a run that belongs to the closure of corners and mismatch, which has not been made yet.
+The last column names the test or run that covers each case. Figures in rows 20 and 21 come from block runs, scratch ngspice decks of the block alone at the named corners that were not kept in the project. "Corner closure" marks a run that belongs to the closure of corners and mismatch, which has not been made yet.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The last column names the test or run that covers each case. Figures in rows 13 
      - Units of 870 um2 and op-amps of 90 dB CMRR give 70.0 dB at 3 sigma.
      - moderate
      - Units of at least 1600 um2 and op-amps of at least 100 dB CMRR at 60 Hz.
-     - cmrr_60hz with twenty samples at every corner, from two transients of each sample (signoff run).
+     - cmrr_60hz with twenty samples at every corner, by .ac at each sample's settled state (signoff run).
    * - 9
      - A half-cell source in both electrode models makes the offset common mode, so out_dc and main_tone test no offset.
      - moderate
@@ -77,17 +77,52 @@ The last column names the test or run that covers each case. Figures in rows 13 
      - The datasheet states the output range at each setting from a recorded run.
      - Not built yet: the output-range run belongs to corner closure and is listed in signoff/pending.
    * - 13
+     - ngspice finds no operating point of the whole chain at tt and ss_cold, so the small-signal benches gave no figure there, and a 1e5 s pseudo-transient at ss_cold is still far from the servo's settled state.
+     - serious
+     - Every bench that needs the servo's state carries one block typed out by benches/settle.py: a held search, a 5000 s release transient whose window means must be stationary, and an inductive hold of the end state with the servo op-amp's hold current nulled (doc/failures.rst). At ss_cold the release does not settle and Newton fails even held, so the small-signal rows stay pending there with a 'tool:' reason. In-band stand-ins with the servo pinned at its held state run at every corner under their own names.
+     - Every small-signal row at tt and ff_hot and the pinned_* rows at every corner (signoff run). The settling checks in each bench print an error and no figure when they fail.
+   * - 14
+     - The kit's card gives 3.55 percent um / sqrt(W L) of resistor mismatch, twice what case 8 used, so 1604 um2 units give 70.2 dB of CMRR at 3 sigma from the resistors alone.
+     - serious
+     - Units of at least 6000 um2, terminals in metal with equal contacts, wiring under 0.02 percent of a unit. Open: ina_rnet still has 1604 um2 units, to be resized with its layout.
+     - cmrr_60hz, twenty samples at every corner (signoff run).
+   * - 15
+     - out_dc was ten times the servo inputs' difference with ref held, which left out the servo op-amp's own offset.
+     - moderate
+     - The dc bench reads out minus vref at each sample's settled state, at both offset signs, so the servo op-amp's offset and both stacks' leakage are in it.
+     - out_dc, twenty samples at every corner (signoff run).
+   * - 16
+     - Only the dc bench ran the negative electrode offset, which puts ref at 1.05 V and A3's + input at its highest.
+     - moderate
+     - The tran and thd benches run both signs and give the worse one as the figure.
+     - main_tone and thd at every corner (signoff run), with tone_gain_pos, tone_gain_neg, thd_pos_db and thd_neg_db printed.
+   * - 17
+     - The CMRR transients read a drifting servo, read its release kick as signal, and left samples with no figure out of the worst.
+     - moderate
+     - CMRR by .ac at 60 Hz at each sample's settled state. A sample that gives no figure fails the row.
+     - cmrr_60hz (signoff run).
+   * - 18
+     - An upward gain change moves the output by twice the low-pass op-amp's offset times the gain ratio less one, 0.28 V at 3 sigma from setting 10 to 1000, for the servo's recovery time.
+     - moderate
+     - A recorded code-step run at tt is to state the excursion and recovery in the datasheet.
+     - Not built yet: the code-step run belongs to corner closure and is listed in signoff/pending.
+   * - 19
+     - The stability bench simulates a hand copy of the INA, which would go on simulating the schematic once the INA is drawn.
+     - minor
+     - Benches are to instantiate cells by name only. Open: the probed copies of ina, pga, lpf and servo stay in the stability bench until the INA is drawn.
+     - stability at every corner (signoff run).
+   * - 20
      - The n-well of every pseudo-resistor pair sits about 0.75 V above the substrate, a reverse-biased junction that the kit's four-terminal PFET model leaves out. At ff_hot a stack of 2 Tohm would drop about 1 V for 1 pA of total leakage, and the well capacitance loads the first pairs at 10 Hz.
      - serious
      - Every well in servo_net carries the kit's nwell-to-substrate junction with its drawn area (42 um2) and perimeter (48 um). At ff_hot it leaks 124 fA and adds 25.5 fF per well. Because a lvt pair measures only 3.85 Gohm at ff_hot, the stacks are 16 pairs behind a 1/10 sense divider, so the leakage drop is 61 mV on each stack and cancels between the two to within the channel mismatch.
-     - Block runs of servo_net at tt and ff_hot with gmin 1e-18 and 1e-19 S. The thd and out_dc rows include the junctions; out_dc at tt and ss_cold is listed in signoff/pending.
-   * - 14
+     - Block runs of servo_net at tt and ff_hot with gmin 1e-18 and 1e-19 S. The thd and out_dc rows include the junctions; out_dc at ss_cold is listed in signoff/pending.
+   * - 21
      - The gain stage's 4 pF input gate on the string tap puts a pole near the loop's crossover at setting 50, where the tap sees about 320 kohm, and a stability run at setting 1000 alone would not show it.
      - serious
      - A 1.5 pF MIM from the stage output to its inverting input gives phase lead. Block runs of the gain stage alone gave at least 58 degrees at every setting and corner (least at setting 10, ss_cold). The stability bench breaks the gain stage's loop at all five settings, besides every other op-amp loop and the servo loop.
-     - stability at every corner (signoff run), listed in signoff/pending at tt and ss_cold where the operating point does not converge.
-   * - 15
-     - The whole chain has no DC operating point in ngspice at tt and ss_cold. The pseudo-resistor stacks in the servo loop stall Newton, gmin and source stepping, and ngspice reports the end of a 10 us pseudo-transient instead, which is far from the servo's equilibrium.
+     - stability at every corner (signoff run), listed in signoff/pending at ss_cold where no settled servo state is simulated.
+   * - 22
+     - The fold sinks of every op-amp, degenerated by 0.25 V, run out of drain voltage at ss_cold (Vds 50 mV against a Vdsat of 93 mV in A1), so the NMOS cascodes' flicker noise reaches the output. The pinned noise at ss_cold was 3.81 uVrms against 1.35 at tt (`signoff sim` of the pinned bench before the fix), with the cascodes of A1 and A2 the largest contributors.
      - serious
-     - Found in the first runs. The transient benches hold the servo at the operating point only and bisect its output until the chip output sits at vref, and the CMRR is taken from two transients. The small-signal benches refuse any operating point that does not balance the servo, centre the output and stay put for 200 us. A robust operating point for the small-signal benches is open.
-     - doc/failures.rst; the check in every small-signal bench; signoff/pending.
+     - The degeneration drop is 0.15 V (60 kohm at 2.5 uA, and 150 kohm for the 1 uA reference and pbias sinks so that the mirrors keep their ratios), which leaves every sink 60 mV above Vdsat at ss_cold in a scratch run of the held state.
+     - pinned_noise_in at ss_cold and noise_in at tt and ff_hot (signoff run).

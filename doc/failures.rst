@@ -16,13 +16,20 @@ Three pseudo-transient routes were tried at tt and setting 1000 and recorded her
 2. The same for 300 s with .ic on p, m and ref: the output ended at the 1.5 V rail with p and m at 1.22 V, for the same reason.
 3. optran from .ic on all 476 nodes of the held operating point: again at the rail, although a uic transient from the same state stays put for 2 s. The internal body nodes of the BSIM4 devices take no .ic, and their microsecond glitch at the start is not resolved by optran's fixed step.
 
-What works is a transient from the held state. Every bench that needs the servo's state carries one shared block, typed out by benches/settle.py. ref, p and m are held by 100 S conductances (p and m at vref minus 30 mV), and ref is searched (secant steps once the output is off the rails) until the output sits within 1 mV of vref. The holds are released at the first time step of a 5000 s transient with no signal, ten stack time constants at tt. The state is accepted as stationary when the means of out and ref over the last two 1000 s windows agree within 0.5 mV, and those of p and m within 0.1 mV. The output carries about 0.2 mV rms of numerical jitter in this transient, which a window mean removes. Finally ref, p and m are held at those means through 1e24 H inductors, and m is moved by secant steps until the servo op-amp's output carries under 20 nA of hold current, so that its inputs balance as in the free circuit. This operating point converges by gmin stepping, and it must lie within 2 mV of the transient's mean output. The inductors are open at every frequency analysed (6e18 ohm at 1 uHz against 6e12 ohm for a stack at tt) and carry no noise. Any check that fails prints an error and no figure.
+What works is a transient from the held state. Every bench that needs the servo's state carries one shared block, typed out by benches/settle.py. ref, p and m are held by 100 S conductances (p and m at vref minus 30 mV), and ref is searched (secant steps once the output is off the rails) until the output sits within 1 mV of vref. The holds are released at the first time step of a 5000 s transient with no signal, ten stack time constants at tt. The state is accepted as stationary when the means of out and ref over the last two 1000 s windows agree within 1 mV, and those of p and m within 0.1 mV. The output carries about 0.2 mV rms of numerical jitter in this transient, and its 1000 s means wander by up to 0.6 mV (mismatch sample 20 at tt in a `signoff sim` of the cmrr bench on commit 14978ac, which failed a first limit of 0.5 mV), because ngspice's current tolerance is far above the stacks' femtoampere currents and the integrating capacitors sum the error. A tighter abstol (1e-15 A) stops the transient's own operating point at a well diode. The 1 mV limit over 1000 s is still ten times tighter in rate than 1 mV over 100 s. Finally ref, p and m are held at those means through 1e24 H inductors, and m is moved by secant steps until the servo op-amp's output carries under 20 nA of hold current, so that its inputs balance as in the free circuit. This operating point converges by gmin stepping, and it must lie within 2 mV of the transient's mean output. The inductors are open at every frequency analysed (6e18 ohm at 1 uHz against 6e12 ohm for a stack at tt) and carry no noise. Any check that fails prints an error and no figure.
+
+Where no settled state can be simulated, the pinned bench stands in under its own rows (pinned_gain_10 to pinned_noise_in): the in-band gains, response and noise with ref, p and m still held by their conductances, so that the servo's corner and noise are left out. At tt and ff_hot both are measured, and they differ most at setting 1000, where the servo still acts at 10 Hz (999.5 pinned against 992.6 settled at tt, 999.1 against 1013.9 at ff_hot, single-bench `signoff sim` runs of commit 14978ac).
 
 At ff_hot the ac figures from this state (gain_g1000 1013.9, highpass_1000 0.7267 Hz, passband 0.405 dB, stopband 16.96 dB, `signoff sim` of the ac bench at ff_hot on the working tree of commit 043d7e6) equal those of ngspice's own converged operating point in the CI run of commit 35b0bb6. At ss_cold the release does not settle: after 5000 s the output means still move by 21.8 mV between windows and p and m by 2.1 mV (`signoff sim` of the noise and ac benches at ss_cold, same tree), because a stack there is near 3e15 ohm and the servo's time constant near 1e5 s. Newton fails at ss_cold even with ref, p and m held, so the inductive hold cannot be used there either. The small-signal rows at ss_cold stay in signoff/pending with a reason that starts with 'tool:'.
 
 The tone benches (tran, tran_settings, thd) use the held search alone and start their 1.2 s transients from the held state, since the servo moves far less than the tone in that time at every corner. At ss_cold the held operating point needs a 10 ms pseudo-transient with the holds in place, which lets the bias start (it takes 44 us there, startup row of the CI run of commit 35b0bb6).
 
 Earlier forms of these benches, replaced by the above: the small-signal benches took ngspice's operating point and refused it unless the servo balanced and nothing moved for 200 us, which left them without a figure at tt and ss_cold. The CMRR came from two transients of each sample, in which the servo op-amp's offset kicked ref on release (a CMRR of 37.9 dB at tt in the CI run of commit 99e0eb6 came from such runs). The dc bench freed p and m with ref held and read ten times their difference, which left out the servo op-amp's own offset.
+
+Fold sinks at ss_cold
+---------------------
+
+The pinned noise bench gave 3.81 uVrms at ss_cold against 1.35 at tt (`signoff sim` of the pinned bench before commit 14978ac). Its noise list put the NMOS cascodes of A1 and A2 first, by flicker noise. The fold sinks, degenerated by 0.25 V, had run out of drain voltage at ss_cold (Vds 50 mV against a Vdsat of 93 mV in A1), so the cascodes' sources no longer saw a high impedance. The fold node follows the PTAT ncas bias and can't simply rise, because at ff_hot the second cascode already has only 30 to 100 mV above Vdsat under the output stage's gate. The degeneration is now 0.15 V (60 kohm at 2.5 uA, with the reference and pbias sinks at 150 kohm so that the mirrors keep their ratios), which leaves every sink 60 mV above Vdsat at ss_cold. The pinned noise at ss_cold is 1.46 uVrms, and at tt the settled noise moved from 1.35 to 1.37 uVrms. The top mirror loads sit at their Vdsat at ss_cold, which the op-amp common-mode sweep at ss_cold still has to look at.
 
 Servo corner with a plain stack
 -------------------------------
