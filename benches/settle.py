@@ -99,10 +99,11 @@ end
 RELEASE = """\
 * release the holds and let the servo settle
 save {out} {ref} {p} {m} {vref}
-tran 1u 5000 0 10
-* The output carries about 0.2 mV rms of numerical jitter from the transient's
-* tolerances, and its 1000 s means wander by up to about 0.6 mV, so the last two 1000 s
-* windows are compared by their means against 1 mV.
+tran 1u 5000 0 2
+* The servo's capacitors sum the transient's current errors, so ref wanders by a few
+* microvolts and the output by a fraction of a millivolt. Steps of at most 2 s keep the
+* 1000 s means of the output within about 0.2 mV, where 10 s steps let them wander by more
+* than 1 mV in one mismatch sample; the last two windows are compared against 1 mV.
 meas tran settle_out1 avg v({out}) from=3000 to=4000
 meas tran settle_out2 avg v({out}) from=4000 to=5000
 meas tran settle_ref1 avg v({ref}) from=3000 to=4000

@@ -78,7 +78,7 @@ The project needs ngspice, the sky130A PDK under `$PDK_ROOT` and `signoff`, the 
 | Path | Content |
 |---|---|
 | cells/ | one subcircuit a file: the leaf cells bias, opamp, ina_rnet, pga_net, gain_decode, lpf_net, servo_net, the blocks ina, pga, lpf, servo and the top bodia |
-| benches/ | ngspice decks, one a bench, and the channel fixture that every bench uses |
+| benches/ | ngspice decks, one a bench, the channel fixture that every bench uses, and settle.py, which types out the servo-state block that the decks share |
 | bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | tests of the measurements, and the planted fault |
