@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff pending sim clean
+.PHONY: test pytest signoff pending sim records recovery codestep range gmin crossings clean
 
 test: pytest signoff
 
@@ -20,6 +20,28 @@ pending:
 
 sim:
 	$(SIGNOFF) sim signoff/bodia.toml tran --corner tt
+
+# runs too long for CI, recorded in doc/records.rst; each leaves its logs in build/records
+records: recovery codestep range gmin crossings
+
+recovery:
+	$(SIGNOFF) sim runs/records.toml recovery --corner tt --at tstop=2e4 --out build/records/recovery_tt
+	$(SIGNOFF) sim runs/records.toml recovery --corner ss_cold --at tstop=3e6 --out build/records/recovery_ss_cold
+
+codestep:
+	$(SIGNOFF) sim runs/records.toml codestep --corner tt --out build/records/codestep
+
+range:
+	$(SIGNOFF) sim runs/records.toml range --corner ss_cold --out build/records/range
+
+# the whole chain at the crossings of the specification's ranges
+crossings:
+	$(SIGNOFF) sim runs/records.toml startup decode tran ac --corner ff_low,sf,fs,ss_cold_rc_low,ff_hot_rc_high --out build/records/crossings
+
+# the servo's rows at ff_hot with gmin at the benches' 1e-18 S and tenfold lower
+gmin:
+	$(SIGNOFF) sim signoff/bodia.toml ac dc --corner ff_hot --out build/records/gmin_18
+	$(SIGNOFF) sim signoff/bodia.toml ac dc --corner ff_hot -D gmin=1e-19 --out build/records/gmin_19
 
 clean:
 	rm -rf build

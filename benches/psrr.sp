@@ -7,14 +7,16 @@ vdd vdd 0 dc {vdd} ac 0
 vsig sig body dc 0 ac 1
 x1 vdd 0 sig body out 0 0 vdd channel vos={vos_el} cm=0
 
-.param settle_guess={-10*vos_el}
+.param settle_guess={-10*vos_el} settle_time=5000
 * begin settle x1
 * settled servo state, typed out by benches/settle.py
 * Newton fails on the chain with the pseudo-resistor stacks free (doc/failures.rst). ref, p
-* and m are held by conductances while ref is bisected to centre the output, released for a
-* long transient, and the end state, once stationary, is held through 1e24 H inductors,
-* which are open at every analysed frequency and carry no noise.
+* and m are held by conductances while ref is searched to centre the output, released for a
+* transient of settle_time seconds (set by the deck), and the end state, once stationary,
+* is held through 1e24 H inductors, which are open at every analysed frequency and carry no
+* noise.
 .param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=-30000 settle_mu=-30000
+.csparam settle_time={settle_time}
 bsettle_ref x1.xdut.ref 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.ref) - ({vref + settle_guess + settle_ru*1e-6}))
 bsettle_p x1.xdut.xservo.p 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.xservo.p) - ({vref + settle_pu*1e-6}))
 bsettle_m x1.xdut.xservo.m 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref + settle_mu*1e-6}))
@@ -87,27 +89,32 @@ end
 
 * release the holds and let the servo settle
 save out x1.xdut.ref x1.xdut.xservo.p x1.xdut.xservo.m x1.vref
-tran 1u 5000 0 2
+let settle_w0 = settle_time - 2000
+let settle_w1 = settle_time - 1000
+set settle_w0 = "$&settle_w0"
+set settle_w1 = "$&settle_w1"
+set settle_w2 = "$&settle_time"
+tran 1u $settle_w2 0 2
 * The servo's capacitors sum the transient's current errors, so ref wanders by a few
 * microvolts and the output by a fraction of a millivolt. Steps of at most 2 s keep the
 * 1000 s means of the output within about 0.2 mV, where 10 s steps let them wander by more
 * than 1 mV in one mismatch sample; the last two windows are compared against 1 mV.
-meas tran settle_out1 avg v(out) from=3000 to=4000
-meas tran settle_out2 avg v(out) from=4000 to=5000
-meas tran settle_ref1 avg v(x1.xdut.ref) from=3000 to=4000
-meas tran settle_ref2 avg v(x1.xdut.ref) from=4000 to=5000
-meas tran settle_p1 avg v(x1.xdut.xservo.p) from=3000 to=4000
-meas tran settle_p2 avg v(x1.xdut.xservo.p) from=4000 to=5000
-meas tran settle_m1 avg v(x1.xdut.xservo.m) from=3000 to=4000
-meas tran settle_m2 avg v(x1.xdut.xservo.m) from=4000 to=5000
-meas tran settle_vref2 avg v(x1.vref) from=4000 to=5000
+meas tran settle_out1 avg v(out) from=$settle_w0 to=$settle_w1
+meas tran settle_out2 avg v(out) from=$settle_w1 to=$settle_w2
+meas tran settle_ref1 avg v(x1.xdut.ref) from=$settle_w0 to=$settle_w1
+meas tran settle_ref2 avg v(x1.xdut.ref) from=$settle_w1 to=$settle_w2
+meas tran settle_p1 avg v(x1.xdut.xservo.p) from=$settle_w0 to=$settle_w1
+meas tran settle_p2 avg v(x1.xdut.xservo.p) from=$settle_w1 to=$settle_w2
+meas tran settle_m1 avg v(x1.xdut.xservo.m) from=$settle_w0 to=$settle_w1
+meas tran settle_m2 avg v(x1.xdut.xservo.m) from=$settle_w1 to=$settle_w2
+meas tran settle_vref2 avg v(x1.vref) from=$settle_w1 to=$settle_w2
 let settle_drift = abs(settle_out2 - settle_out1)
 if abs(settle_ref2 - settle_ref1) > settle_drift
   let settle_drift = abs(settle_ref2 - settle_ref1)
 end
 echo "settle: out and ref means move by $&settle_drift V between the last two 1000 s windows"
 if settle_drift > 1m
-  echo "Error: servo not settled after 5000 s, out or ref means move by $&settle_drift V"
+  echo "Error: servo not settled after $settle_w2 s, out or ref means move by $&settle_drift V"
   quit
 end
 
@@ -120,7 +127,7 @@ if abs(settle_m2 - settle_m1) > settle_creep
 end
 echo "settle: p and m means move by $&settle_creep V between the last two 1000 s windows"
 if settle_creep > 100u
-  echo "Error: servo inputs not settled after 5000 s, p or m means move by $&settle_creep V"
+  echo "Error: servo inputs not settled after $settle_w2 s, p or m means move by $&settle_creep V"
   quit
 end
 let settle_out = settle_out2

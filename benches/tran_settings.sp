@@ -13,14 +13,16 @@ vsel2 gsel2 0 {code2*vdd}
 vsig sig body dc 0 sin(0 {amp} 10)
 x1 vdd 0 sig body out gsel0 gsel1 gsel2 channel vos={vos_el}
 
-.param settle_guess={-10*vos_el}
+.param settle_guess={-10*vos_el} settle_time=5000
 * begin settle x1
 * settled servo state, typed out by benches/settle.py
 * Newton fails on the chain with the pseudo-resistor stacks free (doc/failures.rst). ref, p
-* and m are held by conductances while ref is bisected to centre the output, released for a
-* long transient, and the end state, once stationary, is held through 1e24 H inductors,
-* which are open at every analysed frequency and carry no noise.
+* and m are held by conductances while ref is searched to centre the output, released for a
+* transient of settle_time seconds (set by the deck), and the end state, once stationary,
+* is held through 1e24 H inductors, which are open at every analysed frequency and carry no
+* noise.
 .param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=-30000 settle_mu=-30000
+.csparam settle_time={settle_time}
 bsettle_ref x1.xdut.ref 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.ref) - ({vref + settle_guess + settle_ru*1e-6}))
 bsettle_p x1.xdut.xservo.p 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.xservo.p) - ({vref + settle_pu*1e-6}))
 bsettle_m x1.xdut.xservo.m 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref + settle_mu*1e-6}))

@@ -8,8 +8,8 @@ SPEC = importlib.util.spec_from_file_location("settle", ROOT / "benches" / "sett
 settle = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(settle)
 
-SETTLED = ("ac", "noise", "psrr", "cmrr", "dc", "stability", "supply")
-HELD = ("tran", "tran_settings", "thd")
+SETTLED = ("ac", "noise", "psrr", "cmrr", "dc", "stability", "supply", "codestep")
+HELD = ("tran", "tran_settings", "thd", "pinned", "range")
 
 
 @pytest.mark.parametrize("bench", SETTLED + HELD)

@@ -1,0 +1,135 @@
+bodia output range at the five settings, both offset signs, output overdriven to 1.6 Vpp
+.include include/blocks.spice
+
+.param vdd=1.8 vref=0.75 ibias=1u rel_s=1k rel_p=51k cel_p=47n vcm_pk=0.05 vos_el=0.03 cload=10p
+
+* gain pins, tone and offset sign follow the run; the interference is off
+.param code0=0 code1=0 code2=0 amp=80m vsign=1
+vsel0 gsel0 0 {code0*vdd}
+vsel1 gsel1 0 {code1*vdd}
+vsel2 gsel2 0 {code2*vdd}
+vdd vdd 0 {vdd}
+vsig sig body dc 0 sin(0 {amp} 10)
+x1 vdd 0 sig body out gsel0 gsel1 gsel2 channel vos={vsign*vos_el} cm=0
+
+.param settle_guess={-10*vsign*vos_el} settle_time=5000
+* begin settle x1
+* settled servo state, typed out by benches/settle.py
+* Newton fails on the chain with the pseudo-resistor stacks free (doc/failures.rst). ref, p
+* and m are held by conductances while ref is searched to centre the output, released for a
+* transient of settle_time seconds (set by the deck), and the end state, once stationary,
+* is held through 1e24 H inductors, which are open at every analysed frequency and carry no
+* noise.
+.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=-30000 settle_mu=-30000
+.csparam settle_time={settle_time}
+bsettle_ref x1.xdut.ref 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.ref) - ({vref + settle_guess + settle_ru*1e-6}))
+bsettle_p x1.xdut.xservo.p 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.xservo.p) - ({vref + settle_pu*1e-6}))
+bsettle_m x1.xdut.xservo.m 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.xservo.m) - ({vref + settle_mu*1e-6}))
+lsettle_ref x1.xdut.ref settle_ref1 1e24
+rsettle_ref settle_ref1 settle_ref2 {settle_lhold}
+vsettle_ref settle_ref2 0 {vref + settle_guess + settle_ru*1e-6}
+lsettle_p x1.xdut.xservo.p settle_p1 1e24
+rsettle_p settle_p1 settle_p2 {settle_lhold}
+vsettle_p settle_p2 0 {vref + settle_pu*1e-6}
+lsettle_m x1.xdut.xservo.m settle_m1 1e24
+rsettle_m settle_m1 settle_m2 {settle_lhold}
+vsettle_m settle_m2 0 {vref + settle_mu*1e-6}
+* end settle
+
+.control
+set num_threads=1
+foreach sign 1 -1
+  alterparam vsign = $sign
+  foreach setting 10 50 100 500 1000
+    if $setting = 10
+      alterparam code0 = 0
+      alterparam code1 = 0
+      alterparam code2 = 0
+    end
+    if $setting = 50
+      alterparam code0 = 1
+    end
+    if $setting = 100
+      alterparam code0 = 0
+      alterparam code1 = 1
+    end
+    if $setting = 500
+      alterparam code0 = 1
+    end
+    if $setting = 1000
+      alterparam code0 = 0
+      alterparam code1 = 0
+      alterparam code2 = 1
+    end
+    let amp = 0.8 / $setting
+    alterparam amp = $&amp
+    * begin held x1
+    * settled servo state, typed out by benches/settle.py
+    * ngspice forgets optran on reset, so it is given again after each one
+    alterparam settle_hold = 1
+    alterparam settle_lhold = 1e30
+    alterparam settle_pu = -30000
+    alterparam settle_mu = -30000
+
+    * search the held ref, in uV from the guess, until the output sits at vref: secant
+    * steps once the output is off the rails, halving the bracket while it is on them
+    set settle_lo = -150000
+    set settle_hi = 150000
+    set settle_trial = 0
+    set settle_have = 0
+    foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+      alterparam settle_ru = $settle_trial
+      reset
+      optran 1 1 1 10u 10m 0
+      op
+      let settle_err = v(out) - v(x1.vref)
+      let settle_base = v(x1.xdut.ref) - $settle_trial * 1u
+      set settle_base = "$&settle_base"
+      if abs(settle_err) < 1m
+        break
+      end
+      if settle_err > 0
+        set settle_lo = $settle_trial
+      else
+        set settle_hi = $settle_trial
+      end
+      let settle_next = ($settle_lo + $settle_hi) / 2
+      if abs(settle_err) < 0.3
+        if $settle_have = 1
+          let settle_next = $settle_trial - settle_err * ($settle_trial - $settle_tp) / (settle_err - $settle_ep)
+        else
+          let settle_next = $settle_trial + settle_err * 1e4
+        end
+        set settle_tp = $settle_trial
+        set settle_ep = "$&settle_err"
+        set settle_have = 1
+      end
+      if settle_next <= $settle_lo
+        let settle_next = ($settle_lo + $settle_hi) / 2
+      end
+      if settle_next >= $settle_hi
+        let settle_next = ($settle_lo + $settle_hi) / 2
+      end
+      set settle_trial = "$&settle_next"
+    end
+    if abs(settle_err) > 5m
+      echo "Error: no held state with the output at vref, $&settle_err V off"
+      quit
+    end
+    * end held
+
+    save out
+    tran 100u 1.2 0 100u
+    meas tran high max v(out) from=0.9 to=1.2
+    meas tran low min v(out) from=0.9 to=1.2
+    if $sign > 0
+      echo "high_pos_g$setting = $&high"
+      echo "low_pos_g$setting = $&low"
+    else
+      echo "high_neg_g$setting = $&high"
+      echo "low_neg_g$setting = $&low"
+    end
+  end
+end
+.endc
+.end
