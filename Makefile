@@ -36,7 +36,7 @@ range:
 
 # the whole chain at the crossings of the specification's ranges
 crossings:
-	$(SIGNOFF) sim runs/records.toml startup decode tran ac --corner ff_low,sf,fs,ss_cold_rc_low,ff_hot_rc_high --out build/records/crossings
+	$(SIGNOFF) sim runs/records.toml startup decode tran ac pinned --corner ff_low,sf,fs,ss_cold_rc_low,ff_hot_rc_high --out build/records/crossings
 
 # the servo's rows at ff_hot with gmin at the benches' 1e-18 S and tenfold lower
 gmin:

@@ -1,4 +1,4 @@
-bodia output range at the five settings, both offset signs, output overdriven to 1.6 Vpp
+bodia output range at the five settings, both offset signs, output driven to 1.6 Vpp
 .include include/blocks.spice
 
 .param vdd=1.8 vref=0.75 ibias=1u rel_s=1k rel_p=51k cel_p=47n vcm_pk=0.05 vos_el=0.03 cload=10p
@@ -118,16 +118,13 @@ foreach sign 1 -1
     end
     * end held
 
-    save out
+    save out sig body
     tran 100u 1.2 0 100u
-    meas tran high max v(out) from=0.9 to=1.2
-    meas tran low min v(out) from=0.9 to=1.2
+    let source = v(sig) - v(body)
     if $sign > 0
-      echo "high_pos_g$setting = $&high"
-      echo "low_pos_g$setting = $&low"
+      wrdata range_pos_g{$setting}.txt source v(out)
     else
-      echo "high_neg_g$setting = $&high"
-      echo "low_neg_g$setting = $&low"
+      wrdata range_neg_g{$setting}.txt source v(out)
     end
   end
 end

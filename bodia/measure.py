@@ -131,3 +131,27 @@ def farthest(values, nominal):
     if not values or not all(math.isfinite(v) for v in values) or nominal == 0:
         raise MeasureError("no finite figure to pick from")
     return max(values, key=lambda v: abs(v / nominal - 1))
+
+
+def linear_range(source, output, gain, fit_span, tolerance):
+    """Output levels between which the output follows its source within tolerance.
+
+    The straight line out = offset + slope * source is fitted where the nominal output swing
+    (gain * source) stays within fit_span; the range is the lowest and highest fitted output
+    at which the output is still within tolerance of the line.
+    """
+    source = np.asarray(source, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if source.size != output.size or source.size < 8:
+        raise MeasureError("range needs matching source and output arrays")
+    middle = np.abs(gain * source) <= fit_span
+    if np.count_nonzero(middle) < 8:
+        raise MeasureError("too few points near the middle of the swing to fit the gain")
+    slope, offset = np.polyfit(source[middle], output[middle], 1)
+    if not 0.5 < slope / gain < 1.5:
+        raise MeasureError(f"the output follows its source with gain {slope:g}, not near {gain:g}")
+    line = offset + slope * source
+    good = np.abs(output - line) <= tolerance
+    if not np.any(good & middle):
+        raise MeasureError("the output does not follow its source even near the middle")
+    return float(np.min(line[good])), float(np.max(line[good]))

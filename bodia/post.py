@@ -71,7 +71,25 @@ def tran_settings():
     return figures
 
 
-BENCHES = {"noise": noise, "cmrr": cmrr, "psrr": psrr, "thd": thd, "tran": tran, "tran_settings": tran_settings}
+def range_():
+    figures = {}
+    for setting in SETTINGS:
+        lows, highs = [], []
+        for sign in SIGNS:
+            time, source, _, output = measure.read_columns(_path(f"range_{sign}_g{setting}.txt"), 4)
+            # the last three cycles, after the servo's release
+            late = time >= time[-1] - 0.3
+            low, high = measure.linear_range(source[late], output[late], setting, 0.25, 0.01)
+            figures[f"low_{sign}_g{setting}"] = low
+            figures[f"high_{sign}_g{setting}"] = high
+            lows.append(low)
+            highs.append(high)
+        figures[f"low_g{setting}"] = measure.worst(lows, "max")
+        figures[f"high_g{setting}"] = measure.worst(highs, "min")
+    return figures
+
+
+BENCHES = {"noise": noise, "cmrr": cmrr, "psrr": psrr, "thd": thd, "tran": tran, "tran_settings": tran_settings, "range": range_}
 
 
 def main(argv):

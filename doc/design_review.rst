@@ -30,12 +30,12 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - After power-up, an electrode step or a gain change the output stays clipped for minutes at tt and hours at ss_cold, and no bench that starts from the operating point sees it.
      - serious
      - Recovery is to be stated in the datasheet from a recorded run. A fast-settle switch is the first mode planned beyond the specification.
-     - Not built yet: the power-up recovery target belongs to corner closure and is listed in signoff/pending.
+     - make recovery (doc/records.rst): 1912 s at tt. The run at ss_cold is in doc/records.rst.
    * - 4
      - ngspice's default gmin of 1e-12 S exceeds a stack's 1e-15 S at ss_cold and sets the servo's operating point.
      - serious
      - Every simulation runs with gmin 1e-18 S. Each pair's well is tied to its midpoint.
-     - gmin in signoff/bodia.toml. The tenfold gmin run of highpass_1000 and out_dc belongs to corner closure and is listed in signoff/pending.
+     - gmin in signoff/bodia.toml. make gmin (doc/records.rst): at ff_hot the servo corner and every out_dc sample moved by under 0.4 percent. At ss_cold no settled state can be simulated at either gmin.
    * - 5
      - At ff_hot a pfet_01v8 junction leaks thousands of times the channel's zero-bias current, so leakage would set the corner and the output offset.
      - serious
@@ -75,7 +75,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - At setting 10 the gain stage is a follower, and a 1 Vpp output needs 1.25 V at a PMOS input, out of range at 1.71 V. No row covers it.
      - moderate
      - The datasheet states the output range at each setting from a recorded run.
-     - Not built yet: the output-range run belongs to corner closure and is listed in signoff/pending.
+     - make range at ss_cold (doc/records.rst).
    * - 13
      - ngspice finds no operating point of the whole chain at tt and ss_cold, so the small-signal benches gave no figure there, and a 1e5 s pseudo-transient at ss_cold is still far from the servo's settled state.
      - serious
@@ -105,7 +105,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - An upward gain change moves the output by twice the low-pass op-amp's offset times the gain ratio less one, 0.28 V at 3 sigma from setting 10 to 1000, for the servo's recovery time.
      - moderate
      - A recorded code-step run at tt is to state the excursion and recovery in the datasheet.
-     - Not built yet: the code-step run belongs to corner closure and is listed in signoff/pending.
+     - make codestep at tt over twenty samples (doc/records.rst): excursions of 0.12 to 0.81 V, so the output reaches a rail in 12 samples, and recovery within 10 mV in 80 to 303 s.
    * - 19
      - The stability bench simulates a hand copy of the INA, which would go on simulating the schematic once the INA is drawn.
      - minor

@@ -192,6 +192,55 @@ def test_farthest_keeps_sign_of_deviation():
         measure.farthest([1000.0, float("nan")], 1000.0)
 
 
+def _clipped_tone(gain, low, high, offset=0.75):
+    time = np.arange(0, 1.2, 1e-4)
+    source = 0.8 / gain * np.sin(2 * np.pi * 10 * time)
+    output = np.clip(offset + gain * source, low, high)
+    return time, source, output
+
+
+def test_linear_range_finds_clip_levels():
+    time, source, output = _clipped_tone(100, 0.3, 1.2)
+    low, high = measure.linear_range(source, output, 100, 0.25, 0.01)
+    assert low == pytest.approx(0.29, abs=0.005)
+    assert high == pytest.approx(1.21, abs=0.005)
+
+
+def test_linear_range_fits_gain_error_and_offset():
+    time, source, output = _clipped_tone(1000, 0.1, 1.4, offset=0.76)
+    output = 0.76 + 0.99 * (output - 0.76)
+    low, high = measure.linear_range(source, output, 1000, 0.25, 0.01)
+    assert low == pytest.approx(0.76 + 0.99 * (0.1 - 0.76) - 0.01, abs=0.005)
+    assert high == pytest.approx(0.76 + 0.99 * (1.4 - 0.76) + 0.01, abs=0.005)
+
+
+def test_linear_range_without_a_linear_middle_fails():
+    source = np.linspace(-1e-3, 1e-3, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.linear_range(source, np.full_like(source, 1.5), 1000, 0.25, 0.01)
+
+
+@pytest.mark.parametrize("narrow", ["pos", "neg"])
+def test_post_range_takes_the_narrower_sign(tmp_path, narrow):
+    for setting in (10, 50, 100, 500, 1000):
+        for sign in ("pos", "neg"):
+            high = 1.1 if sign == narrow else 1.3
+            time, source, output = _clipped_tone(setting, 0.2, high)
+            np.savetxt(tmp_path / f"range_{sign}_g{setting}.txt", np.column_stack([time, source, time, output]))
+    result = _post("range", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = _figures(result.stdout)
+    assert figures["high_g100"] == pytest.approx(1.11, abs=0.005)
+    assert figures[f"high_{narrow}_g10"] == pytest.approx(1.11, abs=0.005)
+    assert figures["low_g1000"] == pytest.approx(0.19, abs=0.005)
+
+
+def test_post_range_missing_setting_fails(tmp_path):
+    time, source, output = _clipped_tone(10, 0.2, 1.3)
+    np.savetxt(tmp_path / "range_pos_g10.txt", np.column_stack([time, source, time, output]))
+    assert _post("range", tmp_path).returncode == 1
+
+
 def test_post_missing_file_fails(tmp_path):
     result = _post("thd", tmp_path)
     assert result.returncode == 1

@@ -1,0 +1,90 @@
+Recorded runs
+=============
+
+These runs are too long for CI. Each is a make target that calls `signoff sim` on runs/records.toml (or on signoff/bodia.toml for the gmin run), and each figure below names the tree it was run on. The records configuration carries the specification's three corners and the crossings of its ranges, and its rows gate nothing. Failures are kept here as found.
+
+Power-up recovery
+-----------------
+
+`make recovery` ramps the supply from 0 V in 1 ms, with vref present from the start, at setting 1000 with +30 mV of electrode offset and no interference, and reads the time after which the output stays within 0.25 V of vref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Recovery
+     - Run
+   * - tt
+     - 1912 s (the output sits at the 0 V rail until the servo has moved ref from 0.75 V to 0.45 V through its stacks)
+     - `signoff sim runs/records.toml recovery --corner tt --at tstop=2e4` on the tree of commit f45a614
+   * - ss_cold
+     - RECOVERY_SS
+     - RECOVERY_SS_RUN
+
+The servo slews at the stacks' own rate, so recovery from power-up takes about half an hour at tt. A fast-settle mode, the first mode planned beyond the specification, is what would shorten it.
+
+Gain-code step
+--------------
+
+`make codestep` settles the chain at setting 10 (20000 s, because the servo's time constant is near 5000 s there at tt), then raises g2 at t = 10 s and follows the output for 1000 s, over the twenty mismatch samples at tt.
+
+The largest output excursion from vref after the step ranged from 0.116 V to 0.809 V over the samples. In 12 of 20 samples it exceeded 0.5 V, so the output ran into a rail, which the records row codestep_excursion (at most 0.5 V) reports as missed. The output came back within 10 mV of its value at 1000 s between 80 s and 303 s after the step. The excursion is the low-pass op-amp's offset times the change in gain stage gain, about twice the 0.28 V that the plan estimated at 3 sigma. Run: `signoff sim runs/records.toml codestep --corner tt` on the tree of commit f45a614.
+
+Output range
+------------
+
+`make range` drives the output towards 1.6 Vpp at 10 Hz at each setting and both offset signs at ss_cold, starting from the held servo state, and fits the output to its source over the middle of the swing. The range is where the output stays within 10 mV of that line, over the last three cycles, and the narrower sign is given.
+
+RANGE_TABLE
+
+Tenfold gmin
+------------
+
+`make gmin` runs the ac and dc benches at ff_hot with gmin at 1e-18 S, as in CI, and at 1e-19 S. The servo corner at setting 1000 was 0.72671 Hz at both (ac bench, `signoff sim signoff/bodia.toml ac --corner ff_hot -D gmin=1e-19` on the tree of commit f45a614, against 0.7267 Hz in the CI-form run of commit 04d33ba). The worst out_dc of the twenty samples moved from 33.135 mV to 33.125 mV, and no sample above 5 mV moved by more than 0.34 percent (dc bench, same two runs). Both stay well within the 10 percent that the plan allows. At ss_cold the run is not possible, because no settled servo state can be simulated there at either gmin.
+
+Crossings
+---------
+
+`make crossings` runs the bias start-up, the decoder, the main tone transient, the settled ac bench and the pinned stand-in at the crossings of the specification's ranges: ff at 1.71 V and 70 C (ff_low), the skewed processes sf and fs at 1.8 V and 27 C, and ss_cold and ff_hot with resistors and capacitors at the other extreme (ss_cold_rc_low, ff_hot_rc_high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start-up
+     - Decoder errors
+     - main_tone, worse sign
+     - Settled ac: gain at 1000, passband, stopband, servo corner
+     - Pinned: gain at 1000, passband, stopband, noise
+   * - ff_low
+     - 28.3 us
+     - 0
+     - 1013.8
+     - 1013.9, 0.405 dB, 16.96 dB, 0.727 Hz
+     - 999.1, 0.045 dB, 16.96 dB, 1.48 uVrms
+   * - sf
+     - 34.9 us
+     - 0
+     - 992.5
+     - no figure: the settling transient's own operating point fails at sf (Newton fails with the servo held, and ngspice's transient fallback stops at "timestep too small"), although the same held operating point converges in an op command and in the tone transient
+     - 999.1, 0.115 dB, 20.82 dB, 1.36 uVrms
+   * - fs
+     - 31.7 us
+     - 0
+     - 1007.3
+     - 1007.6, 0.236 dB, 20.82 dB, 0.244 Hz
+     - 999.5, 0.115 dB, 20.82 dB, 1.38 uVrms
+   * - ss_cold_rc_low
+     - 34.5 us
+     - 0
+     - 992.8
+     - no figure: no settled servo state, as at ss_cold
+     - 999.3, 0.028 dB, 15.19 dB, 1.41 uVrms
+   * - ff_hot_rc_high
+     - 33.6 us
+     - 0
+     - 1012.0
+     - 1012.2, 0.510 dB, 26.07 dB, 0.572 Hz
+     - 999.4, 0.397 dB, 26.07 dB, 1.37 uVrms
+
+Every figure is within the specification's limits where one was measured. The ac bench gave no figure at sf and ss_cold_rc_low, and both stay listed in signoff/pending under crossing_runs. The lowest stopband, 15.19 dB with the servo pinned at ss_cold_rc_low, is where the low-pass pole is highest. Runs: `signoff sim runs/records.toml startup decode tran ac` at the five crossing corners on the tree of commit f45a614, and the pinned bench at the same corners on the tree of commit COMMIT_PINNED (the settling transient then starting with 100 us steps, which does not touch the pinned bench).

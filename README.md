@@ -39,27 +39,32 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 
 ## Results
 
-The figures below come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 35b0bb6 (2026-12-24), every block simulated from its SPICE netlist (no layout extracted yet). A dash means that the bench gave no figure at that corner, because ngspice finds no operating point of the whole chain there (see doc/failures.rst). Every row that is not met at every corner stands in `signoff/pending`.
+The figures below come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it) on commit COMMIT (2026-12-24), every block simulated from its SPICE netlist (no layout extracted yet). Every small-signal figure is taken at the servo's settled state: a held search, a 5000 s release transient shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold no settled state can be simulated, so those rows have no figure there (a dash) and stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows stand in for them: the in-band figures with the servo held at its held state, at every corner. Every row that is not met at every corner stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| main_settings_typ, worst tone gain error of five settings | 2 % | 0.77 % | | | met |
-| main_tone, tone gain at setting 1000 | 980 to 1020 | 992.3 | 990.3 | 1013.8 | met |
-| thd, 1 Vpp at 10 Hz, setting 100 | -50 dB | -97.0 dB | -94.1 dB | -84.8 dB | met |
-| supply current, 1.8 V, 27 C | 110 uA | 76.8 uA | | | met |
-| startup, bias settling after the supply ramp | 100 us | 37.4 us | 44.0 us | 29.9 us | met |
+| gain_10 / 50 / 100 / 500 / 1000 at 10 Hz | 2 % | 9.998 / 49.97 / 99.91 / 498.1 / 992.6 | - | 9.998 / 50.02 / 100.12 / 503.6 / 1013.9 | pending (ss_cold) |
+| passband, 2 to 70 Hz | 1 dB | 0.114 dB | - | 0.405 dB | pending (ss_cold) |
+| stopband, 500 Hz | 12 dB | 20.77 dB | - | 16.96 dB | pending (ss_cold) |
+| highpass_1000 | 1 Hz | 0.0033 Hz | - | 0.727 Hz | pending (ss_cold) |
+| noise_in, 0.5 to 100 Hz | 3 uVrms | 1.37 uVrms | - | 1.58 uVrms | pending (ss_cold) |
+| cmrr_60hz, worst of 20 samples | 70 dB | 74.3 dB | - | 72.8 dB | pending (ss_cold) |
+| out_dc, worst of 20 samples, both signs | 0.25 V | 0.024 V | - | 0.033 V | pending (ss_cold) |
+| stability, least phase margin | 45 deg | 65.7 deg (A3) | - | 68.5 deg (A3) | pending (ss_cold) |
+| thd, 1 Vpp at 10 Hz, setting 100, worse sign | -50 dB | -100.0 dB | -97.9 dB | -82.7 dB | met |
+| main_tone, setting 1000, worse sign | 980 to 1020 | 992.6 | 992.0 | 1013.8 | met |
+| main_settings_typ, worst of five settings | 2 % | 0.74 % | | | met |
+| supply current, 1.8 V, 27 C | 110 uA | 76.9 uA | | | met |
+| startup, bias settling after the supply ramp | 100 us | 31.4 us | 38.4 us | 28.2 us | met |
 | decode, errors over eight codes | 0 | 0 | 0 | 0 | met |
-| cmrr_60hz, worst of 20 samples | 70 dB | 73.8 dB (19 of 20) | 71.9 dB | 75.6 dB (14 of 20) | pending |
-| out_dc, worst of 20 samples | 0.25 V | 0.013 V (12 of 20) | - | 0.026 V | pending |
-| gain_10 / 50 / 100 / 500 / 1000 at 10 Hz | 2 % | - | - | 9.998 / 50.02 / 100.12 / 503.6 / 1013.9 | pending |
-| passband, 2 to 70 Hz | 1 dB | - | - | 0.41 dB | pending |
-| stopband, 500 Hz | 12 dB | - | - | 16.96 dB | pending |
-| highpass_1000 | 1 Hz | - | - | 0.727 Hz | pending |
-| noise_in, 0.5 to 100 Hz | 3 uVrms | - | - | 1.41 uVrms | pending |
-| stability, least phase margin | 45 deg | - | - | 67.3 deg | pending |
+| noise_in_stretch | 2 uVrms | 1.37 uVrms | | | met (stretch) |
+| psrr_60hz_stretch | 70 dB | 87.9 dB | | | met (stretch) |
+| pinned_gain_10 / 50 / 100 / 500 / 1000 | 2 % | 9.998 / 49.99 / 99.98 / 499.8 / 999.5 | 9.999 / 49.99 / 100.11 / 499.7 / 1000.7 | 9.996 / 49.98 / 99.96 / 499.7 / 999.1 | met |
+| pinned_passband / pinned_stopband | 1 dB / 12 dB | 0.115 / 20.82 dB | 0.260 / 24.26 dB | 0.045 / 16.96 dB | met |
+| pinned_noise_in, without the servo's share | 3 uVrms | 1.37 uVrms | 1.46 uVrms | 1.48 uVrms | met |
 | model_agreement, logic, flow rows | | not built | | | pending |
 
-A sample count in parentheses means that the other samples gave no figure (their output clipped, or their stacks did not settle). The five transient tone gains at tt are 9.996, 49.96, 99.89, 498.0 and 992.3, so the gain rows would be met at tt by the transient, but the rows are judged on the ac bench. The stretch rows (2 uVrms of noise and 70 dB of PSRR at tt) have no figure at tt yet.
+The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. The whole run took 20 minutes on 8 cores and 99 CPU-minutes. Runs too long for CI (power-up recovery, the gain-code step, the output range, a tenfold-lower gmin and the crossings of the specification's ranges) are `make` targets recorded in doc/records.rst.
 
 ## Tools and running
 
@@ -70,6 +75,7 @@ The project needs ngspice, the sky130A PDK under `$PDK_ROOT` and `signoff`, the 
 | `make test` | Python tests, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make sim` | the main transient at tt, with its figures |
 | `signoff sim signoff/bodia.toml BENCH --corner tt` | one bench at one corner |
+| `make records` | the runs outside CI (`make recovery`, `codestep`, `range`, `gmin`, `crossings`), through runs/records.toml |
 
 `.ci/run` installs the Python packages, checks that the tools are there and calls `make test`.
 
@@ -81,5 +87,6 @@ The project needs ngspice, the sky130A PDK under `$PDK_ROOT` and `signoff`, the 
 | benches/ | ngspice decks, one a bench, the channel fixture that every bench uses, and settle.py, which types out the servo-state block that the decks share |
 | bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD) |
 | signoff/ | the locked limits, the configuration and the pending list |
+| runs/ | the configuration of the runs outside CI, with the crossing corners |
 | tests/ | tests of the measurements, and the planted fault |
-| doc/ | the design review table and the design failures |
+| doc/ | the design review table, the design failures and the recorded runs |
