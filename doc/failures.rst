@@ -16,7 +16,7 @@ Three pseudo-transient routes were tried at tt and setting 1000 and recorded her
 2. The same for 300 s with .ic on p, m and ref: the output ended at the 1.5 V rail with p and m at 1.22 V, for the same reason.
 3. optran from .ic on all 476 nodes of the held operating point: again at the rail, although a uic transient from the same state stays put for 2 s. The internal body nodes of the BSIM4 devices take no .ic, and their microsecond glitch at the start is not resolved by optran's fixed step.
 
-What works is a transient from the held state. Every bench that needs the servo's state carries one shared block, typed out by benches/settle.py. ref, p and m are held by 100 S conductances (p and m at vref minus 30 mV), and ref is searched (secant steps once the output is off the rails) until the output sits within 1 mV of vref. The holds are released at the first time step of a transient of 5000 s with no signal, ten stack time constants at tt (20000 s in the code-step run, which settles at setting 10, where the servo's time constant is near 5000 s). The transient's print step is 100 us, because ngspice sizes its own operating-point fallback from it. The state is accepted as stationary when the means of out and ref over the last two 1000 s windows agree within 1 mV, and those of p and m within 0.1 mV. The servo's capacitors sum the transient's current errors, because ngspice's current tolerance is far above the stacks' femtoampere currents, so ref wanders by microvolts and the output by a fraction of a millivolt. With steps of up to 10 s the window means wandered by up to 1.16 mV (dc bench, mismatch sample 20 at tt, in the CI-form run of commit 3dff50b), and a first limit of 0.5 mV failed on sample 20 of the cmrr bench as well. With steps of up to 2 s they move by at most 0.42 mV over the forty settling runs of the dc and cmrr benches at tt. A tighter abstol (1e-15 A) stops the transient's own operating point at a well diode. The 1 mV limit over 1000 s is ten times tighter in rate than 1 mV over 100 s. Finally ref, p and m are held at those means through 1e24 H inductors, and m is moved by up to five secant steps until the servo op-amp's output carries under 20 nA of hold current, so that its inputs balance as in the free circuit; more than 0.5 uA is an error. This operating point converges by gmin stepping, and it must lie within 2 mV of the transient's mean output. The inductors are open at every frequency analysed (6e18 ohm at 1 uHz against 6e12 ohm for a stack at tt) and carry no noise. Any check that fails prints an error and no figure.
+What works is a transient from the held state. Every bench that needs the servo's state carries one shared block, typed out by benches/settle.py. ref, p and m are held by 100 S conductances (p and m at vref minus 30 mV), and ref is searched (secant steps once the output is off the rails) until the output sits within 1 mV of vref. The holds are released at the first time step of a transient of 5000 s with no signal, ten stack time constants at tt (20000 s in the code-step run, which settles at setting 10, where the servo's time constant is near 5000 s). The state is accepted as stationary when the means of out and ref over the last two 1000 s windows agree within 1 mV, and those of p and m within 0.1 mV. The servo's capacitors sum the transient's current errors, because ngspice's current tolerance is far above the stacks' femtoampere currents, so ref wanders by microvolts and the output by a fraction of a millivolt. With steps of up to 10 s the window means wandered by up to 1.16 mV (dc bench, mismatch sample 20 at tt, in the CI-form run of commit 3dff50b), and a first limit of 0.5 mV failed on sample 20 of the cmrr bench as well. With steps of up to 2 s they move by at most 0.42 mV over the forty settling runs of the dc and cmrr benches at tt. A tighter abstol (1e-15 A) stops the transient's own operating point at a well diode. The 1 mV limit over 1000 s is ten times tighter in rate than 1 mV over 100 s. Finally ref, p and m are held at those means through 1e24 H inductors, and m is moved by up to five secant steps until the servo op-amp's output carries under 20 nA of hold current, so that its inputs balance as in the free circuit; more than 0.5 uA is an error. This operating point converges by gmin stepping, and it must lie within 2 mV of the transient's mean output. The inductors are open at every frequency analysed (6e18 ohm at 1 uHz against 6e12 ohm for a stack at tt) and carry no noise. Any check that fails prints an error and no figure.
 
 Where no settled state can be simulated, the pinned bench stands in under its own rows (pinned_gain_10 to pinned_noise_in): the in-band gains, response and noise with ref, p and m still held by their conductances, so that the servo's corner and noise are left out. At tt and ff_hot both are measured, and they differ most at setting 1000, where the servo still acts at 10 Hz (999.5 pinned against 992.6 settled at tt, 999.1 against 1013.9 at ff_hot, single-bench `signoff sim` runs of commit 14978ac).
 

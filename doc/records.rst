@@ -87,4 +87,4 @@ Crossings
      - 1012.2, 0.510 dB, 26.07 dB, 0.572 Hz
      - 999.4, 0.397 dB, 26.07 dB, 1.37 uVrms
 
-Every figure is within the specification's limits where one was measured. The ac bench gave no figure at sf and ss_cold_rc_low, and both stay listed in signoff/pending under crossing_runs. The lowest stopband, 15.19 dB with the servo pinned at ss_cold_rc_low, is where the low-pass pole is highest. Runs: `signoff sim runs/records.toml startup decode tran ac` at the five crossing corners on the tree of commit f45a614, and the pinned bench at the same corners on the tree of commit COMMIT_PINNED (the settling transient then starting with 100 us steps, which does not touch the pinned bench).
+Every figure is within the specification's limits where one was measured. The ac bench gave no figure at sf and ss_cold_rc_low, and both stay listed in signoff/pending under crossing_runs. The lowest stopband, 15.19 dB with the servo pinned at ss_cold_rc_low, is where the low-pass pole is highest. Runs: `signoff sim runs/records.toml startup decode tran ac` at the five crossing corners on the tree of commit f45a614, and the pinned bench at the same corners on the tree of commit 04eda05.
