@@ -202,7 +202,7 @@ foreach setting 1000 10 50 100 500
   set settle_w0 = "$&settle_w0"
   set settle_w1 = "$&settle_w1"
   set settle_w2 = "$&settle_time"
-  tran 100u $settle_w2 0 2
+  tran 1u $settle_w2 0 2
   * The servo's capacitors sum the transient's current errors, so ref wanders by a few
   * microvolts and the output by a fraction of a millivolt. Steps of at most 2 s keep the
   * 1000 s means of the output within about 0.2 mV, where 10 s steps let them wander by more

@@ -133,24 +133,30 @@ def farthest(values, nominal):
     return max(values, key=lambda v: abs(v / nominal - 1))
 
 
-def linear_range(source, output, gain, fit_span, tolerance):
-    """Output levels between which the output follows its source within tolerance.
+def linear_range(time, source, output, f0, gain, fit_span, tolerance):
+    """Output levels between which the output follows a sine at f0 within tolerance.
 
-    The straight line out = offset + slope * source is fitted where the nominal output swing
-    (gain * source) stays within fit_span; the range is the lowest and highest fitted output
-    at which the output is still within tolerance of the line.
+    The sine (with its offset and phase) is fitted to the output where it stays within
+    fit_span of its median, away from any clipping; the range is the lowest and highest
+    fitted output at which the output is still within tolerance of it. Its amplitude must be
+    near gain times the source's, or the output is not following its source.
     """
+    time = np.asarray(time, dtype=float)
     source = np.asarray(source, dtype=float)
     output = np.asarray(output, dtype=float)
-    if source.size != output.size or source.size < 8:
-        raise MeasureError("range needs matching source and output arrays")
-    middle = np.abs(gain * source) <= fit_span
+    if not (time.size == source.size == output.size) or time.size < 8:
+        raise MeasureError("range needs matching time, source and output arrays")
+    phase = 2 * np.pi * f0 * time
+    basis = np.column_stack([np.ones_like(time), np.sin(phase), np.cos(phase)])
+    source_fit = np.linalg.lstsq(basis, source, rcond=None)[0]
+    middle = np.abs(output - np.median(output)) <= fit_span
     if np.count_nonzero(middle) < 8:
-        raise MeasureError("too few points near the middle of the swing to fit the gain")
-    slope, offset = np.polyfit(source[middle], output[middle], 1)
-    if not 0.5 < slope / gain < 1.5:
-        raise MeasureError(f"the output follows its source with gain {slope:g}, not near {gain:g}")
-    line = offset + slope * source
+        raise MeasureError("too few points near the middle of the swing to fit the sine")
+    fit = np.linalg.lstsq(basis[middle], output[middle], rcond=None)[0]
+    ratio = np.hypot(fit[1], fit[2]) / (gain * np.hypot(source_fit[1], source_fit[2]))
+    if not 0.5 < ratio < 1.5:
+        raise MeasureError(f"the output follows its source at {ratio:g} times the nominal gain")
+    line = basis @ fit
     good = np.abs(output - line) <= tolerance
     if not np.any(good & middle):
         raise MeasureError("the output does not follow its source even near the middle")

@@ -79,7 +79,7 @@ def range_():
             time, source, _, output = measure.read_columns(_path(f"range_{sign}_g{setting}.txt"), 4)
             # the last three cycles, after the servo's release
             late = time >= time[-1] - 0.3
-            low, high = measure.linear_range(source[late], output[late], setting, 0.25, 0.01)
+            low, high = measure.linear_range(time[late], source[late], output[late], 10.0, setting, 0.25, 0.01)
             figures[f"low_{sign}_g{setting}"] = low
             figures[f"high_{sign}_g{setting}"] = high
             lows.append(low)

@@ -75,7 +75,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - At setting 10 the gain stage is a follower, and a 1 Vpp output needs 1.25 V at a PMOS input, out of range at 1.71 V. No row covers it.
      - moderate
      - The datasheet states the output range at each setting from a recorded run.
-     - make range at ss_cold (doc/records.rst).
+     - make range at ss_cold (doc/records.rst): the output follows from 0 V to about 1.51 V at every setting, except at setting 10 with +30 mV of offset, where it stops at 0.90 V.
    * - 13
      - ngspice finds no operating point of the whole chain at tt and ss_cold, so the small-signal benches gave no figure there, and a 1e5 s pseudo-transient at ss_cold is still far from the servo's settled state.
      - serious

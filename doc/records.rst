@@ -35,7 +35,29 @@ Output range
 
 `make range` drives the output towards 1.6 Vpp at 10 Hz at each setting and both offset signs at ss_cold, starting from the held servo state, and fits the output to its source over the middle of the swing. The range is where the output stays within 10 mV of that line, over the last three cycles, and the narrower sign is given.
 
-RANGE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Low, V (+30 mV / -30 mV)
+     - High, V (+30 mV / -30 mV)
+   * - 10
+     - -0.010 / -0.010
+     - 0.901 / 1.494
+   * - 50
+     - -0.010 / -0.009
+     - 1.507 / 1.507
+   * - 100
+     - -0.010 / -0.009
+     - 1.506 / 1.506
+   * - 500
+     - -0.010 / -0.010
+     - 1.507 / 1.507
+   * - 1000
+     - -0.010 / -0.009
+     - 1.509 / 1.508
+
+A low end below 0 V means that the output followed the fitted sine to within 10 mV all the way down to the 0 V rail, and the high ends near 1.51 V are where it meets its upper limit, about 0.2 V under the 1.71 V supply. At setting 10 with the positive offset the output stops following at 0.90 V. There the gain stage is a follower, so an output of 0.90 V puts its input, the INA output, at 0.60 V with ref at 0.45 V. Which stage limits there has not been looked at yet. At setting 10 the usable output range at ss_cold is therefore 0 to 0.90 V, 0.15 V above vref on the high side. Run: `signoff sim runs/records.toml range --corner ss_cold` on the tree of commit 8d21c40, with the post script of the next commit, which fits a sine in place of a straight line, because the low-pass lags the source by about 5 degrees at 10 Hz.
 
 Tenfold gmin
 ------------

@@ -192,32 +192,38 @@ def test_farthest_keeps_sign_of_deviation():
         measure.farthest([1000.0, float("nan")], 1000.0)
 
 
-def _clipped_tone(gain, low, high, offset=0.75):
+def _clipped_tone(gain, low, high, offset=0.75, lag=0.0):
     time = np.arange(0, 1.2, 1e-4)
     source = 0.8 / gain * np.sin(2 * np.pi * 10 * time)
-    output = np.clip(offset + gain * source, low, high)
+    output = np.clip(offset + 0.8 * np.sin(2 * np.pi * 10 * time - lag), low, high)
     return time, source, output
 
 
 def test_linear_range_finds_clip_levels():
     time, source, output = _clipped_tone(100, 0.3, 1.2)
-    low, high = measure.linear_range(source, output, 100, 0.25, 0.01)
+    low, high = measure.linear_range(time, source, output, 10.0, 100, 0.25, 0.01)
     assert low == pytest.approx(0.29, abs=0.005)
     assert high == pytest.approx(1.21, abs=0.005)
 
 
-def test_linear_range_fits_gain_error_and_offset():
-    time, source, output = _clipped_tone(1000, 0.1, 1.4, offset=0.76)
+def test_linear_range_fits_gain_error_offset_and_lag():
+    time, source, output = _clipped_tone(1000, 0.1, 1.4, offset=0.76, lag=0.1)
     output = 0.76 + 0.99 * (output - 0.76)
-    low, high = measure.linear_range(source, output, 1000, 0.25, 0.01)
+    low, high = measure.linear_range(time, source, output, 10.0, 1000, 0.25, 0.01)
     assert low == pytest.approx(0.76 + 0.99 * (0.1 - 0.76) - 0.01, abs=0.005)
     assert high == pytest.approx(0.76 + 0.99 * (1.4 - 0.76) + 0.01, abs=0.005)
 
 
 def test_linear_range_without_a_linear_middle_fails():
-    source = np.linspace(-1e-3, 1e-3, 100)
+    time, source, output = _clipped_tone(1000, 0.1, 1.4)
     with pytest.raises(measure.MeasureError):
-        measure.linear_range(source, np.full_like(source, 1.5), 1000, 0.25, 0.01)
+        measure.linear_range(time, source, np.full_like(source, 1.5), 10.0, 1000, 0.25, 0.01)
+
+
+def test_linear_range_catches_a_factor_of_two_in_gain():
+    time, source, output = _clipped_tone(100, 0.1, 1.4)
+    with pytest.raises(measure.MeasureError):
+        measure.linear_range(time, source, output, 10.0, 200, 0.25, 0.01)
 
 
 @pytest.mark.parametrize("narrow", ["pos", "neg"])
