@@ -20,7 +20,7 @@ What works is a transient from the held state. Every bench that needs the servo'
 
 Where no settled state can be simulated, the pinned bench stands in under its own rows (pinned_gain_10 to pinned_noise_in): the in-band gains, response and noise with ref, p and m still held by their conductances, so that the servo's corner and noise are left out. At tt and ff_hot both are measured, and they differ most at setting 1000, where the servo still acts at 10 Hz (999.5 pinned against 992.6 settled at tt, 999.1 against 1013.9 at ff_hot, single-bench `signoff sim` runs of commit 14978ac).
 
-The settling transient was once given a print step of 100 us in place of 1 us, in an attempt to let its own operating point converge at the sf crossing. It did not help there, and in the CI-form run of commit 8d21c40 the stability bench's settling run at setting 500 at tt then ran for over 20 minutes, against about a minute before, so the run was stopped and the step put back to 1 us.
+The settling transient was once given a print step of 100 us in place of 1 us, in an attempt to let its own operating point converge at the sf crossing. It did not help there, and in the CI-form run of commit 8d21c40 the stability bench at tt then ran for over 20 minutes, most of it in the settling transient at setting 500, so the run was stopped and the step put back to 1 us.
 
 At ff_hot the ac figures from this state (gain_g1000 1013.9, highpass_1000 0.7267 Hz, passband 0.405 dB, stopband 16.96 dB, `signoff sim` of the ac bench at ff_hot on the working tree of commit 043d7e6) equal those of ngspice's own converged operating point in the CI run of commit 35b0bb6. At ss_cold the release does not settle: after 5000 s the output means still move by 21.8 mV between windows and p and m by 2.1 mV (`signoff sim` of the noise and ac benches at ss_cold, same tree), because a stack there is near 3e15 ohm and the servo's time constant near 1e5 s. Newton fails at ss_cold even with ref, p and m held, so the inductive hold cannot be used there either. The small-signal rows at ss_cold stay in signoff/pending with a reason that starts with 'tool:'.
 

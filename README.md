@@ -39,7 +39,7 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 
 ## Results
 
-The figures below come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it) on commit COMMIT (2026-12-24), every block simulated from its SPICE netlist (no layout extracted yet). Every small-signal figure is taken at the servo's settled state: a held search, a 5000 s release transient shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold no settled state can be simulated, so those rows have no figure there (a dash) and stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows stand in for them: the in-band figures with the servo held at its held state, at every corner. Every row that is not met at every corner stands in `signoff/pending`.
+The figures below come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it) on commit cec8492 (2026-12-24), every block simulated from its SPICE netlist (no layout extracted yet). Every small-signal figure is taken at the servo's settled state: a held search, a 5000 s release transient shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold no settled state can be simulated, so those rows have no figure there (a dash) and stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows stand in for them: the in-band figures with the servo held at its held state, at every corner. Every row that is not met at every corner stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The figures below come from `signoff run signoff/bodia.toml` in CI's own form (`
 | pinned_noise_in, without the servo's share | 3 uVrms | 1.37 uVrms | 1.46 uVrms | 1.48 uVrms | met |
 | model_agreement, logic, flow rows | | not built | | | pending |
 
-The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. The whole run took 20 minutes on 8 cores and 99 CPU-minutes. Runs too long for CI (power-up recovery, the gain-code step, the output range, a tenfold-lower gmin and the crossings of the specification's ranges) are `make` targets recorded in doc/records.rst.
+The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. The whole CI run took 15 minutes on 8 cores and 81 CPU-minutes, with one core busy with a recorded run. Runs too long for CI (power-up recovery, the gain-code step, the output range, a tenfold-lower gmin and the crossings of the specification's ranges) are `make` targets recorded in doc/records.rst.
 
 ## Tools and running
 
