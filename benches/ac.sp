@@ -66,7 +66,7 @@ foreach setting 10 50 100 500 1000
   end
   * begin settle x1
   * settled servo state, typed out by benches/settle.py
-  * ngspice forgets optran on reset, so it is given again after each one
+  * optran is given again after each reset, so that the fallback never depends on what reset keeps
   alterparam settle_hold = 1
   alterparam settle_lhold = 1e30
   alterparam settle_pu = -30000
@@ -127,9 +127,9 @@ foreach setting 10 50 100 500 1000
   set settle_w2 = "$&settle_time"
   tran 1u $settle_w2 0 2
   * The servo's capacitors sum the transient's current errors, so ref wanders by a few
-  * microvolts and the output by a fraction of a millivolt. Steps of at most 2 s keep the
-  * 1000 s means of the output within about 0.2 mV, where 10 s steps let them wander by more
-  * than 1 mV in one mismatch sample; the last two windows are compared against 1 mV.
+  * microvolts and the output by a fraction of a millivolt. With steps of at most 2 s the
+  * 1000 s means of the output moved by at most 0.42 mV over forty mismatch runs at tt, where
+  * 10 s steps let one wander by 1.16 mV; the last two windows are compared against 1 mV.
   meas tran settle_out1 avg v(out) from=$settle_w0 to=$settle_w1
   meas tran settle_out2 avg v(out) from=$settle_w1 to=$settle_w2
   meas tran settle_ref1 avg v(x1.xdut.ref) from=$settle_w0 to=$settle_w1

@@ -40,7 +40,7 @@ foreach sign 1 -1
   alterparam vsign = $sign
   * begin held x1
   * settled servo state, typed out by benches/settle.py
-  * ngspice forgets optran on reset, so it is given again after each one
+  * optran is given again after each reset, so that the fallback never depends on what reset keeps
   alterparam settle_hold = 1
   alterparam settle_lhold = 1e30
   alterparam settle_pu = -30000
