@@ -108,6 +108,7 @@ cw_out out 0 30f
 * noise.
 .param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=-30000 settle_mu=-30000
 .csparam settle_time={settle_time}
+.csparam settle_target={vref + settle_guess}
 bsettle_ref ref 0 i={settle_hold} * (time <= 0) * 100 * (v(ref) - ({vref + settle_guess + settle_ru*1e-6}))
 bsettle_p xservo.p 0 i={settle_hold} * (time <= 0) * 100 * (v(xservo.p) - ({vref + settle_pu*1e-6}))
 bsettle_m xservo.m 0 i={settle_hold} * (time <= 0) * 100 * (v(xservo.m) - ({vref + settle_mu*1e-6}))
@@ -194,6 +195,28 @@ foreach setting 1000 10 50 100 500
     echo "Error: no held state with the output at vref, $&settle_err V off"
     quit
   end
+
+  * move m until the servo op-amp's output carries no hold current, so that nothing kicks ref
+  * when the holds are released
+  let settle_hold_i = 100 * (v(ref) - settle_target - $settle_trial * 1u)
+  set settle_ma = -30000
+  set settle_ia = "$&settle_hold_i"
+  set settle_mb = -29999
+  foreach settle_k 1 2 3 4 5
+    alterparam settle_mu = $settle_mb
+    reset
+    optran 1 1 1 10u 10m 0
+    op
+    let settle_hold_i = 100 * (v(ref) - settle_target - $settle_trial * 1u)
+    if abs(settle_hold_i) < 20n
+      break
+    end
+    let settle_mc = $settle_mb + ($settle_mb - $settle_ma) * settle_hold_i / ($settle_ia - settle_hold_i)
+    set settle_ia = "$&settle_hold_i"
+    set settle_ma = $settle_mb
+    set settle_mb = "$&settle_mc"
+  end
+  echo "settle: held state carries $&settle_hold_i A of hold current at ref"
 
   * release the holds and let the servo settle
   save out ref xservo.p xservo.m vref

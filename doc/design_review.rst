@@ -84,7 +84,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 14
      - The kit's card gives 3.55 percent um / sqrt(W L) of resistor mismatch, twice what case 8 used, so 1604 um2 units give 70.2 dB of CMRR at 3 sigma from the resistors alone.
      - serious
-     - Units of at least 6000 um2, terminals in metal with equal contacts, wiring under 0.02 percent of a unit. Open: ina_rnet still has 1604 um2 units, to be resized with its layout.
+     - ina_rnet units of 6016 um2 (w 11.1 um, l 542 um) at the same 15.9 kohm, dummies and order kept. Terminals in metal with equal contacts and wiring under 0.02 percent of a unit come with the layout, which is not drawn yet.
      - cmrr_60hz, twenty samples at every corner (signoff run).
    * - 15
      - out_dc was ten times the servo inputs' difference with ref held, which left out the servo op-amp's own offset.
