@@ -16,7 +16,7 @@ Three pseudo-transient routes were tried at tt and setting 1000 and recorded her
 2. The same for 300 s with .ic on p, m and ref: the output ended at the 1.5 V rail with p and m at 1.22 V, for the same reason.
 3. optran from .ic on all 476 nodes of the held operating point: again at the rail, although a uic transient from the same state stays put for 2 s. The internal body nodes of the BSIM4 devices take no .ic, and their microsecond glitch at the start is not resolved by optran's fixed step.
 
-What works is a transient from the held state. Every bench that needs the servo's state carries one shared block, typed out by benches/settle.py. ref, p and m are held by 100 S conductances (p and m at vref minus 30 mV), and ref is searched (secant steps once the output is off the rails) until the output sits within 1 mV of vref. The holds are released at the first time step of a transient of 5000 s with no signal, ten stack time constants at tt (20000 s in the code-step run, which settles at setting 10, where the servo's time constant is near 5000 s). The state is accepted as stationary when the means of out and ref over the last two 1000 s windows agree within 1 mV, and those of p and m within 0.1 mV. The servo's capacitors sum the transient's current errors, because ngspice's current tolerance is far above the stacks' femtoampere currents, so ref wanders by microvolts and the output by a fraction of a millivolt. With steps of up to 10 s the window means wandered by up to 1.16 mV (dc bench, mismatch sample 20 at tt, in the CI-form run of commit 3dff50b), and a first limit of 0.5 mV failed on sample 20 of the cmrr bench as well. With steps of up to 2 s they move by at most 0.42 mV over the forty settling runs of the dc and cmrr benches at tt. A tighter abstol (1e-15 A) stops the transient's own operating point at a well diode. The 1 mV limit over 1000 s is ten times tighter in rate than 1 mV over 100 s. Finally ref, p and m are held at those means through 1e24 H inductors, and m is moved by up to five secant steps until the servo op-amp's output carries under 20 nA of hold current, so that its inputs balance as in the free circuit; more than 0.5 uA is an error. This operating point converges by gmin stepping, and it must lie within 2 mV of the transient's mean output. The inductors are open at every frequency analysed (6e18 ohm at 1 uHz against 6e12 ohm for a stack at tt) and carry no noise. Any check that fails prints an error and no figure.
+What works is a transient from the held state. Every bench that needs the servo's state carries one shared block, typed out by benches/settle.py. ref, p and m are held by 100 S conductances (p and m at vref minus 30 mV), and ref is searched (secant steps once the output is off the rails) until the output sits within 1 mV of vref. m is then moved by secant steps until the servo op-amp's output carries under 20 nA of hold current (at most five steps), so that releasing the holds does not kick ref. The holds are released at the first time step of a transient of 5000 s with no signal, ten stack time constants at tt (20000 s in the code-step run, which settles at setting 10, where the servo's time constant is near 5000 s). The state is accepted as stationary when the means of out and ref over the last two 1000 s windows agree within 1 mV, and those of p and m within 0.1 mV. The servo's capacitors sum the transient's current errors, because ngspice's current tolerance is far above the stacks' femtoampere currents, so ref wanders by microvolts and the output by a fraction of a millivolt. With steps of up to 10 s the window means wandered by up to 1.16 mV (dc bench, mismatch sample 20 at tt, in the CI-form run of commit 3dff50b), and a first limit of 0.5 mV failed on sample 20 of the cmrr bench as well. With steps of up to 2 s they move by at most 0.42 mV over the forty settling runs of the dc and cmrr benches at tt. A tighter abstol (1e-15 A) stops the transient's own operating point at a well diode. The 1 mV limit over 1000 s is ten times tighter in rate than 1 mV over 100 s. Finally ref, p and m are held at those means through 1e24 H inductors, and m is moved by up to five secant steps until the servo op-amp's output carries under 20 nA of hold current, so that its inputs balance as in the free circuit; more than 0.5 uA is an error. This operating point converges by gmin stepping, and it must lie within 2 mV of the transient's mean output. The inductors are open at every frequency analysed (6e18 ohm at 1 uHz against 6e12 ohm for a stack at tt) and carry no noise. Any check that fails prints an error and no figure.
 
 Where no settled state can be simulated, the pinned bench stands in under its own rows (pinned_gain_10 to pinned_noise_in): the in-band gains, response and noise with ref, p and m still held by their conductances, so that the servo's corner and noise are left out. At tt and ff_hot both are measured, and they differ most at setting 1000, where the servo still acts at 10 Hz (999.5 pinned against 992.6 settled at tt, 999.1 against 1013.9 at ff_hot, single-bench `signoff sim` runs of commit 14978ac).
 
@@ -27,6 +27,11 @@ At ff_hot the ac figures from this state (gain_g1000 1013.9, highpass_1000 0.726
 The tone benches (tran, tran_settings, thd) use the held search alone and start their 1.2 s transients from the held state, since the servo moves far less than the tone in that time at every corner. At ss_cold the held operating point needs a 10 ms pseudo-transient with the holds in place, which lets the bias start (it takes 44 us there, startup row of the CI run of commit 35b0bb6).
 
 Earlier forms of these benches, replaced by the above: the small-signal benches took ngspice's operating point and refused it unless the servo balanced and nothing moved for 200 us, which left them without a figure at tt and ss_cold. The CMRR came from two transients of each sample, in which the servo op-amp's offset kicked ref on release (a CMRR of 37.9 dB at tt in the CI run of commit 99e0eb6 came from such runs). The dc bench freed p and m with ref held and read ten times their difference, which left out the servo op-amp's own offset.
+
+Release kick at ss_cold
+-----------------------
+
+With the ina_rnet units enlarged to 6016 um2, main_tone at ss_cold gave no figure in the CI-form run of commit 2ffa4d0: at the negative offset the output ran to the 0 V rail within 10 ms of the release of the held state. The held state had p and m at the same voltage, so the servo op-amp's output was held against its own offset, and on release the op-amp moved ref until its inputs balanced. The gain stage multiplied that step by 100. The held search now also moves m until the op-amp's output carries almost no hold current, which brought main_tone at ss_cold back to 992.07 and 992.02 for the two signs (`signoff sim` of the tran bench at ss_cold on commit 2374e7a). At ss_cold the secant steps leave up to 4.4 uA of hold current after five steps, which no longer moves the output out of range. The secant is not robust yet: in the CI-form run of commit 2374e7a it left 90 uA of hold current in mismatch sample 5 of the dc bench at tt, the release kicked ref, and the output means then moved 1.23 mV, so that sample gives no out_dc figure. A bracketed search on m, as on ref, is the next step.
 
 Fold sinks at ss_cold
 ---------------------

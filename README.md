@@ -39,7 +39,7 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 
 ## Results
 
-The figures below come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it) on commit cec8492 (2026-12-24), every block simulated from its SPICE netlist (no layout extracted yet). Every small-signal figure is taken at the servo's settled state: a held search, a 5000 s release transient shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold no settled state can be simulated, so those rows have no figure there (a dash) and stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows stand in for them: the in-band figures with the servo held at its held state, at every corner. Every row that is not met at every corner stands in `signoff/pending`.
+The figures below come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it) on commit 2374e7a (2026-12-24), every block simulated from its SPICE netlist (no layout extracted yet). Every small-signal figure is taken at the servo's settled state: a held search, a 5000 s release transient shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold no settled state can be simulated, so those rows have no figure there (a dash) and stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows stand in for them: the in-band figures with the servo held at its held state, at every corner. Every row that is not met at every corner stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -48,23 +48,23 @@ The figures below come from `signoff run signoff/bodia.toml` in CI's own form (`
 | stopband, 500 Hz | 12 dB | 20.77 dB | - | 16.96 dB | pending (ss_cold) |
 | highpass_1000 | 1 Hz | 0.0033 Hz | - | 0.727 Hz | pending (ss_cold) |
 | noise_in, 0.5 to 100 Hz | 3 uVrms | 1.37 uVrms | - | 1.58 uVrms | pending (ss_cold) |
-| cmrr_60hz, worst of 20 samples | 70 dB | 74.3 dB | - | 72.8 dB | pending (ss_cold) |
-| out_dc, worst of 20 samples, both signs | 0.25 V | 0.024 V | - | 0.033 V | pending (ss_cold) |
-| stability, least phase margin | 45 deg | 65.7 deg (A3) | - | 68.5 deg (A3) | pending (ss_cold) |
-| thd, 1 Vpp at 10 Hz, setting 100, worse sign | -50 dB | -100.0 dB | -97.9 dB | -82.7 dB | met |
+| cmrr_60hz, worst of 20 samples | 70 dB | 79.4 dB | - | 76.9 dB | pending (ss_cold) |
+| out_dc, worst of 20 samples, both signs | 0.25 V | 0.024 V (19 of 20) | - | 0.033 V | pending (ss_cold, and sample 5 at tt) |
+| stability, least phase margin | 45 deg | 64.8 deg (A3) | - | 67.8 deg (A3) | pending (ss_cold) |
+| thd, 1 Vpp at 10 Hz, setting 100, worse sign | -50 dB | -100.0 dB | -98.1 dB | -82.2 dB | met |
 | main_tone, setting 1000, worse sign | 980 to 1020 | 992.6 | 992.0 | 1013.8 | met |
 | main_settings_typ, worst of five settings | 2 % | 0.74 % | | | met |
 | supply current, 1.8 V, 27 C | 110 uA | 76.9 uA | | | met |
-| startup, bias settling after the supply ramp | 100 us | 31.4 us | 38.4 us | 28.2 us | met |
+| startup, bias settling after the supply ramp | 100 us | 31.4 us | 38.5 us | 28.1 us | met |
 | decode, errors over eight codes | 0 | 0 | 0 | 0 | met |
 | noise_in_stretch | 2 uVrms | 1.37 uVrms | | | met (stretch) |
 | psrr_60hz_stretch | 70 dB | 87.9 dB | | | met (stretch) |
-| pinned_gain_10 / 50 / 100 / 500 / 1000 | 2 % | 9.998 / 49.99 / 99.98 / 499.8 / 999.5 | 9.999 / 49.99 / 100.11 / 499.7 / 1000.7 | 9.996 / 49.98 / 99.96 / 499.7 / 999.1 | met |
+| pinned_gain_10 / 50 / 100 / 500 / 1000 | 2 % | 9.998 / 49.99 / 99.98 / 499.8 / 999.5 | 9.998 / 50.01 / 99.97 / 499.7 / 999.3 | 9.996 / 49.98 / 99.96 / 499.7 / 999.1 | met |
 | pinned_passband / pinned_stopband | 1 dB / 12 dB | 0.115 / 20.82 dB | 0.260 / 24.26 dB | 0.045 / 16.96 dB | met |
 | pinned_noise_in, without the servo's share | 3 uVrms | 1.37 uVrms | 1.46 uVrms | 1.48 uVrms | met |
 | model_agreement, logic, flow rows | | not built | | | pending |
 
-The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. The whole CI run took 15 minutes on 8 cores and 81 CPU-minutes, with one core busy with a recorded run. Runs too long for CI (power-up recovery, the gain-code step, the output range, a tenfold-lower gmin and the crossings of the specification's ranges) are `make` targets recorded in doc/records.rst.
+The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. The whole CI run took 20 minutes on 8 cores and 123 CPU-minutes, with one core busy with a recorded run. Runs too long for CI (power-up recovery, the gain-code step, the output range, a tenfold-lower gmin and the crossings of the specification's ranges) are `make` targets recorded in doc/records.rst.
 
 ## Tools and running
 
