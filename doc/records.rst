@@ -18,7 +18,7 @@ Power-up recovery
      - 1912 s (the output sits at the 0 V rail until the servo has moved ref from 0.75 V to 0.45 V through its stacks)
      - `signoff sim runs/records.toml recovery --corner tt --at tstop=2e4` on the tree of commit f45a614
    * - ss_cold
-     - not recorded: the run of 3e6 s started on the tree of commit f45a614 had not finished after more than an hour
+     - not recovered: after 3e6 s (35 days) the output was still 0.436 V from vref, in a run of 100 CPU-minutes on the tree of commit f45a614
      - `signoff sim runs/records.toml recovery --corner ss_cold --at tstop=3e6`
 
 The servo slews at the stacks' own rate, so recovery from power-up takes about half an hour at tt. A fast-settle mode, the first mode planned beyond the specification, is what would shorten it.
