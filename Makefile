@@ -1,22 +1,32 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff pending sim records recovery codestep range gmin crossings clean
+.PHONY: test pytest layout extract signoff pending sim records recovery codestep range gmin crossings clean
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn INA with the op-amp and bias block of its testbench, and doc/ina_layout.png
+layout:
+	$(PYTHON_EXE) layout/ina.py
+
+# the INA as Magic extracts it, which the whole chain's benches simulate
+extract: layout
+	$(SIGNOFF) extract signoff/ina.toml ina
+
+PENDING = echo "signoff/pending:"; grep -Ev '^[[:space:]]*(\#|$$)' signoff/pending || true
+
 # the pending list is printed whatever the verdict
-signoff:
+signoff: extract
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(PENDING); exit $$status
 
 pending:
-	@echo "signoff/pending:"
-	@grep -Ev '^[[:space:]]*(#|$$)' signoff/pending || true
+	@$(PENDING)
 
 sim:
 	$(SIGNOFF) sim signoff/bodia.toml tran --corner tt

@@ -20,6 +20,69 @@ NODES = {
     "top": {"ref": "ref", "p": "xservo.p", "m": "xservo.m", "out": "out", "vref": "vref"},
 }
 
+
+def hold_search(current, span):
+    steps = " ".join(str(k) for k in range(1, 31))
+    return f"""\
+* The hold current falls as m rises and saturates at the op-amp's output limits, where a plain
+* secant stalls. m is stepped the way the current points, by {span} uV and then doubling, until
+* the current changes sign (at most eight steps), then false-position steps follow, halving the
+* current of the end that stays when the other end has moved twice running (Illinois).
+let settle_hold_i = {current}
+set settle_ilo = 0
+set settle_ihi = 0
+set settle_side = 0
+set settle_step = {span}
+foreach settle_k {steps}
+  if abs(settle_hold_i) < 20n
+    break
+  end
+  if settle_hold_i > 0
+    set settle_mlo = "$settle_mb"
+    set settle_ilo = "$&settle_hold_i"
+    if $settle_side = 1
+      let settle_ihi = ($settle_ihi) / 2
+      set settle_ihi = "$&settle_ihi"
+    end
+    set settle_side = 1
+  else
+    set settle_mhi = "$settle_mb"
+    set settle_ihi = "$&settle_hold_i"
+    if $settle_side = -1
+      let settle_ilo = ($settle_ilo) / 2
+      set settle_ilo = "$&settle_ilo"
+    end
+    set settle_side = -1
+  end
+  let settle_mc = ($settle_mb) + ($settle_side) * ($settle_step)
+  let settle_bracket = 0
+  if ($settle_ilo) > 0
+    if ($settle_ihi) < 0
+      let settle_bracket = 1
+      let settle_mc = ($settle_mhi) - ($settle_ihi) * (($settle_mhi) - ($settle_mlo)) / (($settle_ihi) - ($settle_ilo))
+    end
+  end
+  if settle_bracket = 0
+    if $settle_k > 8
+      break
+    end
+    let settle_step = 2 * ($settle_step)
+    set settle_step = "$&settle_step"
+  end
+  * $& prints six digits, which stalls the search a few tenths of a microvolt from the root
+  * (3 uA per uV at tt), so m is written as whole microvolts plus a fraction
+  let settle_whole = floor(settle_mc)
+  let settle_part = settle_mc - settle_whole
+  set settle_mb = "$&settle_whole+$&settle_part"
+  alterparam settle_mu = $settle_mb
+  reset
+  optran 1 1 1 10u 10m 0
+  op
+  let settle_hold_i = {current}
+end
+"""
+
+
 NETLIST = """\
 * settled servo state, typed out by benches/settle.py
 * Newton fails on the chain with the pseudo-resistor stacks free (doc/failures.rst). ref, p
@@ -100,24 +163,8 @@ end
 
 * move m until the servo op-amp's output carries no hold current, so that nothing kicks ref
 * when the holds are released
-let settle_hold_i = 100 * (v({ref}) - settle_target - $settle_trial * 1u)
-set settle_ma = -30000
-set settle_ia = "$&settle_hold_i"
-set settle_mb = -29999
-foreach settle_k 1 2 3 4 5
-  alterparam settle_mu = $settle_mb
-  reset
-  optran 1 1 1 10u 10m 0
-  op
-  let settle_hold_i = 100 * (v({ref}) - settle_target - $settle_trial * 1u)
-  if abs(settle_hold_i) < 20n
-    break
-  end
-  let settle_mc = $settle_mb + ($settle_mb - $settle_ma) * settle_hold_i / ($settle_ia - settle_hold_i)
-  set settle_ia = "$&settle_hold_i"
-  set settle_ma = $settle_mb
-  set settle_mb = "$&settle_mc"
-end
+set settle_mb = -30000
+""" + hold_search("100 * (v({ref}) - settle_target - $settle_trial * 1u)", 200) + """\
 echo "settle: held state carries $&settle_hold_i A of hold current at ref"
 """
 
@@ -185,26 +232,9 @@ alterparam settle_mu = $settle_mu
 reset
 optran 1 1 1 10u 10m 0
 op
-set settle_ma = $settle_mu
-let settle_ia = i(vsettle_ref)
-set settle_ia = "$&settle_ia"
-let settle_mb = $settle_mu + 1
-set settle_mb = "$&settle_mb"
-foreach settle_k 1 2 3 4 5
-  alterparam settle_mu = $settle_mb
-  reset
-  optran 1 1 1 10u 10m 0
-  op
-  if abs(i(vsettle_ref)) < 20n
-    break
-  end
-  let settle_mc = $settle_mb + ($settle_mb - $settle_ma) * i(vsettle_ref) / ($settle_ia - i(vsettle_ref))
-  let settle_ia = i(vsettle_ref)
-  set settle_ia = "$&settle_ia"
-  set settle_ma = $settle_mb
-  set settle_mb = "$&settle_mc"
-end
-let settle_iref = abs(i(vsettle_ref))
+set settle_mb = $settle_mu
+""" + hold_search("i(vsettle_ref)", 10) + """\
+let settle_iref = abs(settle_hold_i)
 let settle_shift = abs(v({out}) - $settle_out)
 let settle_balance = abs(v({p}) - v({m}))
 echo "settle: held state $&settle_shift V from the transient's end, hold current $&settle_iref A"

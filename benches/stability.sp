@@ -1,32 +1,14 @@
-bodia loop gain of every op-amp in its place and of the servo loop, Tian's method
+bodia phase margin of every op-amp in its place and of the servo loop
 .include include/blocks.spice
 
 .param vdd=1.8 vref=0.75 ibias=1u rel_s=1k rel_p=51k cel_p=47n vcm_pk=0.05 vos_el=0.03 cload=10p
 
-* One chain carries a probe in every op-amp loop and one in the servo loop: vinj in series
-* from the driver (node ty) to the load, and iinj into the load. An idle probe is a short and
-* an open, so the loops are measured one at a time. The probed blocks repeat the block files
-* with the probes added, so they must follow any change to ina, pga, lpf and servo.
-
-.subckt ina_t vdd vss inp inn ref out pbias nbias pcas ncas
-xa1 vdd vss inp f1 ty1 pbias nbias pcas ncas opamp
-vinj1 ty1 tx1 dc 0 ac 0
-iinj1 0 tx1 dc 0 ac 0
-xa2 vdd vss inn f2 ty2 pbias nbias pcas ncas opamp
-vinj2 ty2 tx2 dc 0 ac 0
-iinj2 0 tx2 dc 0 ac 0
-xa3 vdd vss p m ty3 pbias nbias pcas ncas opamp
-vinj3 ty3 out dc 0 ac 0
-iinj3 0 out dc 0 ac 0
-xnet tx1 f1 f2 tx2 m p ref out vss ina_rnet
-cw_o1 tx1 vss 40f
-cw_o2 tx2 vss 40f
-cw_f1 f1 vss 20f
-cw_f2 f2 vss 20f
-cw_m m vss 20f
-cw_p p vss 20f
-cw_out out vss 50f
-.ends
+* The gain stage, the low-pass and the servo are repeated here from their block files with a
+* probe in each loop (vinj in series from the driver, node ty, to the load, and iinj into the
+* load), so these copies must follow any change to pga, lpf and servo. An idle probe is a short
+* and an open, so the loops are measured one at a time with Tian's method. The INA is taken by
+* name, because once drawn it is one extracted cell with no place for a probe, and its loops
+* are read from its ports.
 
 .subckt pga_t vdd vss in vref out g0 g1 g2 pbias nbias pcas ncas
 xamp vdd vss in fb ty pbias nbias pcas ncas opamp
@@ -71,7 +53,8 @@ cp_p halfcell p_a {cel_p}
 rp_s p_a inp {rel_s}
 rn_p body n_a {rel_p}
 cn_p body n_a {cel_p}
-rn_s n_a inn {rel_s}
+rn_s n_a inn_s {rel_s}
+vinn inn_s inn dc 0 ac 0
 iibias vdd ibias {ibias}
 ribias vdd ibias 100meg
 .param code0=0 code1=0 code2=1
@@ -85,9 +68,9 @@ cconv out 0 {cload}
 
 vdd vdd 0 {vdd}
 
-* the chain as in bodia, with probed blocks and the servo loop broken between ref_s and ref
+* the chain as in bodia, with probed blocks and a probe in the servo loop between ref_s and ref
 xbias vdd 0 ibias pbias nbias pcas ncas bias
-xina vdd 0 inp inn ref ina_out pbias nbias pcas ncas ina_t
+xina vdd 0 inp inn ref ina_out pbias nbias pcas ncas ina
 xpga vdd 0 ina_out vref pga_out g0 g1 g2 pbias nbias pcas ncas pga_t
 xlpf vdd 0 pga_out vref out pbias nbias pcas ncas lpf_t
 xservo vdd 0 out vref ref_s pbias nbias pcas ncas servo_t
@@ -198,23 +181,62 @@ foreach setting 1000 10 50 100 500
 
   * move m until the servo op-amp's output carries no hold current, so that nothing kicks ref
   * when the holds are released
+  set settle_mb = -30000
+  * The hold current falls as m rises and saturates at the op-amp's output limits, where a plain
+  * secant stalls. m is stepped the way the current points, by 200 uV and then doubling, until
+  * the current changes sign (at most eight steps), then false-position steps follow, halving the
+  * current of the end that stays when the other end has moved twice running (Illinois).
   let settle_hold_i = 100 * (v(ref) - settle_target - $settle_trial * 1u)
-  set settle_ma = -30000
-  set settle_ia = "$&settle_hold_i"
-  set settle_mb = -29999
-  foreach settle_k 1 2 3 4 5
+  set settle_ilo = 0
+  set settle_ihi = 0
+  set settle_side = 0
+  set settle_step = 200
+  foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+    if abs(settle_hold_i) < 20n
+      break
+    end
+    if settle_hold_i > 0
+      set settle_mlo = "$settle_mb"
+      set settle_ilo = "$&settle_hold_i"
+      if $settle_side = 1
+        let settle_ihi = ($settle_ihi) / 2
+        set settle_ihi = "$&settle_ihi"
+      end
+      set settle_side = 1
+    else
+      set settle_mhi = "$settle_mb"
+      set settle_ihi = "$&settle_hold_i"
+      if $settle_side = -1
+        let settle_ilo = ($settle_ilo) / 2
+        set settle_ilo = "$&settle_ilo"
+      end
+      set settle_side = -1
+    end
+    let settle_mc = ($settle_mb) + ($settle_side) * ($settle_step)
+    let settle_bracket = 0
+    if ($settle_ilo) > 0
+      if ($settle_ihi) < 0
+        let settle_bracket = 1
+        let settle_mc = ($settle_mhi) - ($settle_ihi) * (($settle_mhi) - ($settle_mlo)) / (($settle_ihi) - ($settle_ilo))
+      end
+    end
+    if settle_bracket = 0
+      if $settle_k > 8
+        break
+      end
+      let settle_step = 2 * ($settle_step)
+      set settle_step = "$&settle_step"
+    end
+    * $& prints six digits, which stalls the search a few tenths of a microvolt from the root
+    * (3 uA per uV at tt), so m is written as whole microvolts plus a fraction
+    let settle_whole = floor(settle_mc)
+    let settle_part = settle_mc - settle_whole
+    set settle_mb = "$&settle_whole+$&settle_part"
     alterparam settle_mu = $settle_mb
     reset
     optran 1 1 1 10u 10m 0
     op
     let settle_hold_i = 100 * (v(ref) - settle_target - $settle_trial * 1u)
-    if abs(settle_hold_i) < 20n
-      break
-    end
-    let settle_mc = $settle_mb + ($settle_mb - $settle_ma) * settle_hold_i / ($settle_ia - settle_hold_i)
-    set settle_ia = "$&settle_hold_i"
-    set settle_ma = $settle_mb
-    set settle_mb = "$&settle_mc"
   end
   echo "settle: held state carries $&settle_hold_i A of hold current at ref"
 
@@ -281,26 +303,64 @@ foreach setting 1000 10 50 100 500
   reset
   optran 1 1 1 10u 10m 0
   op
-  set settle_ma = $settle_mu
-  let settle_ia = i(vsettle_ref)
-  set settle_ia = "$&settle_ia"
-  let settle_mb = $settle_mu + 1
-  set settle_mb = "$&settle_mb"
-  foreach settle_k 1 2 3 4 5
+  set settle_mb = $settle_mu
+  * The hold current falls as m rises and saturates at the op-amp's output limits, where a plain
+  * secant stalls. m is stepped the way the current points, by 10 uV and then doubling, until
+  * the current changes sign (at most eight steps), then false-position steps follow, halving the
+  * current of the end that stays when the other end has moved twice running (Illinois).
+  let settle_hold_i = i(vsettle_ref)
+  set settle_ilo = 0
+  set settle_ihi = 0
+  set settle_side = 0
+  set settle_step = 10
+  foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+    if abs(settle_hold_i) < 20n
+      break
+    end
+    if settle_hold_i > 0
+      set settle_mlo = "$settle_mb"
+      set settle_ilo = "$&settle_hold_i"
+      if $settle_side = 1
+        let settle_ihi = ($settle_ihi) / 2
+        set settle_ihi = "$&settle_ihi"
+      end
+      set settle_side = 1
+    else
+      set settle_mhi = "$settle_mb"
+      set settle_ihi = "$&settle_hold_i"
+      if $settle_side = -1
+        let settle_ilo = ($settle_ilo) / 2
+        set settle_ilo = "$&settle_ilo"
+      end
+      set settle_side = -1
+    end
+    let settle_mc = ($settle_mb) + ($settle_side) * ($settle_step)
+    let settle_bracket = 0
+    if ($settle_ilo) > 0
+      if ($settle_ihi) < 0
+        let settle_bracket = 1
+        let settle_mc = ($settle_mhi) - ($settle_ihi) * (($settle_mhi) - ($settle_mlo)) / (($settle_ihi) - ($settle_ilo))
+      end
+    end
+    if settle_bracket = 0
+      if $settle_k > 8
+        break
+      end
+      let settle_step = 2 * ($settle_step)
+      set settle_step = "$&settle_step"
+    end
+    * $& prints six digits, which stalls the search a few tenths of a microvolt from the root
+    * (3 uA per uV at tt), so m is written as whole microvolts plus a fraction
+    let settle_whole = floor(settle_mc)
+    let settle_part = settle_mc - settle_whole
+    set settle_mb = "$&settle_whole+$&settle_part"
     alterparam settle_mu = $settle_mb
     reset
     optran 1 1 1 10u 10m 0
     op
-    if abs(i(vsettle_ref)) < 20n
-      break
-    end
-    let settle_mc = $settle_mb + ($settle_mb - $settle_ma) * i(vsettle_ref) / ($settle_ia - i(vsettle_ref))
-    let settle_ia = i(vsettle_ref)
-    set settle_ia = "$&settle_ia"
-    set settle_ma = $settle_mb
-    set settle_mb = "$&settle_mc"
+    let settle_hold_i = i(vsettle_ref)
   end
-  let settle_iref = abs(i(vsettle_ref))
+  let settle_iref = abs(settle_hold_i)
   let settle_shift = abs(v(out) - $settle_out)
   let settle_balance = abs(v(xservo.p) - v(xservo.m))
   echo "settle: held state $&settle_shift V from the transient's end, hold current $&settle_iref A"
@@ -319,56 +379,97 @@ foreach setting 1000 10 50 100 500
   end
   * end settle
 
-  * every loop at setting 1000, the gain stage alone at the others
+  * INA loops from its ports, at setting 1000 only
+  * A loop gain is recovered from a closed-loop response h over its ideal gain as
+  * T = h / (1 - h), which holds for a non-inverting loop with a flat feedback divider and
+  * assumes no number of poles. The real part of h at 1 kHz stands for the ideal gain, to
+  * within 1 / T squared. ref to ina_out is A3 alone, and the response from inn over that from
+  * ref is A1 and A2 in their differential mode (noise gain 5). Their common mode, in which
+  * each is a follower, does not reach ina_out.
+  * The op-amps' input gates load the dividers, whose poles this reading misplaces: against
+  * Tian's method on a probed copy of the schematic, A3 read 1.9 deg low at tt and 3.5 deg low
+  * at ff_hot, the differential mode 1.1 and 2.3 deg high.
   if $setting = 1000
-    set loops = ( 1 2 3 4 5 6 7 )
+    alter @vinjs[acmag]=1
+    ac dec 50 1k 100meg
+    alter @vinjs[acmag]=0
+    let ina_ref = v(ina_out) / v(ref)
+    set ref_plot = $curplot
+    alter @vinn[acmag]=1
+    ac dec 50 1k 100meg
+    alter @vinn[acmag]=0
+    let ina_dm = v(ina_out) / (v(inp) - v(inn)) / {$ref_plot}.ina_ref
+    let ina_ref = {$ref_plot}.ina_ref
+    foreach k 1 2
+      if $k = 1
+        set name = a3
+        let resp = ina_ref
+        let ideal = 1
+      else
+        set name = a12_dm
+        let resp = ina_dm
+        let ideal = 10
+      end
+      * the gains at 1 kHz show that the drive reached the INA as intended
+      let low = real(resp[0])
+      if abs(abs(low) / ideal - 1) > 0.05
+        echo "Error: INA response for $name is $&low at 1 kHz, not near $&ideal"
+        quit
+      end
+      let h = resp / low
+      let t = h / (1 - h)
+      let t_db = db(t)
+      let t_ph = 180 / pi * cph(t)
+      if t_db[0] < 20
+        echo "Error: no loop gain at 1 kHz for $name"
+        quit
+      end
+      let fc = 0
+      meas ac fc when t_db=0 fall=last
+      if fc <= 0
+        echo "Error: no unity-gain crossing for $name"
+        quit
+      end
+      meas ac ph find t_ph at=$&fc
+      let pm = 180 + ph
+      let pm = pm - 360 * floor((pm + 180) / 360)
+      echo "pm_{$name}_deg = $&pm"
+      echo "fc_{$name}_hz = $&fc"
+      if pm < $pm_min
+        set pm_min = "$&pm"
+      end
+    end
+  end
+
+  * the other loops at setting 1000, the gain stage alone at the others
+  if $setting = 1000
+    set loops = ( 1 2 3 4 )
   else
-    set loops = ( 4 )
+    set loops = ( 1 )
   end
   foreach k $loops
     if $k = 1
-      set src = v.xina.vinj1
-      set isrc = i.xina.iinj1
-      set drive = xina.ty1
-      set load = xina.tx1
-      set name = a1
-    end
-    if $k = 2
-      set src = v.xina.vinj2
-      set isrc = i.xina.iinj2
-      set drive = xina.ty2
-      set load = xina.tx2
-      set name = a2
-    end
-    if $k = 3
-      set src = v.xina.vinj3
-      set isrc = i.xina.iinj3
-      set drive = xina.ty3
-      set load = ina_out
-      set name = a3
-    end
-    if $k = 4
       set src = v.xpga.vinj
       set isrc = i.xpga.iinj
       set drive = xpga.ty
       set load = pga_out
       set name = pga_g$setting
     end
-    if $k = 5
+    if $k = 2
       set src = v.xlpf.vinj
       set isrc = i.xlpf.iinj
       set drive = xlpf.ty
       set load = out
       set name = lpf
     end
-    if $k = 6
+    if $k = 3
       set src = v.xservo.vinj
       set isrc = i.xservo.iinj
       set drive = xservo.ty
       set load = ref_s
       set name = servo_amp
     end
-    if $k = 7
+    if $k = 4
       set src = vinjs
       set isrc = iinjs
       set drive = ref_s
@@ -391,7 +492,12 @@ foreach setting 1000 10 50 100 500
     let loop = (tv * ti - 1) / (tv + ti + 2)
     let loop_db = db(loop)
     let loop_ph = 180 / pi * cph(loop)
+    let fc = 0
     meas ac fc when loop_db=0 fall=last
+    if fc <= 0
+      echo "Error: no unity-gain crossing for $name"
+      quit
+    end
     meas ac ph find loop_ph at=$&fc
     let pm = 180 + ph
     let pm = pm - 360 * floor((pm + 180) / 360)

@@ -1,4 +1,4 @@
-"""Figures that the benches hand to Python: integrated noise, CMRR, PSRR, tone amplitude and THD."""
+"""Figures that the benches hand to Python: integrated noise, CMRR, PSRR, tone amplitude, THD and noise by device."""
 
 import math
 
@@ -161,3 +161,107 @@ def linear_range(time, source, output, f0, gain, fit_span, tolerance):
     if not np.any(good & middle):
         raise MeasureError("the output does not follow its source even near the middle")
     return float(np.min(line[good])), float(np.max(line[good]))
+
+
+def read_raw(path):
+    """Read a real ngspice raw file written with filetype=ascii, as a dict of arrays by vector name."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    head, separator, body = text.partition("Values:")
+    if not separator:
+        raise MeasureError(f"{path} has no values")
+    names = []
+    count = points = None
+    in_variables = False
+    for line in head.splitlines():
+        if line.startswith("Flags:") and "complex" in line:
+            raise MeasureError(f"{path} is complex, and only real plots are read")
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables and line.strip():
+            names.append(line.split()[1])
+    if count is None or points is None or len(names) != count:
+        raise MeasureError(f"{path}: header lists {len(names)} variables, expected {count}")
+    try:
+        values = np.array(body.split(), dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if values.size != points * (count + 1):
+        raise MeasureError(f"{path}: {values.size} values, expected {points * (count + 1)}")
+    table = values.reshape(points, count + 1)[:, 1:]
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def band_power(freq, power, f_low, f_high):
+    """Integral of a power density from f_low to f_high, trapezoidal, zeros allowed.
+
+    Unlike integrated_noise, the density may vanish (a source that is off), so the band
+    edges are interpolated linearly on a logarithmic frequency axis.
+    """
+    freq = np.asarray(freq, dtype=float)
+    power = np.asarray(power, dtype=float)
+    if freq.size < 2 or freq.shape != power.shape:
+        raise MeasureError("band power needs at least two points with one density each")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("frequencies must be positive and rise")
+    if np.any(power < 0) or not np.all(np.isfinite(power)):
+        raise MeasureError("power density must be finite and not negative")
+    if freq[0] > f_low * (1 + 1e-9) or freq[-1] < f_high * (1 - 1e-9):
+        raise MeasureError(f"spectrum {freq[0]:g} to {freq[-1]:g} Hz does not span {f_low:g} to {f_high:g} Hz")
+    inside = (freq > f_low) & (freq < f_high)
+    band = np.concatenate([[f_low], freq[inside], [f_high]])
+    values = np.interp(np.log(band), np.log(freq), power)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(band)))
+
+
+_NOISE_TOTALS = ("onoise_spectrum", "inoise_spectrum")
+
+
+def noise_by_instance(vectors):
+    """Output noise density of every instance, from the vectors of an ngspice noise plot.
+
+    ngspice gives each device a total and its parts (onoise.m.X.MODEL and onoise.m.X.MODEL.id,
+    onoise_r.X.rbody and onoise_r.X.rbody_thermal). The parts are dropped, and the totals of
+    the primitives inside one instance (rbody and rhead of a resistor) are summed in power
+    under the instance's path (xina.xa1.xminp).
+    """
+    names = [name for name in vectors if name.startswith("onoise") and name not in _NOISE_TOTALS]
+    known = set(names)
+    power = {}
+    for name in names:
+        if any(name[:index] in known for index, char in enumerate(name) if char in "._"):
+            continue
+        device = name[len("onoise") + 1:]
+        parts = device.split(".")
+        instance = ".".join(parts[1:-1]) if len(parts) > 2 else device
+        power[instance] = power.get(instance, 0) + np.asarray(vectors[name], dtype=float) ** 2
+    if not power:
+        raise MeasureError("the noise plot holds no device")
+    return {instance: np.sqrt(value) for instance, value in power.items()}
+
+
+def span_around(x, good, x0):
+    """Lowest and highest x of the unbroken run of good points that holds x0."""
+    x = np.asarray(x, dtype=float)
+    good = np.asarray(good, dtype=bool)
+    if x.size != good.size or x.size < 2 or np.any(np.diff(x) <= 0):
+        raise MeasureError("span needs rising x with one flag each")
+    if not x[0] <= x0 <= x[-1]:
+        raise MeasureError(f"{x0:g} lies outside {x[0]:g} to {x[-1]:g}")
+    start = int(np.argmin(np.abs(x - x0)))
+    if not good[start]:
+        raise MeasureError(f"the condition does not hold at {x0:g}")
+    low = start
+    while low > 0 and good[low - 1]:
+        low -= 1
+    high = start
+    while high < x.size - 1 and good[high + 1]:
+        high += 1
+    return float(x[low]), float(x[high])

@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 from bodia import measure
 
 SETTINGS = (10, 50, 100, 500, 1000)
@@ -89,7 +91,64 @@ def range_():
     return figures
 
 
-BENCHES = {"noise": noise, "cmrr": cmrr, "psrr": psrr, "thd": thd, "tran": tran, "tran_settings": tran_settings, "range": range_}
+PAIRS = ("pair", "tail", "sink", "ncas", "pcas", "load")
+
+
+def _vref():
+    return float(os.environ.get("SIGNOFF_VREF", "0.75"))
+
+
+def _common_mode(figures, vref):
+    columns = measure.read_columns(_path("sweep.txt"), 2 * (1 + len(PAIRS)))
+    common = columns[0]
+    follow = columns[1]
+    margins = dict(zip(PAIRS, columns[3::2]))
+    at_vref = int(abs(common - vref).argmin())
+    for pair, margin in margins.items():
+        figures[f"{pair}_margin_vref_v"] = float(margin[at_vref])
+        if margin[at_vref] < 0:
+            figures[f"{pair}_low_v"] = measure.MeasureError(f"at least {-1e3 * margin.max():.1f} mV short of saturation over the whole sweep"
+                                                            if margin.max() < 0 else f"short of saturation at {vref:g} V")
+            continue
+        figures[f"{pair}_low_v"], figures[f"{pair}_high_v"] = measure.span_around(common, margin >= 0, vref)
+    short = [pair for pair in PAIRS if margins[pair][at_vref] < 0]
+    if short:
+        figures["cm_low_v"] = measure.MeasureError(f"no common mode keeps every pair saturated ({', '.join(short)} short at {vref:g} V)")
+    else:
+        saturated = np.all([margin >= 0 for margin in margins.values()], axis=0)
+        figures["cm_low_v"], figures["cm_high_v"] = measure.span_around(common, saturated, vref)
+    figures["follow_low_v"], figures["follow_high_v"] = measure.span_around(common, abs(follow) < 1e-3, vref)
+
+
+def _a1_noise(figures, count=5):
+    vectors = measure.read_raw(_path("noise.raw"))
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
+        raise measure.MeasureError("noise.raw lacks frequency, onoise_spectrum or inoise_spectrum")
+    freq = vectors["frequency"]
+    total = measure.band_power(freq, vectors["onoise_spectrum"] ** 2, 0.5, 100.0)
+    if total <= 0:
+        raise measure.MeasureError("no output noise in the band")
+    figures["o1_in_uvrms"] = 1e6 * measure.integrated_noise(freq, vectors["inoise_spectrum"], 0.5, 100.0)
+    powers = {instance: measure.band_power(freq, density ** 2, 0.5, 100.0) for instance, density in measure.noise_by_instance(vectors).items()}
+    if abs(sum(powers.values()) / total - 1) > 0.01:
+        raise measure.MeasureError(f"the devices' noise adds up to {sum(powers.values()) / total:.4f} of the total")
+    shares = {instance: power / total for instance, power in powers.items() if instance.startswith("xina.xa1.")}
+    if len(shares) < count:
+        raise measure.MeasureError(f"{len(shares)} devices of A1 in the noise plot, expected at least {count}")
+    figures["a1_share_pct"] = 100 * sum(shares.values())
+    for instance in sorted(shares, key=shares.get, reverse=True)[:count]:
+        figures[f"a1_{instance.split('.')[-1]}_pct"] = 100 * shares[instance]
+
+
+def opamp_sweeps():
+    figures = {}
+    _common_mode(figures, _vref())
+    _a1_noise(figures)
+    return figures
+
+
+BENCHES = {"noise": noise, "cmrr": cmrr, "psrr": psrr, "thd": thd, "tran": tran, "tran_settings": tran_settings, "range": range_,
+           "opamp_sweeps": opamp_sweeps}
 
 
 def main(argv):
@@ -101,9 +160,15 @@ def main(argv):
     except measure.MeasureError as error:
         print(f"post {argv[1]}: {error}", file=sys.stderr)
         return 1
+    # a figure that could not be given is an error in place of a number
+    failed = False
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        if isinstance(value, measure.MeasureError):
+            print(f"post {argv[1]}: {name}: {value}", file=sys.stderr)
+            failed = True
+        else:
+            print(f"{name} = {value:.6g}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

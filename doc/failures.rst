@@ -33,6 +33,8 @@ Release kick at ss_cold
 
 With the ina_rnet units enlarged to 6016 um2, main_tone at ss_cold gave no figure in the CI-form run of commit 2ffa4d0: at the negative offset the output ran to the 0 V rail within 10 ms of the release of the held state. The held state had p and m at the same voltage, so the servo op-amp's output was held against its own offset, and on release the op-amp moved ref until its inputs balanced. The gain stage multiplied that step by 100. The held search now also moves m until the op-amp's output carries almost no hold current, which brought main_tone at ss_cold back to 992.07 and 992.02 for the two signs (`signoff sim` of the tran bench at ss_cold on commit 2374e7a). At ss_cold the secant steps leave up to 4.4 uA of hold current after five steps, which no longer moves the output out of range. The secant is not robust yet: in the CI-form run of commit 2374e7a it left 90 uA of hold current in mismatch sample 5 of the dc bench at tt, the release kicked ref, and the output means then moved 1.23 mV, so that sample gives no out_dc figure. A bracketed search on m, as on ref, is the next step.
 
+The secant on m stalled because ngspice's `$&` prints six digits, which rounds m to 0.1 uV against a slope near 3 uA per uV at tt, so even a bracketed search ended 0.3 uA short in mismatch sample 5 at tt. A second slip dropped the fraction of m in a `set` from another variable. m is now passed as whole microvolts plus a fraction, with the bracket ends quoted, and found by steps of growing size in the direction the current points (200 uV first, doubling, at most eight) followed by false-position (Illinois) steps, 30 steps in all. The held state then carried under 20 nA in each of the six samples of the dc bench at tt that were run, and sample 5 gave out_dev_v 0.01357 V (`signoff sim signoff/bodia.toml dc --corner tt --samples 6` on the working tree of commit 774f069, schematic). At ss_cold main_tone was 992.07 and 992.02 with under 8 nA of hold current (tran bench, same tree).
+
 Fold sinks at ss_cold
 ---------------------
 
@@ -57,3 +59,12 @@ Op-amp follower margin
 ----------------------
 
 The first op-amp had 29 degrees of margin as a unity follower, so the gain stage at setting 10 and the low-pass could not reach 45 degrees. Larger Miller capacitors (about 3.3 pF a side) with 40 kohm zero resistors brought the follower with 10 pF to 52 degrees at ss_cold and 60 degrees at tt. Cascode compensation gave 80 degrees as a follower but almost no gain margin at gain 5 and was dropped.
+
+Drawn INA
+---------
+
+The first op-amp drawing failed Magic's DRC on its contact arrays (licon and via cuts off the 5 nm grid, x.1b and licon.2), because each array was placed from the corner of its landing shape. Every cut array is now centred on its landing shape and snapped to the grid. The same drawing then failed LU.3, since the 25 um input-pair fingers left diffusion too far from a well tap, and n-tap strips were added beside the fingers.
+
+With only ina drawn, signoff judged ina_gain on the schematic and said so ("bias, opamp has no layout yet; met on the schematic"), because the testbench's bias block and its load op-amp were schematic cells. Setting the row's cell to ina did not change this. The op-amp and the bias block are therefore drawn on their own as well (build/layout/opamp.gds and bias.gds, from the same pieces as the op-amps inside ina), so that the whole ina_ac testbench is extracted.
+
+The planted layout fault was first meant to pass LVS and be caught by the gain alone, since a resistor's body is not compared. Netgen does compare res_high_po sizes within 1 percent, and reports the slip ("W=11.1 L=542 in the schematic and W=11.1 L=452 in the layout"), while a 1 percent error in Rg moves the gain by about 0.8 percent, well inside its 2 percent. The fault therefore has two entries on one patch, one caught by lvs and one by ina_gain (11.58 at every corner with the slip, in the run of signoff/ina.toml on the working tree of commit 774f069).

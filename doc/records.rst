@@ -110,3 +110,33 @@ Crossings
      - 999.4, 0.397 dB, 26.07 dB, 1.37 uVrms
 
 Every figure is within the specification's limits where one was measured. The ac bench gave no figure at sf and ss_cold_rc_low, and both stay listed in signoff/pending under crossing_runs. The lowest stopband, 15.19 dB with the servo pinned at ss_cold_rc_low, is where the low-pass pole is highest. Runs: `signoff sim runs/records.toml startup decode tran ac` at the five crossing corners on the tree of commit f45a614, and the pinned bench at the same corners on the tree of commit 04eda05.
+
+Pinned CMRR
+-----------
+
+The pinned_cmrr bench stands in for cmrr_60hz at ss_cold, where no settled servo state can be simulated. It takes the CMRR at 60 Hz by .ac, at setting 1000, from the held state of each mismatch sample with ref, p and m still held. At tt its worst of twenty samples was 79.425 dB (sample 19), against 79.4 dB for cmrr_60hz from the settled state in the CI-form run of commit 2374e7a, so the pinned and settled figures agree there. At ss_cold the twenty samples gave 74.5 to 116.7 dB, worst 74.53 dB (sample 18), in 18.7 CPU-minutes. Runs: `signoff sim signoff/bodia.toml pinned_cmrr --corner tt` and `--corner ss_cold` on the schematic, on the working tree of commit 774f069 with the bench added.
+
+Op-amp common-mode sweep and noise list
+---------------------------------------
+
+`signoff sim runs/records.toml opamp_sweeps --corner ss_cold` sweeps the input of the op-amp as an unloaded follower from 0 V to the supply and lists the noise of A1 in its place, device by device, on the schematic (working tree of commit 774f069). Every device pair except the top mirror stays saturated from 0 V up to 1.090 V. The NMOS cascodes leave saturation first, at 1.090 V, then the tail at 1.100 V and the sinks at 1.105 V. The follower tracks its input within 1 mV from 0 to 1.105 V, 0.26 V above A3's highest input of 0.845 V. The top mirror (xmload1 and xmload2) is short of BSIM4's saturation voltage over the whole sweep, by 9.9 mV at 0.75 V: its source-drain voltage is 57 mV, 2.4 thermal voltages in weak inversion. At tt it keeps 34 mV of margin, and the whole range there is 0.035 to 1.31 V. The bench's post script therefore exits with an error at ss_cold, since no range holds every device, and opamp_sweeps stays listed in signoff/pending.
+
+A1's noise at o1, referred to inp, is 1.185 uVrms over 0.5 to 100 Hz, and A1's own devices carry 68.4 percent of its noise power in that band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Share of A1's noise power
+   * - xminn, input pair
+     - 16.0 %
+   * - xminp, input pair
+     - 16.0 %
+   * - xmsink2, fold sink
+     - 7.3 %
+   * - xmsink1, fold sink
+     - 7.1 %
+   * - xmpcas2, PMOS cascode
+     - 6.9 %
+
+At ss_cold the PMOS cascodes (6.9 and 6.6 percent) make noise, where at tt each is below 1.6 percent.

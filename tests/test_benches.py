@@ -1,6 +1,9 @@
 import importlib.util
+import re
+import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -9,7 +12,7 @@ settle = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(settle)
 
 SETTLED = ("ac", "noise", "psrr", "cmrr", "dc", "stability", "supply", "codestep")
-HELD = ("tran", "tran_settings", "thd", "pinned", "range")
+HELD = ("tran", "tran_settings", "thd", "pinned", "pinned_cmrr", "range")
 
 
 @pytest.mark.parametrize("bench", SETTLED + HELD)
@@ -37,3 +40,68 @@ def test_held_block_stops_before_the_release():
 def test_settle_block_without_end_fails():
     with pytest.raises(ValueError):
         settle.fill("title\n* begin settle x1\n.end\n")
+
+
+def _ina_margins(tmp_path, r4="20k"):
+    """Runs the stability bench's INA section on two-pole op-amps (A0 1e5, poles 10 Hz and 577 kHz)."""
+    text = (ROOT / "benches" / "stability.sp").read_text()
+    start = text.index("  * INA loops from its ports")
+    end = text.index("  * the other loops at setting 1000")
+    deck = f"""two-pole INA through the stability bench's port measure
+.subckt amp inp inn out
+g1 0 n1 inp inn 1m
+r1 n1 0 1e8
+c1 n1 0 {{1 / (6.283185307179586 * 10 * 1e8)}}
+e2 n2a 0 n1 0 1
+r2 n2a n2 1k
+c2 n2 0 {{1 / (6.283185307179586 * 577e3 * 1e3)}}
+e3 out 0 n2 0 1
+.ends
+.subckt ina inp inn ref out
+xa1 inp f1 o1 amp
+xa2 inn f2 o2 amp
+xa3 p m out amp
+rf1 o1 f1 20k
+rg f1 f2 10k
+rf2 f2 o2 20k
+r1 o1 m 10k
+r2 m out 20k
+r3 o2 p 10k
+r4 p ref {r4}
+.ends
+vinn inn_s inn dc 0 ac 0
+rn inn_s 0 1k
+vinp inp 0 0
+vinjs 0 ref dc 0 ac 0
+xina inp inn ref ina_out ina
+.control
+set pm_min = 1000
+set setting = 1000
+{text[start:end]}echo "pm_min_deg = $pm_min"
+.endc
+.end
+"""
+    (tmp_path / "ina.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "ina.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = dict(re.findall(r"^(\w+_deg) = (\S+)$", result.stdout, re.MULTILINE))
+    return {name: float(value) for name, value in figures.items()}, result.stdout
+
+
+def _two_pole_margin(beta):
+    freq = np.logspace(3, 8, 500001)
+    gain = beta * 1e5 / ((1 + 1j * freq / 10) * (1 + 1j * freq / 577e3))
+    crossing = np.argmin(abs(abs(gain) - 1))
+    return 180 + np.degrees(np.angle(gain[crossing]))
+
+
+def test_ina_port_measure_gives_two_pole_margins(tmp_path):
+    figures, log = _ina_margins(tmp_path)
+    assert figures["pm_a3_deg"] == pytest.approx(_two_pole_margin(1 / 3), abs=0.05), log
+    assert figures["pm_a12_dm_deg"] == pytest.approx(_two_pole_margin(1 / 5), abs=0.05), log
+    assert figures["pm_min_deg"] == figures["pm_a3_deg"]
+
+
+def test_ina_port_measure_refuses_a_wrong_gain(tmp_path):
+    figures, log = _ina_margins(tmp_path, r4="25k")
+    assert "Error: INA response for a3" in log
+    assert "pm_min_deg" not in figures

@@ -264,3 +264,139 @@ def test_post_garbled_file_fails(tmp_path):
 
 def test_post_unknown_bench_fails(tmp_path):
     assert _post("nothing", tmp_path).returncode == 2
+
+
+def _raw(path, vectors, flags="real"):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_raw_by_name(tmp_path):
+    _raw(tmp_path / "a.raw", {"frequency": [1.0, 10.0, 100.0], "onoise_spectrum": [3e-8, 2e-8, 1e-8]})
+    vectors = measure.read_raw(tmp_path / "a.raw")
+    assert list(vectors) == ["frequency", "onoise_spectrum"]
+    assert vectors["onoise_spectrum"] == pytest.approx([3e-8, 2e-8, 1e-8])
+
+
+def test_read_raw_garbled_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    _raw(path, {"frequency": [1.0, 10.0], "onoise_spectrum": [3e-8, 2e-8]}, flags="complex")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+    _raw(path, {"frequency": [1.0, 10.0], "onoise_spectrum": [3e-8, 2e-8]})
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+    path.write_text(path.read_text().replace("Values:", "Data:"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "none.raw")
+
+
+def test_band_power_of_flat_and_silent_densities():
+    freq = np.logspace(-1, 3, 81)
+    assert measure.band_power(freq, np.full_like(freq, 4e-16), 0.5, 100.0) == pytest.approx(4e-16 * 99.5, rel=1e-9)
+    assert measure.band_power(freq, np.zeros_like(freq), 0.5, 100.0) == 0.0
+
+
+def test_band_power_outside_spectrum_or_negative_fails():
+    freq = np.logspace(0, 3, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.band_power(freq, np.ones_like(freq), 0.5, 100.0)
+    freq = np.logspace(-1, 3, 41)
+    power = np.ones_like(freq)
+    power[5] = -1
+    with pytest.raises(measure.MeasureError):
+        measure.band_power(freq, power, 0.5, 100.0)
+
+
+def test_noise_by_instance_drops_parts_and_sums_primitives():
+    vectors = {
+        "frequency": np.array([1.0, 10.0]),
+        "onoise_spectrum": np.array([5e-8, 5e-8]),
+        "onoise.m.xina.xa1.xminp.msky130_fd_pr__pfet_01v8_lvt": np.array([4e-8, 4e-8]),
+        "onoise.m.xina.xa1.xminp.msky130_fd_pr__pfet_01v8_lvt.id": np.array([1e-8, 1e-8]),
+        "onoise.m.xina.xa1.xminp.msky130_fd_pr__pfet_01v8_lvt.1overf": np.array([3e-8, 3e-8]),
+        "onoise_r.xina.xnet.xrg.rbody": np.array([3e-8, 3e-8]),
+        "onoise_r.xina.xnet.xrg.rbody_thermal": np.array([3e-8, 3e-8]),
+        "onoise_r.xina.xnet.xrg.rhead": np.array([4e-8, 4e-8]),
+    }
+    density = measure.noise_by_instance(vectors)
+    assert sorted(density) == ["xina.xa1.xminp", "xina.xnet.xrg"]
+    assert density["xina.xa1.xminp"] == pytest.approx([4e-8, 4e-8])
+    assert density["xina.xnet.xrg"] == pytest.approx([5e-8, 5e-8])
+    with pytest.raises(measure.MeasureError):
+        measure.noise_by_instance({"frequency": [1.0], "onoise_spectrum": [1.0]})
+
+
+def test_span_around_finds_the_run_that_holds_the_point():
+    x = np.arange(0.0, 1.01, 0.1)
+    good = np.array([0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1], dtype=bool)
+    assert measure.span_around(x, good, 0.7) == pytest.approx((0.6, 1.0))
+    assert measure.span_around(x, good, 0.2) == pytest.approx((0.1, 0.4))
+    with pytest.raises(measure.MeasureError):
+        measure.span_around(x, good, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.span_around(x, good, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.span_around(x[::-1], good, 0.7)
+
+
+def _sweeps(folder, load_margin=0.03, a2_share=0.0):
+    common = np.arange(0.0, 1.8001, 0.005)
+    margins = {"pair": common - 0.05, "tail": 1.2 - common, "sink": np.full_like(common, 0.1),
+               "ncas": 1.1 - common, "pcas": np.full_like(common, 0.3), "load": np.full_like(common, load_margin)}
+    follow = np.where(common < 1.15, 1e-5, 0.1)
+    columns = [common, follow]
+    for margin in margins.values():
+        columns += [common, margin]
+    np.savetxt(folder / "sweep.txt", np.column_stack(columns))
+    freq = np.logspace(-1, 3, 81)
+    parts = {"xina.xa1.xminp": 4.0, "xina.xa1.xminn": 4.0, "xina.xa1.xmsink1": 2.0, "xina.xa1.xmsink2": 2.0,
+             "xina.xa1.xmtail": 1.0, "xina.xa1.xmncas1": 0.5, "xina.xnet.xrg": 6.5}
+    vectors = {"frequency": freq, "inoise_spectrum": np.full_like(freq, 2e-8 / 3), "onoise_spectrum": np.full_like(freq, 1e-8 * (20 + a2_share) ** 0.5)}
+    for instance, power in parts.items():
+        vectors[f"onoise.m.{instance}.mmodel" if ".xnet." not in instance else f"onoise_r.{instance}.rbody"] = np.full_like(freq, 1e-8 * power ** 0.5)
+    _raw(folder / "noise.raw", vectors)
+
+
+def test_post_opamp_sweeps_range_and_shares(tmp_path):
+    _sweeps(tmp_path)
+    result = _post("opamp_sweeps", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = _figures(result.stdout)
+    assert figures["cm_low_v"] == pytest.approx(0.05)
+    assert figures["cm_high_v"] == pytest.approx(1.1)
+    assert figures["tail_high_v"] == pytest.approx(1.2)
+    assert figures["follow_high_v"] == pytest.approx(1.145)
+    assert figures["a1_share_pct"] == pytest.approx(67.5)
+    assert figures["a1_xminp_pct"] == pytest.approx(20.0)
+    assert "a1_xmncas1_pct" not in figures
+    assert list(figures).index("a1_xmtail_pct") == len(figures) - 1
+
+
+def test_post_opamp_sweeps_pair_out_at_vref_fails(tmp_path):
+    _sweeps(tmp_path, load_margin=-0.01)
+    result = _post("opamp_sweeps", tmp_path)
+    assert result.returncode == 1
+    assert "cm_low_v" in result.stderr and "load" in result.stderr
+    figures = _figures(result.stdout)
+    assert "cm_low_v" not in figures
+    assert figures["load_margin_vref_v"] == pytest.approx(-0.01)
+    assert figures["a1_xminp_pct"] == pytest.approx(20.0)
+
+
+def test_post_opamp_sweeps_noise_that_does_not_add_up_fails(tmp_path):
+    _sweeps(tmp_path, a2_share=5.0)
+    result = _post("opamp_sweeps", tmp_path)
+    assert result.returncode == 1
+    assert "adds up" in result.stderr

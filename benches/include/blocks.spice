@@ -1,5 +1,4 @@
-* block files above the leaf cells, which the sign-off tool supplies
-.include ../../cells/ina.spice
+* block files above the cells that the sign-off tool supplies
 .include ../../cells/pga.spice
 .include ../../cells/lpf.spice
 .include ../../cells/servo.spice
