@@ -265,3 +265,35 @@ def span_around(x, good, x0):
     while high < x.size - 1 and good[high + 1]:
         high += 1
     return float(x[low]), float(x[high])
+
+
+def _bias_for(delta, current, target):
+    """The bias at which a device sweep (current rising with bias) carries target."""
+    if not np.all(np.diff(current) > 0):
+        raise MeasureError("a device's current does not rise with its bias over the sweep")
+    if not current[0] <= target <= current[-1]:
+        raise MeasureError(f"{target:.3g} A lies outside the swept {current[0]:.3g} to {current[-1]:.3g} A")
+    return float(np.interp(target, current, delta))
+
+
+def stack_drop(delta, upstream, downstream, wells):
+    """Drop along a pseudo-resistor stack from its driven end to its open end.
+
+    Pair k (0 at the driven end) has its upstream device's drain towards the driven end and its
+    downstream device's drain towards the open end, each with its source, gate and well at the
+    pair's middle. upstream[k] and downstream[k] are the currents into those drains at the drain's
+    bias delta above the middle, and wells[k] the current that pair k's well takes to the
+    substrate. No current leaves the open end, so each device carries the wells beyond it.
+    """
+    delta = np.asarray(delta, dtype=float)
+    order = np.argsort(delta)
+    delta = delta[order]
+    if not len(upstream) == len(downstream) == len(wells) or not len(wells):
+        raise MeasureError("a stack needs as many upstream and downstream devices as wells")
+    flow = 0.0
+    drop = 0.0
+    for k in reversed(range(len(wells))):
+        drop -= _bias_for(delta, np.asarray(downstream[k], dtype=float)[order], -flow)
+        flow += float(wells[k])
+        drop += _bias_for(delta, np.asarray(upstream[k], dtype=float)[order], flow)
+    return drop

@@ -147,7 +147,75 @@ def opamp_sweeps():
     return figures
 
 
-BENCHES = {"noise": noise, "cmrr": cmrr, "psrr": psrr, "thd": thd, "tran": tran, "tran_settings": tran_settings, "range": range_,
+PAIRS_PER_STACK = 16
+STACKS = {"sense": ("tap", "s", "sp", "sw"), "ref": ("rv", "r", "rm", "rw")}
+
+
+def _one_value(name):
+    _, value = measure.read_columns(_path(name), 2)
+    if value.size != 1:
+        raise measure.MeasureError(f"{name}: expected one value, found {value.size}")
+    return float(value[0])
+
+
+def _ammeter(sweeps, parity, name):
+    """Current into the drain on an outer node, from the sweep of the pairs of that parity.
+
+    The ammeter reads the current from the node into its source, so into the drain is its
+    negative; its reading at zero bias, a rounding residue of the held nodes, is taken off.
+    """
+    vectors = sweeps[parity]
+    key = f"i(v{name})"
+    if key not in vectors:
+        raise measure.MeasureError(f"{parity}.raw lacks {key}")
+    current = -vectors[key]
+    zero = np.flatnonzero(np.abs(vectors["delta"]) < 1e-9)
+    if zero.size != 1:
+        raise measure.MeasureError(f"{parity}.raw has no single point at zero bias")
+    return current - current[zero[0]]
+
+
+def dc_bound():
+    figures = {}
+    sweeps = {}
+    for parity in ("odd", "even"):
+        vectors = measure.read_raw(_path(f"{parity}.raw"))
+        if "v(v-sweep)" not in vectors or "v(d)" not in vectors:
+            raise measure.MeasureError(f"{parity}.raw lacks the sweep or v(d)")
+        vectors["delta"] = vectors["v(d)"] - vectors["v(v-sweep)"]
+        sweeps[parity] = vectors
+    if not np.allclose(sweeps["odd"]["delta"], sweeps["even"]["delta"]):
+        raise measure.MeasureError("the odd and even sweeps differ")
+    delta = sweeps["odd"]["delta"]
+    wells_raw = measure.read_raw(_path("wells.raw"))
+    drops = {}
+    for stack, (end, outer, open_end, well) in STACKS.items():
+        nodes = [end] + [f"{outer}{k}" for k in range(1, PAIRS_PER_STACK)] + [open_end]
+        upstream, downstream, wells = [], [], []
+        for k in range(PAIRS_PER_STACK):
+            parity = "odd" if k % 2 == 0 else "even"
+            upstream.append(_ammeter(sweeps, parity, nodes[k]))
+            downstream.append(_ammeter(sweeps, parity, nodes[k + 1]))
+            key = f"i(@d.xnet.d{well[0]}{k + 1}w[id])"
+            if key not in wells_raw:
+                raise measure.MeasureError(f"wells.raw lacks {key}")
+            # the diode's current runs from the substrate (anode) to the well, so the well loses its negative
+            wells.append(-float(wells_raw[key][0]))
+        if min(wells) < 0:
+            raise measure.MeasureError(f"a well of the {stack} stack gains current from the substrate")
+        drops[stack] = measure.stack_drop(delta, upstream, downstream, wells)
+        figures[f"drop_{stack}_v"] = drops[stack]
+        figures[f"well_{stack}_fa"] = 1e15 * float(np.mean(wells))
+    # tap sits a tenth of the way from vref to out
+    for sign in SIGNS:
+        vos = _one_value(f"vos_{sign}.txt")
+        figures[f"vos_{sign}_v"] = vos
+        figures[f"out_dev_{sign}_v"] = abs(10 * (vos + drops["sense"] - drops["ref"]))
+    figures["out_dev_v"] = measure.worst([figures[f"out_dev_{sign}_v"] for sign in SIGNS], "max")
+    return figures
+
+
+BENCHES = {"noise": noise, "dc_bound": dc_bound, "cmrr": cmrr, "psrr": psrr, "thd": thd, "tran": tran, "tran_settings": tran_settings, "range": range_,
            "opamp_sweeps": opamp_sweeps}
 
 

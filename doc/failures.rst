@@ -28,6 +28,11 @@ The tone benches (tran, tran_settings, thd) use the held search alone and start 
 
 Earlier forms of these benches, replaced by the above: the small-signal benches took ngspice's operating point and refused it unless the servo balanced and nothing moved for 200 us, which left them without a figure at tt and ss_cold. The CMRR came from two transients of each sample, in which the servo op-amp's offset kicked ref on release (a CMRR of 37.9 dB at tt in the CI run of commit 99e0eb6 came from such runs). The dc bench freed p and m with ref held and read ten times their difference, which left out the servo op-amp's own offset.
 
+Output DC at ss_cold
+--------------------
+
+With no settled servo state at ss_cold, out_dc has no figure there. The dc_bound bench stands in under its own row, bound_out_dc. At the settled state no current flows in the servo's capacitors, so out - vref is ten times the sum of the servo op-amp's input offset and the difference of the two stacks' leakage drops. The bench measures the parts where Newton does converge: the op-amp's offset as a follower with its output at either sign's ref and the INA's ref input as its load, and every stack device and well diode inside servo_net with every node of the network held, sweeping the odd and the even pairs in turn so that each outer node's ammeter reads one device. The post script then solves each stack from its open end. The drops come out at 23.8 mV per stack at tt, 60.8 mV at ss_cold and 61.1 mV at ff_hot on the nominal devices, against 25.0 mV at tt in the settled state of the stability bench (p 0.72501 V against tap 0.75002 V) and the 61 mV expected at ff_hot. Over twenty mismatch samples the worst stand-in figures are 14.8 mV at tt, 31.1 mV at ss_cold and 21.8 mV at ff_hot, where out_dc itself gave 24 mV and 33 mV in the CI-form run of commit 2374e7a, so the stand-in reads about two thirds of the settled figure at those corners. In these samples the sense stack's drops spread twice as widely as the reference stack's (1.86 against 0.84 mV at ss_cold). The draws are the same at every corner, and the cause was not looked into. Runs: `signoff sim signoff/bodia.toml dc_bound --corner tt --samples 20` and the same at ss_cold and ff_hot, on the schematic, on the working tree of commit be018b0 with the bench added.
+
 Release kick at ss_cold
 -----------------------
 

@@ -400,3 +400,92 @@ def test_post_opamp_sweeps_noise_that_does_not_add_up_fails(tmp_path):
     result = _post("opamp_sweeps", tmp_path)
     assert result.returncode == 1
     assert "adds up" in result.stderr
+
+
+def _linear(delta, conductance):
+    return conductance * np.asarray(delta)
+
+
+def test_stack_drop_of_linear_devices():
+    # two pairs of 1e-14 S devices, 1e-17 A per well: the upstream device of pair 0 carries both wells,
+    # the downstream device of pair 0 and the upstream one of pair 1 carry one, the last carries none
+    delta = np.linspace(-0.03, 0.03, 61)
+    device = _linear(delta, 1e-14)
+    drop = measure.stack_drop(delta, [device, device], [device, device], [1e-17, 1e-17])
+    assert drop == pytest.approx((2e-17 + 1e-17 + 1e-17) / 1e-14)
+
+
+def test_stack_drop_with_descending_sweep():
+    delta = np.linspace(0.03, -0.03, 61)
+    device = _linear(delta, 2e-14)
+    assert measure.stack_drop(delta, [device], [device], [2e-17]) == pytest.approx(1e-3)
+
+
+def test_stack_drop_beyond_the_sweep_fails():
+    delta = np.linspace(-0.03, 0.03, 61)
+    device = _linear(delta, 1e-14)
+    with pytest.raises(measure.MeasureError):
+        measure.stack_drop(delta, [device], [device], [1e-15])
+
+
+def test_stack_drop_of_a_falling_curve_fails():
+    delta = np.linspace(-0.03, 0.03, 61)
+    device = _linear(delta, 1e-14)
+    with pytest.raises(measure.MeasureError):
+        measure.stack_drop(delta, [-device], [device], [1e-17])
+
+
+def _dc_bound_case(folder, sense_scale=1.0, vos=1e-4, well=1e-17, drop_well=None):
+    """Held-node sweeps of two stacks of linear 1e-14 S devices, wells of well A each."""
+    pairs = 16
+    vd = 0.725
+    sweep = np.linspace(0.695, 0.755, 61)
+    delta = vd - sweep
+    for parity in ("odd", "even"):
+        vectors = {"v(v-sweep)": sweep, "v(d)": np.full_like(sweep, vd)}
+        for stack, scale, end, outer, open_end in (("s", sense_scale, "tap", "s", "sp"), ("r", 1.0, "rv", "r", "rm")):
+            nodes = [end] + [f"{outer}{k}" for k in range(1, pairs)] + [open_end]
+            for index, node in enumerate(nodes):
+                # a node's ammeter reads the device of this parity's pairs on it: the upstream one of
+                # pair index or the downstream one of pair index - 1 (odd pairs have even indices)
+                active = any(0 <= pair < pairs and (pair % 2 == 0) == (parity == "odd") for pair in (index, index - 1))
+                current = 1e-14 * scale * delta if active else 0 * delta
+                vectors[f"i(v{node})"] = -current + 3e-19
+        _raw(folder / f"{parity}.raw", vectors)
+    wells = {f"i(@d.xnet.d{stack}{k}w[id])": [-(drop_well if drop_well is not None and stack == "s" else well)]
+             for stack in "sr" for k in range(1, pairs + 1)}
+    _raw(folder / "wells.raw", wells)
+    for sign in ("pos", "neg"):
+        np.savetxt(folder / f"vos_{sign}.txt", [[1.71, vos]])
+
+
+def test_post_dc_bound_equal_stacks_give_ten_times_the_offset(tmp_path):
+    _dc_bound_case(tmp_path)
+    result = _post("dc_bound", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = _figures(result.stdout)
+    # sum over 16 pairs of (k wells upstream + k - 1 downstream) / G = 256 wells / G
+    assert figures["drop_sense_v"] == pytest.approx(256 * 1e-17 / 1e-14, rel=1e-3)
+    assert figures["drop_ref_v"] == pytest.approx(figures["drop_sense_v"])
+    assert figures["out_dev_v"] == pytest.approx(10 * 1e-4, rel=1e-3)
+
+
+def test_post_dc_bound_weaker_sense_stack_moves_the_output(tmp_path):
+    _dc_bound_case(tmp_path, sense_scale=0.5, vos=0.0, well=1e-18)
+    figures = _figures(_post("dc_bound", tmp_path).stdout)
+    assert figures["drop_sense_v"] == pytest.approx(2 * figures["drop_ref_v"], rel=1e-3)
+    assert figures["out_dev_v"] == pytest.approx(10 * figures["drop_ref_v"], rel=1e-3)
+
+
+def test_post_dc_bound_missing_file_fails(tmp_path):
+    _dc_bound_case(tmp_path)
+    (tmp_path / "wells.raw").unlink()
+    result = _post("dc_bound", tmp_path)
+    assert result.returncode == 1
+    assert "wells.raw" in result.stderr
+
+
+def test_post_dc_bound_well_gaining_current_fails(tmp_path):
+    _dc_bound_case(tmp_path, drop_well=-1e-17)
+    result = _post("dc_bound", tmp_path)
+    assert result.returncode == 1
