@@ -48,10 +48,12 @@ range:
 crossings:
 	$(SIGNOFF) sim runs/records.toml startup decode tran ac pinned --corner ff_low,sf,fs,ss_cold_rc_low,ff_hot_rc_high --out build/records/crossings
 
-# the servo's rows at ff_hot with gmin at the benches' 1e-18 S and tenfold lower
+# the servo's rows at ff_hot, and the out_dc stand-in at ss_cold, with gmin at the benches' 1e-18 S and tenfold lower
 gmin:
 	$(SIGNOFF) sim signoff/bodia.toml ac dc --corner ff_hot --out build/records/gmin_18
 	$(SIGNOFF) sim signoff/bodia.toml ac dc --corner ff_hot -D gmin=1e-19 --out build/records/gmin_19
+	$(SIGNOFF) sim signoff/bodia.toml dc_bound --corner ss_cold --out build/records/gmin_18_ss_cold
+	$(SIGNOFF) sim signoff/bodia.toml dc_bound --corner ss_cold -D gmin=1e-19 --out build/records/gmin_19_ss_cold
 
 clean:
 	rm -rf build

@@ -110,6 +110,12 @@ vrw16 xnet.r_mid16 c2 0
 set num_threads=1
 set filetype=ascii
 
+* With every node held, gmin acts only across the junctions, where the benches' gmin would add a
+* third to a well's current at ss_cold (0.0029 fA at 1e-18 S against 0.0022 fA at 1e-19 S), so this
+* deck runs a thousand times lower; make gmin still lowers it tenfold.
+let gmin_here = $gmin / 1000
+option gmin = $&gmin_here
+
 * op-amp balance at both offset signs
 foreach sign 1 -1
   let ref_level = vref_cs - 10 * $sign * vos_cs

@@ -31,7 +31,11 @@ Earlier forms of these benches, replaced by the above: the small-signal benches 
 Output DC at ss_cold
 --------------------
 
-With no settled servo state at ss_cold, out_dc has no figure there. The dc_bound bench stands in under its own row, bound_out_dc. At the settled state no current flows in the servo's capacitors, so out - vref is ten times the sum of the servo op-amp's input offset and the difference of the two stacks' leakage drops. The bench measures the parts where Newton does converge: the op-amp's offset as a follower with its output at either sign's ref and the INA's ref input as its load, and every stack device and well diode inside servo_net with every node of the network held, sweeping the odd and the even pairs in turn so that each outer node's ammeter reads one device. The post script then solves each stack from its open end. The drops come out at 23.8 mV per stack at tt, 60.8 mV at ss_cold and 61.1 mV at ff_hot on the nominal devices, against 25.0 mV at tt in the settled state of the stability bench (p 0.72501 V against tap 0.75002 V) and the 61 mV expected at ff_hot. Over twenty mismatch samples the worst stand-in figures are 14.8 mV at tt, 31.1 mV at ss_cold and 21.8 mV at ff_hot, where out_dc itself gave 24 mV and 33 mV in the CI-form run of commit 2374e7a, so the stand-in reads about two thirds of the settled figure at those corners. In these samples the sense stack's drops spread twice as widely as the reference stack's (1.86 against 0.84 mV at ss_cold). The draws are the same at every corner, and the cause was not looked into. Runs: `signoff sim signoff/bodia.toml dc_bound --corner tt --samples 20` and the same at ss_cold and ff_hot, on the schematic, on the working tree of commit be018b0 with the bench added.
+With no settled servo state at ss_cold, out_dc has no figure there. The dc_bound bench stands in under its own row, bound_out_dc. At the settled state no current flows in the servo's capacitors, so out - vref is ten times the sum of the servo op-amp's input offset and the difference of the two stacks' leakage drops. The bench measures the parts where Newton does converge: the op-amp's offset as a follower with its output at either sign's ref and the INA's ref input as its load, and every stack device and well diode inside servo_net with every node of the network held, sweeping the odd and the even pairs in turn so that each outer node's ammeter reads one device. The post script then solves each stack from its open end.
+
+The first form ran at the benches' gmin of 1e-18 S, which the diode model puts across each well junction: at ss_cold that is 0.0007 fA against 0.0022 fA of junction current, and with gmin tenfold lower the worst figure fell from 31.1 to 24.0 mV. Since every node is held, the deck now lowers gmin a thousandfold for itself, and the worst figure at ss_cold is then 23.55 mV at 1e-18 S and 23.55 mV at 1e-19 S.
+
+On the nominal devices the drops are 23.75 mV per stack at tt, 45.35 mV at ss_cold and 61.08 mV at ff_hot, against 25.0 mV at tt in the settled state of the stability bench (p 0.72501 V against tap 0.75002 V) and the 61 mV expected at ff_hot. Over twenty mismatch samples the worst stand-in figures are 14.8 mV at tt, 23.6 mV at ss_cold and 21.8 mV at ff_hot, where out_dc itself gave 24 mV and 33 mV in the CI-form run of commit 2374e7a, so the stand-in reads about two thirds of the settled figure at those corners. In these samples the sense stack's drops spread twice as widely as the reference stack's (1.38 against 0.63 mV at ss_cold). The draws are the same at every corner, and the cause was not looked into. Runs: `signoff sim signoff/bodia.toml dc_bound` at each corner with `--samples 0` and with the row's twenty samples, and at ss_cold with `-D gmin=1e-19`, on the schematic, on the working tree of commit f66edc7.
 
 Release kick at ss_cold
 -----------------------

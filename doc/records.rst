@@ -62,7 +62,7 @@ A low end below 0 V means that the output followed the fitted sine to within 10 
 Tenfold gmin
 ------------
 
-`make gmin` runs the ac and dc benches at ff_hot with gmin at 1e-18 S, as in CI, and at 1e-19 S. The servo corner at setting 1000 was 0.72671 Hz at both (ac bench, `signoff sim signoff/bodia.toml ac --corner ff_hot -D gmin=1e-19` on the tree of commit f45a614, against 0.7267 Hz in the CI-form run of commit 04d33ba). The worst out_dc of the twenty samples moved from 33.135 mV to 33.125 mV, and no sample above 5 mV moved by more than 0.34 percent (dc bench, same two runs). Both stay well within the 10 percent that the plan allows. At ss_cold the run is not possible, because no settled servo state can be simulated there at either gmin.
+`make gmin` runs the ac and dc benches at ff_hot with gmin at 1e-18 S, as in CI, and at 1e-19 S. The servo corner at setting 1000 was 0.72671 Hz at both (ac bench, `signoff sim signoff/bodia.toml ac --corner ff_hot -D gmin=1e-19` on the tree of commit f45a614, against 0.7267 Hz in the CI-form run of commit 04d33ba). The worst out_dc of the twenty samples moved from 33.135 mV to 33.125 mV, and no sample above 5 mV moved by more than 0.34 percent (dc bench, same two runs). Both stay well within the 10 percent that the plan allows. At ss_cold the run is not possible, because no settled servo state can be simulated there at either gmin. The out_dc stand-in there, bound_out_dc, gave a worst of twenty samples of 23.554 mV at 1e-18 S and 23.548 mV at 1e-19 S (`make gmin`'s dc_bound runs at ss_cold on the working tree of commit f66edc7, schematic); that bench holds every node and lowers gmin a thousandfold for itself (doc/failures.rst).
 
 Crossings
 ---------
