@@ -5,7 +5,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
 
 Cases 1 to 12 come from that reading. Cases 13 to 19 come from a review of the first transistor cut by a reviewer who had no part in it, and cases 20 to 22 were found while the circuit was built and are kept here in the same form.
 
-The last column names the test or run that covers each case. Figures in rows 20 and 21 come from block runs, scratch ngspice decks of the block alone at the named corners that were not kept in the project. "Corner closure" marks a run that belongs to the closure of corners and mismatch, which has not been made yet.
+The last column names the test or run that covers each case. Figures in rows 20 and 21 come from block runs, scratch ngspice decks of the block alone at the named corners that were not kept in the project. Figures named "CI-form run" come from `.ci/run` on a fresh clone of the named commit.
 
 .. list-table::
    :header-rows: 1
@@ -79,18 +79,18 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 13
      - ngspice finds no operating point of the whole chain at tt and ss_cold, so the small-signal benches gave no figure there, and a 1e5 s pseudo-transient at ss_cold is still far from the servo's settled state.
      - serious
-     - Every bench that needs the servo's state carries one block typed out by benches/settle.py: a held search, a 5000 s release transient whose window means must be stationary, and an inductive hold of the end state with the servo op-amp's hold current nulled (doc/failures.rst). At ss_cold the release does not settle and Newton fails even held, so the small-signal rows stay pending there with a 'tool:' reason. In-band stand-ins with the servo pinned at its held state run at every corner under their own names.
-     - Every small-signal row at tt and ff_hot and the pinned_* rows at every corner (signoff run). The settling checks in each bench print an error and no figure when they fail.
+     - Every bench that needs the servo's state carries one block typed out by benches/settle.py: a held search, a 5000 s release transient whose window means must be stationary, and an inductive hold of the end state with the servo op-amp's hold current nulled (doc/failures.rst). At ss_cold the release does not settle and Newton fails even held, so the small-signal rows stay pending there with a 'tool:' reason. In-band stand-ins with the servo pinned at its held state run at every corner under their own names, and bound_out_dc stands in for out_dc.
+     - Every small-signal row at tt and ff_hot, and the pinned_* rows and bound_out_dc at every corner (signoff run). The settling checks in each bench print an error and no figure when they fail.
    * - 14
      - The kit's card gives 3.55 percent um / sqrt(W L) of resistor mismatch, twice what case 8 used, so 1604 um2 units give 70.2 dB of CMRR at 3 sigma from the resistors alone.
      - serious
-     - ina_rnet units of 6016 um2 (w 11.1 um, l 542 um) at the same 15.9 kohm, dummies and order kept. Terminals in metal with equal contacts and wiring under 0.02 percent of a unit come with the layout, which is not drawn yet.
-     - cmrr_60hz, twenty samples at every corner (signoff run).
+     - ina_rnet units of 6016 um2 (w 11.1 um, l 542 um) at the same 15.9 kohm, dummies and order kept. The drawn INA (layout/ina_rnet.py) reaches every unit's terminals in metal with equal contacts, and the chain's benches simulate it as Magic extracts it, with its wiring capacitance.
+     - cmrr_60hz, twenty samples at tt and ff_hot with the INA extracted (signoff run); pinned_cmrr_60hz stands in at ss_cold (74.5 dB worst of twenty, doc/records.rst). Netgen compares every unit's size in LVS (signoff run of signoff/ina.toml).
    * - 15
      - out_dc was ten times the servo inputs' difference with ref held, which left out the servo op-amp's own offset.
      - moderate
-     - The dc bench reads out minus vref at each sample's settled state, at both offset signs, so the servo op-amp's offset and both stacks' leakage are in it.
-     - out_dc, twenty samples at every corner (signoff run).
+     - The dc bench reads out minus vref at each sample's settled state, at both offset signs, so the servo op-amp's offset and both stacks' leakage are in it. At ss_cold, where no settled state can be simulated, the dc_bound bench adds the same two errors up part by part from devices between held nodes (doc/failures.rst).
+     - out_dc at tt and ff_hot, and bound_out_dc at every corner, twenty samples each (signoff run).
    * - 16
      - Only the dc bench ran the negative electrode offset, which puts ref at 1.05 V and A3's + input at its highest.
      - moderate
@@ -99,8 +99,8 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 17
      - The CMRR transients read a drifting servo, read its release kick as signal, and left samples with no figure out of the worst.
      - moderate
-     - CMRR by .ac at 60 Hz at each sample's settled state. A sample that gives no figure fails the row.
-     - cmrr_60hz (signoff run).
+     - CMRR by .ac at 60 Hz at each sample's settled state, with the INA extracted. A sample that gives no figure fails the row.
+     - cmrr_60hz at tt and ff_hot (signoff run); pinned_cmrr_60hz at ss_cold.
    * - 18
      - An upward gain change moves the output by twice the low-pass op-amp's offset times the gain ratio less one, 0.28 V at 3 sigma from setting 10 to 1000, for the servo's recovery time.
      - moderate
@@ -109,13 +109,13 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 19
      - The stability bench simulates a hand copy of the INA, which would go on simulating the schematic once the INA is drawn.
      - minor
-     - Benches are to instantiate cells by name only. Open: the probed copies of ina, pga, lpf and servo stay in the stability bench until the INA is drawn.
-     - stability at every corner (signoff run).
+     - Every bench instantiates cells by name, so the chain's benches reach the extracted INA. The stability bench reads A3's margin and A1 and A2's differential-mode margin from the INA's closed-loop response at its ports (loop gain h / (1 - h)), and keeps Tian probes only in the gain stage, low-pass and servo. A1 and A2's common-mode loop is not visible at the ports; the last Tian figures for it were 71.9 and 70.2 degrees at tt on the schematic.
+     - stability at tt and ff_hot (signoff run), 65.1 degrees least at tt with the INA extracted (A3).
    * - 20
      - The n-well of every pseudo-resistor pair sits about 0.75 V above the substrate, a reverse-biased junction that the kit's four-terminal PFET model leaves out. At ff_hot a stack of 2 Tohm would drop about 1 V for 1 pA of total leakage, and the well capacitance loads the first pairs at 10 Hz.
      - serious
      - Every well in servo_net carries the kit's nwell-to-substrate junction with its drawn area (42 um2) and perimeter (48 um). At ff_hot it leaks 124 fA and adds 25.5 fF per well. Because a lvt pair measures only 3.85 Gohm at ff_hot, the stacks are 16 pairs behind a 1/10 sense divider, so the leakage drop is 61 mV on each stack and cancels between the two to within the channel mismatch.
-     - Block runs of servo_net at tt and ff_hot with gmin 1e-18 and 1e-19 S. The thd and out_dc rows include the junctions; out_dc at ss_cold is listed in signoff/pending.
+     - Block runs of servo_net at tt and ff_hot with gmin 1e-18 and 1e-19 S. The thd and out_dc rows include the junctions; out_dc at ss_cold is listed in signoff/pending, and bound_out_dc, built from the same junctions, stands in there.
    * - 21
      - The gain stage's 4 pF input gate on the string tap puts a pole near the loop's crossover at setting 50, where the tap sees about 320 kohm, and a stability run at setting 1000 alone would not show it.
      - serious
