@@ -76,4 +76,6 @@ The first op-amp drawing failed Magic's DRC on its contact arrays (licon and via
 
 With only ina drawn, signoff judged ina_gain on the schematic and said so ("bias, opamp has no layout yet; met on the schematic"), because the testbench's bias block and its load op-amp were schematic cells. Setting the row's cell to ina did not change this. The op-amp and the bias block are therefore drawn on their own as well (build/layout/opamp.gds and bias.gds, from the same pieces as the op-amps inside ina), so that the whole ina_ac testbench is extracted.
 
+With ina taken from its extraction, the chain's cell list first left out ina_rnet, since the flat extracted netlist holds the resistors itself. Single-bench `signoff sim` runs worked, but in the CI-form run of commit 36ac107 every row at more than one corner whose bench holds the INA ended in an error ("the schematic of ina has no .subckt ina_rnet, which ina uses"), so only the rows at one corner and those without the INA gave figures. ina_rnet is now in the cell list; the benches still take the extracted ina, and ina_rnet's schematic is not included in them.
+
 The planted layout fault was first meant to pass LVS and be caught by the gain alone, since a resistor's body is not compared. Netgen does compare res_high_po sizes within 1 percent, and reports the slip ("W=11.1 L=542 in the schematic and W=11.1 L=452 in the layout"), while a 1 percent error in Rg moves the gain by about 0.8 percent, well inside its 2 percent. The fault therefore has two entries on one patch, one caught by lvs and one by ina_gain (11.58 at every corner with the slip, in the run of signoff/ina.toml on the working tree of commit 774f069).

@@ -68,11 +68,13 @@ The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5
 
 ## Tools and running
 
-The project needs ngspice, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners and the mismatch run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints.
+The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYTHON_EXE`, default /opt/eda/bin/python3), the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners and the mismatch run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
 |---|---|
-| `make test` | Python tests, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make test` | Python tests, then the layout and its extraction, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make layout` | draws the INA, and the op-amp and bias block of its testbench, into build/layout/*.gds, and doc/ina_layout.png |
+| `make extract` | the INA as Magic extracts it (build/extracted/ina.spice), which the whole chain's benches simulate |
 | `make sim` | the main transient at tt, with its figures |
 | `signoff sim signoff/bodia.toml BENCH --corner tt` | one bench at one corner |
 | `make records` | the runs outside CI (`make recovery`, `codestep`, `range`, `gmin`, `crossings`), through runs/records.toml |
@@ -85,8 +87,9 @@ The project needs ngspice, the sky130A PDK under `$PDK_ROOT` and `signoff`, the 
 |---|---|
 | cells/ | one subcircuit a file: the leaf cells bias, opamp, ina_rnet, pga_net, gain_decode, lpf_net, servo_net, the blocks ina, pga, lpf, servo and the top bodia |
 | benches/ | ngspice decks, one a bench, the channel fixture that every bench uses, and settle.py, which types out the servo-state block that the decks share |
-| bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD) |
-| signoff/ | the locked limits, the configuration and the pending list |
+| layout/ | the klayout.db script that draws the INA (A1, A2, A3 and ina_rnet), with its device, op-amp, resistor and bias pieces |
+| bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD, the servo's DC errors by parts) |
+| signoff/ | the locked limits, the whole chain's configuration (bodia.toml), the drawn INA's (ina.toml) and the pending list |
 | runs/ | the configuration of the runs outside CI, with the crossing corners |
-| tests/ | tests of the measurements, and the planted fault |
-| doc/ | the design review table, the design failures and the recorded runs |
+| tests/ | tests of the measurements, and the planted faults (tests/faults/: a gain-string unit left open, and an Rg unit drawn short in the layout script) |
+| doc/ | the design review table, the design failures, the recorded runs and the INA's layout plot |
