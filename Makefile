@@ -14,9 +14,10 @@ pytest:
 layout:
 	$(PYTHON_EXE) layout/ina.py
 
-# the INA as Magic extracts it, which the whole chain's benches simulate
+# the INA as Magic extracts it, and with its fingers merged, as the whole chain's benches simulate it
 extract: layout
 	$(SIGNOFF) extract signoff/ina.toml ina
+	$(PYTHON) layout/merge_fingers.py build/extracted/ina.spice build/extracted/ina_merged.spice
 
 PENDING = echo "signoff/pending:"; grep -Ev '^[[:space:]]*(\#|$$)' signoff/pending || true
 

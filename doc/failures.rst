@@ -78,4 +78,6 @@ With only ina drawn, signoff judged ina_gain on the schematic and said so ("bias
 
 With ina taken from its extraction, the chain's cell list first left out ina_rnet, since the flat extracted netlist holds the resistors itself. Single-bench `signoff sim` runs worked, but in the CI-form run of commit 36ac107 every row at more than one corner whose bench holds the INA ended in an error ("the schematic of ina has no .subckt ina_rnet, which ina uses"), so only the rows at one corner and those without the INA gave figures. ina_rnet is now in the cell list; the benches still take the extracted ina, and ina_rnet's schematic is not included in them.
 
+Magic writes every finger of a transistor as its own device, so the extracted INA held 225 transistors against 63 in the schematic (66 once merged, with the three shorted dummies), and the chain's benches ran about 2.4 times longer (a cmrr run at tt with nominal devices took 69 s of CPU against 28 s on the schematic). With mismatch it was worse: in sample 1 of the cmrr bench at tt every held operating point failed gmin and source stepping and fell back on ngspice's 10 ms transient, where the schematic converged by gmin stepping. The CI-form run of commit ead7463 had not finished the dc bench after 37 minutes on 8 cores and was stopped. The chain's benches now take the extraction with each transistor's parallel fingers merged back into one device of nf fingers and their summed width, areas and perimeters (layout/merge_fingers.py), which is how netgen compares them in LVS. All wiring capacitance, resistor segments and MIM units are kept. The merged netlist runs the same nominal cmrr in 28 s of CPU, and both mismatch samples tried at tt converged by gmin stepping. The merged device draws one mismatch sample where the fingers drew twenty, as the schematic does. The INA's own row in signoff/ina.toml is still simulated on Magic's netlist as written.
+
 The planted layout fault was first meant to pass LVS and be caught by the gain alone, since a resistor's body is not compared. Netgen does compare res_high_po sizes within 1 percent, and reports the slip ("W=11.1 L=542 in the schematic and W=11.1 L=452 in the layout"), while a 1 percent error in Rg moves the gain by about 0.8 percent, well inside its 2 percent. The fault therefore has two entries on one patch, one caught by lvs and one by ina_gain (11.58 at every corner with the slip, in the run of signoff/ina.toml on the working tree of commit 774f069).
