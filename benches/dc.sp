@@ -42,6 +42,26 @@ foreach sign 1 -1
   alterparam vsign = $sign
   * begin settle x1
   * settled servo state, typed out by benches/settle.py
+  * The settled end state is held through the inductors by Newton's method alone, so where Newton
+  * fails on the held state (at ss_cold, doc/failures.rst) no settled state can be given, and the
+  * bench stops before the search and the release. The first held op runs with no transient
+  * fallback; where it fails, ngspice reports an error and the op leaves no vectors.
+  alterparam settle_hold = 1
+  alterparam settle_lhold = 1e30
+  alterparam settle_pu = -30000
+  alterparam settle_mu = -30000
+  alterparam settle_ru = 0
+  reset
+  optran 1 1 1 0 0 0
+  op
+  let settle_len = length(v(out))
+  set settle_solved = "1$&settle_len"
+  if $settle_solved < 10
+    echo "Error: Newton finds no solution of the held state, so no settled state can be held"
+    quit
+  end
+
+  * held search, typed out by benches/settle.py
   * optran is given again after each reset, so that the fallback never depends on what reset keeps
   alterparam settle_hold = 1
   alterparam settle_lhold = 1e30

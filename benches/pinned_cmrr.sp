@@ -39,7 +39,7 @@ vsettle_m settle_m2 0 {vref + settle_mu*1e-6}
 .control
 set num_threads=1
 * begin held x1
-* settled servo state, typed out by benches/settle.py
+* held search, typed out by benches/settle.py
 * optran is given again after each reset, so that the fallback never depends on what reset keeps
 alterparam settle_hold = 1
 alterparam settle_lhold = 1e30

@@ -40,7 +40,7 @@ set num_threads=1
 foreach sign 1 -1
   alterparam vsign = $sign
   * begin held x1
-  * settled servo state, typed out by benches/settle.py
+  * held search, typed out by benches/settle.py
   * optran is given again after each reset, so that the fallback never depends on what reset keeps
   alterparam settle_hold = 1
   alterparam settle_lhold = 1e30

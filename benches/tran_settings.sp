@@ -64,7 +64,7 @@ foreach setting 10 50 100 500 1000
   let amp = 0.1 / $setting
   alterparam amp = $&amp
   * begin held x1
-  * settled servo state, typed out by benches/settle.py
+  * held search, typed out by benches/settle.py
   * optran is given again after each reset, so that the fallback never depends on what reset keeps
   alterparam settle_hold = 1
   alterparam settle_lhold = 1e30
