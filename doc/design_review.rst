@@ -79,13 +79,13 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 13
      - ngspice finds no operating point of the whole chain at tt and ss_cold, so the small-signal benches gave no figure there, and a 1e5 s pseudo-transient at ss_cold is still far from the servo's settled state.
      - serious
-     - Every bench that needs the servo's state carries one block typed out by benches/settle.py: a held search, a 5000 s release transient whose window means must be stationary, and an inductive hold of the end state with the servo op-amp's hold current nulled (doc/failures.rst). At ss_cold the release does not settle and Newton fails even held, so the small-signal rows stay pending there with a 'tool:' reason. In-band stand-ins with the servo pinned at its held state run at every corner under their own names, and bound_out_dc stands in for out_dc.
+     - Every bench that needs the servo's state carries one block typed out by benches/settle.py: a held search, a 5000 s release transient whose window means must be stationary, and an inductive hold of the end state with the servo op-amp's hold current nulled (doc/failures.rst). At ss_cold the release does not settle and Newton fails even held, so each settled bench stops there at its first held op and the small-signal rows stay pending with a 'tool:' reason. In-band stand-ins with the servo pinned at its held state run at every corner under their own names, and bound_out_dc stands in for out_dc.
      - Every small-signal row at tt and ff_hot, and the pinned_* rows and bound_out_dc at every corner (signoff run). The settling checks in each bench print an error and no figure when they fail.
    * - 14
      - The kit's card gives 3.55 percent um / sqrt(W L) of resistor mismatch, twice what case 8 used, so 1604 um2 units give 70.2 dB of CMRR at 3 sigma from the resistors alone.
      - serious
      - ina_rnet units of 6016 um2 (w 11.1 um, l 542 um) at the same 15.9 kohm, dummies and order kept. The drawn INA (layout/ina_rnet.py) reaches every unit's terminals in metal with equal contacts, and the chain's benches simulate it as Magic extracts it, with its wiring capacitance.
-     - cmrr_60hz, twenty samples at tt and ff_hot with the INA extracted (signoff run); pinned_cmrr_60hz stands in at ss_cold (74.5 dB worst of twenty, doc/records.rst). Netgen compares every unit's size in LVS (signoff run of signoff/ina.toml).
+     - cmrr_60hz, twenty samples at tt and ff_hot with the INA extracted (signoff run); pinned_cmrr_60hz stands in at ss_cold (82.3 dB worst of twenty with the INA extracted in the CI-form run of commit c87396b, 74.5 dB on the schematic, doc/records.rst). Netgen compares every unit's size in LVS (signoff run of signoff/ina.toml).
    * - 15
      - out_dc was ten times the servo inputs' difference with ref held, which left out the servo op-amp's own offset.
      - moderate

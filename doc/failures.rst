@@ -40,7 +40,7 @@ With no settled servo state at ss_cold, out_dc has no figure there. The dc_bound
 
 The first form ran at the benches' gmin of 1e-18 S, which the diode model puts across each well junction: at ss_cold that is 0.0007 fA against 0.0022 fA of junction current, and with gmin tenfold lower the worst figure fell from 31.1 to 24.0 mV. Since every node is held, the deck now lowers gmin a thousandfold for itself, and the worst figure at ss_cold is then 23.55 mV at 1e-18 S and 23.55 mV at 1e-19 S.
 
-On the nominal devices the drops are 23.75 mV per stack at tt, 45.35 mV at ss_cold and 61.08 mV at ff_hot, against 25.0 mV at tt in the settled state of the stability bench (p 0.72501 V against tap 0.75002 V) and the 61 mV expected at ff_hot. Over twenty mismatch samples the worst stand-in figures are 14.8 mV at tt, 23.6 mV at ss_cold and 21.8 mV at ff_hot, where out_dc itself gave 24 mV and 33 mV in the CI-form run of commit 2374e7a, so the stand-in reads about two thirds of the settled figure at those corners. In these samples the sense stack's drops spread twice as widely as the reference stack's (1.38 against 0.63 mV at ss_cold). The draws are the same at every corner, and the cause was not looked into. Runs: `signoff sim signoff/bodia.toml dc_bound` at each corner with `--samples 0` and with the row's twenty samples, and at ss_cold with `-D gmin=1e-19`, on the schematic, on the working tree of commit f66edc7.
+On the nominal devices the drops are 23.75 mV per stack at tt, 45.35 mV at ss_cold and 61.08 mV at ff_hot, against 25.0 mV at tt in the settled state of the stability bench (p 0.72501 V against tap 0.75002 V) and the 61 mV expected at ff_hot. Over twenty mismatch samples the worst stand-in figures are 14.8 mV at tt, 23.6 mV at ss_cold and 21.8 mV at ff_hot, where out_dc itself gave 24 mV and 33 mV on the schematic INA in the CI-form run of commit 2374e7a, and 13.9 mV and 24.9 mV with the INA extracted in that of commit c87396b. The stand-in's worst cases differ from the settled ones by up to a factor of 1.6 either way, as two sets of twenty draws of different netlists may. In these samples the sense stack's drops spread twice as widely as the reference stack's (1.38 against 0.63 mV at ss_cold). The draws are the same at every corner, and the cause was not looked into. Runs: `signoff sim signoff/bodia.toml dc_bound` at each corner with `--samples 0` and with the row's twenty samples, and at ss_cold with `-D gmin=1e-19`, on the schematic, on the working tree of commit f66edc7.
 
 Release kick at ss_cold
 -----------------------

@@ -114,7 +114,7 @@ Every figure is within the specification's limits where one was measured. The ac
 Pinned CMRR
 -----------
 
-The pinned_cmrr bench stands in for cmrr_60hz at ss_cold, where no settled servo state can be simulated. It takes the CMRR at 60 Hz by .ac, at setting 1000, from the held state of each mismatch sample with ref, p and m still held. At tt its worst of twenty samples was 79.425 dB (sample 19), against 79.4 dB for cmrr_60hz from the settled state in the CI-form run of commit 2374e7a, so the pinned and settled figures agree there. At ss_cold the twenty samples gave 74.5 to 116.7 dB, worst 74.53 dB (sample 18), in 18.7 CPU-minutes. Runs: `signoff sim signoff/bodia.toml pinned_cmrr --corner tt` and `--corner ss_cold` on the schematic, on the working tree of commit 774f069 with the bench added.
+The pinned_cmrr bench stands in for cmrr_60hz at ss_cold, where no settled servo state can be simulated. It takes the CMRR at 60 Hz by .ac, at setting 1000, from the held state of each mismatch sample with ref, p and m still held. At tt its worst of twenty samples was 79.425 dB (sample 19), against 79.4 dB for cmrr_60hz from the settled state in the CI-form run of commit 2374e7a, so the pinned and settled figures agree there. At ss_cold the twenty samples gave 74.5 to 116.7 dB, worst 74.53 dB (sample 18), in 18.7 CPU-minutes. Runs: `signoff sim signoff/bodia.toml pinned_cmrr --corner tt` and `--corner ss_cold` on the schematic, on the working tree of commit 774f069 with the bench added. With the INA extracted (fingers merged), the row pinned_cmrr_60hz at ss_cold gave 82.3 to 109.1 dB, worst 82.31 dB (sample 3), in the CI-form run of commit c87396b.
 
 Op-amp common-mode sweep and noise list
 ---------------------------------------

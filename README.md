@@ -39,32 +39,38 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 
 ## Results
 
-The figures below come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it) on commit 2374e7a (2026-12-24), every block simulated from its SPICE netlist (no layout extracted yet). Every small-signal figure is taken at the servo's settled state: a held search, a 5000 s release transient shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold no settled state can be simulated, so those rows have no figure there (a dash) and stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows stand in for them: the in-band figures with the servo held at its held state, at every corner. Every row that is not met at every corner stands in `signoff/pending`.
+The figures below come from `signoff run` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it) on commit c87396b (2026-12-24). In signoff/bodia.toml every bench simulates the INA as Magic extracts it from its drawn layout, with each transistor's parallel fingers merged into one device as in LVS (`make extract`), and every other block from its SPICE netlist ("ext." below). Every small-signal figure is taken at the servo's settled state: a held search, a 5000 s release transient shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold ngspice's Newton method fails on the held state, so no settled state can be simulated; those rows have no figure there (a dash), each settled bench stops with that error, and the rows stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows and bound_out_dc stand in for them under their own names. The whole CI run took 23 minutes on 8 cores and 160 CPU-minutes.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| gain_10 / 50 / 100 / 500 / 1000 at 10 Hz | 2 % | 9.998 / 49.97 / 99.91 / 498.1 / 992.6 | - | 9.998 / 50.02 / 100.12 / 503.6 / 1013.9 | pending (ss_cold) |
-| passband, 2 to 70 Hz | 1 dB | 0.114 dB | - | 0.405 dB | pending (ss_cold) |
-| stopband, 500 Hz | 12 dB | 20.77 dB | - | 16.96 dB | pending (ss_cold) |
-| highpass_1000 | 1 Hz | 0.0033 Hz | - | 0.727 Hz | pending (ss_cold) |
-| noise_in, 0.5 to 100 Hz | 3 uVrms | 1.37 uVrms | - | 1.58 uVrms | pending (ss_cold) |
-| cmrr_60hz, worst of 20 samples | 70 dB | 79.4 dB | - | 76.9 dB | pending (ss_cold) |
-| out_dc, worst of 20 samples, both signs | 0.25 V | 0.024 V (19 of 20) | - | 0.033 V | pending (ss_cold, and sample 5 at tt) |
-| stability, least phase margin | 45 deg | 64.8 deg (A3) | - | 67.8 deg (A3) | pending (ss_cold) |
-| thd, 1 Vpp at 10 Hz, setting 100, worse sign | -50 dB | -100.0 dB | -98.1 dB | -82.2 dB | met |
-| main_tone, setting 1000, worse sign | 980 to 1020 | 992.6 | 992.0 | 1013.8 | met |
-| main_settings_typ, worst of five settings | 2 % | 0.74 % | | | met |
-| supply current, 1.8 V, 27 C | 110 uA | 76.9 uA | | | met |
-| startup, bias settling after the supply ramp | 100 us | 31.4 us | 38.5 us | 28.1 us | met |
+| gain_10 / 50 / 100 / 500 / 1000 at 10 Hz (ext.) | 2 % | 9.998 / 49.97 / 99.91 / 498.1 / 992.6 | - | 9.998 / 50.02 / 100.12 / 503.7 / 1014.0 | pending (ss_cold) |
+| passband, 2 to 70 Hz (ext.) | 1 dB | 0.114 dB | - | 0.405 dB | pending (ss_cold) |
+| stopband, 500 Hz (ext.) | 12 dB | 20.77 dB | - | 16.96 dB | pending (ss_cold) |
+| highpass_1000 (ext.) | 1 Hz | 0.0033 Hz | - | 0.727 Hz | pending (ss_cold) |
+| noise_in, 0.5 to 100 Hz (ext.) | 3 uVrms | 1.360 uVrms | - | 1.562 uVrms | pending (ss_cold) |
+| cmrr_60hz, worst of 20 samples (ext.) | 70 dB | 81.7 dB | - | 77.8 dB | pending (ss_cold) |
+| out_dc, worst of 20 samples, both signs (ext.) | 0.25 V | 0.014 V | - | 0.025 V | pending (ss_cold) |
+| stability, least phase margin (ext.) | 45 deg | 65.1 deg (A3) | - | 65.5 deg (A3) | pending (ss_cold) |
+| thd, 1 Vpp at 10 Hz, setting 100, worse sign (ext.) | -50 dB | -100.5 dB | -101.4 dB | -82.5 dB | met |
+| main_tone, setting 1000, worse sign (ext.) | 980 to 1020 | 992.6 | 992.2 | 1013.8 | met |
+| main_settings_typ, worst of five settings (ext.) | 2 % | 0.74 % | | | met |
+| supply current, 1.8 V, 27 C (ext.) | 110 uA | 77.3 uA | | | met |
+| startup, bias settling after the supply ramp (ext.) | 100 us | 32.0 us | 39.2 us | 28.4 us | met |
 | decode, errors over eight codes | 0 | 0 | 0 | 0 | met |
-| noise_in_stretch | 2 uVrms | 1.37 uVrms | | | met (stretch) |
-| psrr_60hz_stretch | 70 dB | 87.9 dB | | | met (stretch) |
-| pinned_gain_10 / 50 / 100 / 500 / 1000 | 2 % | 9.998 / 49.99 / 99.98 / 499.8 / 999.5 | 9.998 / 50.01 / 99.97 / 499.7 / 999.3 | 9.996 / 49.98 / 99.96 / 499.7 / 999.1 | met |
-| pinned_passband / pinned_stopband | 1 dB / 12 dB | 0.115 / 20.82 dB | 0.260 / 24.26 dB | 0.045 / 16.96 dB | met |
-| pinned_noise_in, without the servo's share | 3 uVrms | 1.37 uVrms | 1.46 uVrms | 1.48 uVrms | met |
+| noise_in_stretch (ext.) | 2 uVrms | 1.360 uVrms | | | met (stretch) |
+| psrr_60hz_stretch (ext.) | 70 dB | 87.8 dB | | | met (stretch) |
+| pinned_gain_10 / 50 / 100 / 500 / 1000 (ext.) | 2 % | 9.999 / 49.99 / 99.98 / 499.8 / 999.5 | 9.999 / 49.95 / 99.99 / 500.2 / 999.0 | 9.996 / 49.98 / 99.96 / 499.7 / 999.2 | met |
+| pinned_passband / pinned_stopband (ext.) | 1 dB / 12 dB | 0.115 / 20.82 dB | 0.260 / 24.26 dB | 0.045 / 16.96 dB | met |
+| pinned_noise_in, without the servo's share (ext.) | 3 uVrms | 1.356 uVrms | 1.357 uVrms | 1.466 uVrms | met |
+| pinned_cmrr_60hz, worst of 20 samples (ext.) | 70 dB | | 82.3 dB | | met |
+| bound_out_dc, the servo's DC errors by parts, worst of 20 samples | 0.25 V | | 0.024 V | | met |
 | model_agreement, logic, flow rows | | not built | | | pending |
 
-The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. The whole CI run took 20 minutes on 8 cores and 123 CPU-minutes, with one core busy with a recorded run. Runs too long for CI (power-up recovery, the gain-code step, the output range, a tenfold-lower gmin and the crossings of the specification's ranges) are `make` targets recorded in doc/records.rst.
+The drawn INA, in signoff/ina.toml on the same run: Magic DRC and netgen LVS clean for ina, opamp and bias (the op-amp and bias are drawn too so that the INA's testbench is wholly extracted), ina_gain 9.998 / 9.995 / 9.994 at tt / ss_cold / ff_hot on the extracted netlist (limit 9.8 to 10.2), 0.249 mm2 (435.2 x 572.0 um) and 8.9 pF of wiring capacitance, with its planted layout fault (an Rg unit drawn short) caught by both LVS and ina_gain. SIGNOFF PASS.
+
+The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. Runs too long for CI (power-up recovery, the gain-code step, the output range, a tenfold-lower gmin, the crossings of the specification's ranges and the op-amp's common-mode sweep) are `make` targets recorded in doc/records.rst; those were made on the schematic INA.
+
+![INA layout](doc/ina_layout.png)
 
 ## Tools and running
 
@@ -87,7 +93,7 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 |---|---|
 | cells/ | one subcircuit a file: the leaf cells bias, opamp, ina_rnet, pga_net, gain_decode, lpf_net, servo_net, the blocks ina, pga, lpf, servo and the top bodia |
 | benches/ | ngspice decks, one a bench, the channel fixture that every bench uses, and settle.py, which types out the servo-state block that the decks share |
-| layout/ | the klayout.db script that draws the INA (A1, A2, A3 and ina_rnet), with its device, op-amp, resistor and bias pieces |
+| layout/ | the klayout.db script that draws the INA (A1, A2, A3 and ina_rnet), with its device, op-amp, resistor and bias pieces, and merge_fingers.py, which merges the extraction's parallel fingers for the chain's benches |
 | bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD, the servo's DC errors by parts) |
 | signoff/ | the locked limits, the whole chain's configuration (bodia.toml), the drawn INA's (ina.toml) and the pending list |
 | runs/ | the configuration of the runs outside CI, with the crossing corners |
