@@ -10,6 +10,8 @@ The DC operating point of the whole chain does not converge in ngspice at tt and
 
 Scratch decks at tt narrowed the cause. servo_net alone, with sense and vref held and p and m open, converges at once (p at 0.7244 V, 26 mV of well-leakage drop). The op-amp with each input fed through 1e13 ohm converges too. The servo block (op-amp and servo_net) with its output held fails, and so does the whole chain with ref held and p and m free, while the chain with ref, p and m all held converges. No option rescued the servo block: itl1 2000, pivtol 1e-30, pivrel 1e-10, abstol down to 1e-20, vntol 1e-9, reltol 1e-6, KLU, gear, rshunt 1e18, gmin from 1e-17 to 1e-14 S, and nodesets at the right p and m were each tried. So Newton stalls where a stack's open end meets the op-amp's input gate, and p and m must be held for a DC solution.
 
+At ss_cold the block-by-block study was not repeated in this project's own decks. Known Traps of the Tools Here (section "The servo's operating point") records it: each block with the bias converges alone there, and so does the chain with ref held and no servo, while servo_net alone with every port held fails Newton for gmin below 1e-14 S, so the stall lies in the stacks, at ngspice's numerical floor. What this project did run at ss_cold agrees with that: the dc_bound bench solves every stack device and well diode of servo_net at ss_cold once every node of the network is held by a source, and the settled benches fail Newton on the held state of the whole chain there.
+
 Three pseudo-transient routes were tried at tt and setting 1000 and recorded here.
 
 1. optran from a dead circuit, 3000 s in 0.1 s steps: the output ended at the 0 V rail with p and m at 0.652 V. The servo op-amp's input devices carry about 11 pF of gate capacitance each, so its tail kicks p and m by several hundred millivolts at power-up, and the stacks take hundreds of seconds to drain it.
