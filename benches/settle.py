@@ -107,16 +107,21 @@ rsettle_m settle_m1 settle_m2 {{settle_lhold}}
 vsettle_m settle_m2 0 {{vref + settle_mu*1e-6}}
 """
 
+# the holds of the held search, at its first trial
+HOLDS = """\
+alterparam settle_hold = 1
+alterparam settle_lhold = 1e30
+alterparam settle_pu = -30000
+alterparam settle_mu = -30000
+"""
+
 PROBE = """\
 * settled servo state, typed out by benches/settle.py
 * The settled end state is held through the inductors by Newton's method alone, so where Newton
 * fails on the held state (at ss_cold, doc/failures.rst) no settled state can be given, and the
 * bench stops before the search and the release. The first held op runs with no transient
 * fallback; where it fails, ngspice reports an error and the op leaves no vectors.
-alterparam settle_hold = 1
-alterparam settle_lhold = 1e30
-alterparam settle_pu = -30000
-alterparam settle_mu = -30000
+""" + HOLDS + """\
 alterparam settle_ru = 0
 reset
 optran 1 1 1 0 0 0
@@ -132,10 +137,7 @@ end
 SEARCH = """\
 * held search, typed out by benches/settle.py
 * optran is given again after each reset, so that the fallback never depends on what reset keeps
-alterparam settle_hold = 1
-alterparam settle_lhold = 1e30
-alterparam settle_pu = -30000
-alterparam settle_mu = -30000
+""" + HOLDS + """\
 
 * search the held ref, in uV from the guess, until the output sits at vref: secant
 * steps once the output is off the rails, halving the bracket while it is on them

@@ -148,7 +148,8 @@ def opamp_sweeps():
 
 
 PAIRS_PER_STACK = 16
-STACKS = {"sense": ("tap", "s", "sp", "sw"), "ref": ("rv", "r", "rm", "rw")}
+# driven end, prefix of the outer nodes and wells, open end
+STACKS = {"sense": ("tap", "s", "sp"), "ref": ("rv", "r", "rm")}
 
 
 def _one_value(name):
@@ -189,14 +190,14 @@ def dc_bound():
     delta = sweeps["odd"]["delta"]
     wells_raw = measure.read_raw(_path("wells.raw"))
     drops = {}
-    for stack, (end, outer, open_end, well) in STACKS.items():
+    for stack, (end, outer, open_end) in STACKS.items():
         nodes = [end] + [f"{outer}{k}" for k in range(1, PAIRS_PER_STACK)] + [open_end]
         upstream, downstream, wells = [], [], []
         for k in range(PAIRS_PER_STACK):
             parity = "odd" if k % 2 == 0 else "even"
             upstream.append(_ammeter(sweeps, parity, nodes[k]))
             downstream.append(_ammeter(sweeps, parity, nodes[k + 1]))
-            key = f"i(@d.xnet.d{well[0]}{k + 1}w[id])"
+            key = f"i(@d.xnet.d{outer}{k + 1}w[id])"
             if key not in wells_raw:
                 raise measure.MeasureError(f"wells.raw lacks {key}")
             # the diode's current runs from the substrate (anode) to the well, so the well loses its negative

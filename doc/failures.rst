@@ -33,7 +33,7 @@ Earlier forms of these benches, replaced by the above: the small-signal benches 
 Run time of the settled benches at ss_cold
 ------------------------------------------
 
-With the fingers merged, the CI-form run of commit d39e7ef still took over 40 minutes on 8 cores and about 224 CPU-minutes in its benches, above the 30 minutes and 200 CPU-minutes that CI allows. 85 of those CPU-minutes went to the cmrr and dc benches at ss_cold, where every one of the forty samples ran the held search (each op there failing Newton, gmin and source stepping before ngspice's 10 ms transient fallback) and the 5000 s release, only to stop with the servo not settled. No run at tt or ff_hot in that CI run needed the fallback. Since the settled end state is held through the inductors by Newton's method alone, a bench can give no settled figure where Newton fails on the held state. Every settling block now begins with one held op with no transient fallback, and where Newton fails there the bench reports the error and stops, which at ss_cold takes 4 s in place of about 2 minutes (`signoff sim signoff/bodia.toml noise --corner ss_cold`). At tt the noise bench gave the same 1.35979 uVrms with and without the probe. The held-only blocks of the tone benches and the pinned stand-ins keep the fallback, which they need at ss_cold.
+With the fingers merged, the CI-form run of commit d39e7ef still took over 40 minutes on 8 cores and about 224 CPU-minutes in its benches, above the 30 minutes and 200 CPU-minutes that CI allows. 85 of those CPU-minutes went to the cmrr and dc benches at ss_cold, where every one of the forty samples ran the held search (each op there failing Newton, gmin and source stepping before ngspice's 10 ms transient fallback) and the 5000 s release, only to stop with the servo not settled. No run at tt or ff_hot in that CI run needed the fallback. Since the settled end state is held through the inductors by Newton's method alone, a bench can give no settled figure where Newton fails on the held state. Every settling block now begins with one held op with no transient fallback, and where Newton fails there the bench reports the error and stops, which at ss_cold takes 4 s in place of about 2 minutes (`signoff sim signoff/bodia.toml noise --corner ss_cold` on the working tree of commit d39e7ef with the probe added). At tt the noise bench with the probe gave 1.35979 uVrms (same tree); no run of the merged netlist without the probe was kept to compare it with. The held-only blocks of the tone benches and the pinned stand-ins keep the fallback, which they need at ss_cold.
 
 Output DC at ss_cold
 --------------------
