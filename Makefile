@@ -56,5 +56,27 @@ gmin:
 	$(SIGNOFF) sim signoff/bodia.toml dc_bound --corner ss_cold --out build/records/gmin_18_ss_cold
 	$(SIGNOFF) sim signoff/bodia.toml dc_bound --corner ss_cold -D gmin=1e-19 --out build/records/gmin_19_ss_cold
 
+.PHONY: logic flow
+
+# the decoder's RTL testbenches and its stock OpenROAD flow, run by hand into build/logic and build/flow
+logic:
+	$(PYTHON) rtl/tb/run.py
+
+flow:
+	$(PYTHON) flow/run.py
+
+.PHONY: record plots
+
+# the 30 s record on the fitted model at tt, setting 1000, and the datasheet's plots in doc/plots,
+# which read the record, so make record runs first. Both run outside CI and need matplotlib.
+record:
+	$(SIGNOFF) sim signoff/bodia.toml model --corner tt --out build/record/model
+	$(PYTHON) -m bodia.record build/record/model/spec/model/tt build/record
+
+plots:
+	$(SIGNOFF) sim runs/records.toml plot_ac --corner tt --out build/plots/ac
+	$(SIGNOFF) sim runs/records.toml plot_noise --corner tt --out build/plots/noise
+	$(PYTHON) -m bodia.plots build/plots/ac/spec/plot_ac/tt build/plots/noise/spec/plot_noise/tt build/record doc/plots
+
 clean:
 	rm -rf build

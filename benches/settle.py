@@ -327,4 +327,4 @@ def main(paths):
 
 
 if __name__ == "__main__":
-    main([pathlib.Path(p) for p in sys.argv[1:]] or sorted(BENCHES.glob("*.sp")))
+    main([pathlib.Path(p) for p in sys.argv[1:]] or sorted(BENCHES.glob("*.sp")) + sorted(BENCHES.glob("model/*.sp")))

@@ -140,3 +140,56 @@ A1's noise at o1, referred to inp, is 1.185 uVrms over 0.5 to 100 Hz, and A1's o
      - 6.9 %
 
 At ss_cold the PMOS cascodes (6.9 and 6.6 percent) make noise, where at tt each is below 1.6 percent.
+
+Synthetic record
+----------------
+
+`make record` runs the model bench of signoff/bodia.toml at tt, which fits the Verilog-A model (models/bodia.va) to the chain's blocks with the INA extracted, and then `python3 -m bodia.record`, which runs the fitted model in ngspice at setting 1000 on 30 s of synthetic EEG. The model sits in the channel fixture (benches/include/channel_model.spice), so the electrodes, the body and the converter load are those of every bench. The record carries:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Component
+     - Value
+   * - alpha, between body and sig
+     - 5 uV peak at 10 Hz
+   * - delta, between body and sig
+     - 8, 6, 4 and 2 uV peak at 0.5, 1.5, 2.5 and 3.5 Hz, with fixed phases
+   * - input noise, between body and sig
+     - the model's input-referred density en_white_v^2 (1 + fc_flicker_hz / f), 68.6 nV/rtHz and a 49.2 Hz corner at tt, drawn at 1 kHz from numpy's generator with seed 1
+   * - interference, on the body
+     - 100 mVpp at 60 Hz
+   * - electrode offset
+     - 30 mV
+
+The noise is a seeded PWL source because the model's own noise sources are silent in a transient. It leaves out the electrodes' thermal noise, since the model's density covers the INA and the gain stage only.
+
+The SNR is measured over the window from 6 s to 30 s. The output, out - vref, is divided by the model's gain at 10 Hz and setting 1000, taken from an ac run of the same deck, which refers it to the input. An offset, a slope and a 10 Hz sine are fitted to it by least squares, and the sine's peak is the recovered alpha amplitude. The noise is the power of the residual, summed over the bins of its discrete Fourier transform from 8 Hz up to 13 Hz with no taper, and every input tone falls on a bin of the 24 s window. The SNR is the tone's power (half its squared amplitude) over that noise power. The source itself is measured the same way, which shows what the chain adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, setting 1000)
+     - Value
+   * - model gain at 10 Hz
+     - 992.63
+   * - recovered alpha amplitude
+     - 4.958 uV
+   * - noise, 8 to 13 Hz
+     - 342.0 nVrms
+   * - alpha SNR
+     - 20.21 dB
+   * - alpha SNR of the source alone
+     - 20.21 dB
+
+The output's SNR is the source's within 0.01 dB. The 60 Hz interference comes through at 0.25 uV peak referred to the input, outside the band, and the servo holds the offset out. The fitted density itself gives 369 nVrms from 8 to 13 Hz, or 19.6 dB, so this noise sequence falls 0.6 dB on the quiet side, and the noise power of one 24 s sequence scatters by about 9 percent over its 120 bins. The chain's own density with the electrodes (noise.png below) gives 407 nVrms in that band, which would make the SNR 18.8 dB. In the plot the recovered trace sits below the source (12 uV at the start, 7 uV at the end), because the model's operating point is the servo's settled state and takes the source's value at 0 s as offset, which the servo then releases with its 47 s time constant at setting 1000.
+
+.. figure:: plots/record.png
+
+Run: `make record` on the working tree of commit 8af30fc, in 36 s.
+
+`make plots` writes doc/plots/ac.png, noise.png and record.png with bodia/plots.py, and record.png is drawn from build/record, so `make record` must run first. The plot_ac and plot_noise benches of runs/records.toml settle the servo at tt as the ac and noise benches do, and write the response at the five settings from 1 mHz to 10 kHz and the input-referred density at setting 1000 from 0.1 Hz to 1 kHz. The records configuration simulates the INA from its schematic, as both plots state. Their gains at 10 Hz were 9.998, 49.97, 99.91, 498.1 and 992.6, and the noise was 1.373 uVrms from 0.5 to 100 Hz with the electrodes, against 1.360 uVrms for noise_in with the INA extracted in the CI-form run of commit c87396b. Run: `make plots` on the working tree of commit 8af30fc, in 2 minutes.
+
+.. figure:: plots/ac.png
+
+.. figure:: plots/noise.png
