@@ -133,45 +133,465 @@ Transfer function and bands
 
 In the band, the output follows out - vref = G (inp - inn). Below it, the servo makes the response a first-order high-pass whose corner is f_hp = G_PGA / (2 pi tau), with tau the servo integrator's time constant, so the corner is highest at setting 1000. Above it, the low-pass pole pair rolls the response off at 40 dB per decade.
 
-@@BANDS@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Band edge
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Passband, within 1 dB of the 10 Hz gain
+     - 2 to 70 Hz (0.114 dB)
+     - 2 to 70 Hz (0.260 dB, servo held)
+     - 2 to 70 Hz (0.405 dB)
+     - ext., ac bench
+   * - Stopband attenuation at 500 Hz
+     - 20.77 dB
+     - 24.26 dB (servo held)
+     - 16.96 dB
+     - ext., ac bench
+   * - High-pass corner at setting 1000, -3 dB
+     - 0.0033 Hz
+     - no transistor figure
+     - 0.727 Hz
+     - ext., ac bench
+   * - High-pass corner at setting 1000, model
+     - 0.0034 Hz
+     - 1.3e-5 Hz
+     - 0.716 Hz
+     - model
+   * - Low-pass pole pair f0, Q
+     - 150.6 Hz, 0.716
+     - 123.4 Hz, 0.718
+     - 188.6 Hz, 0.715
+     - low-pass block run, fit
+
+The high-pass corner scales with the PGA gain, so at setting 10 it is a hundred times lower than at setting 1000. The model's corner is gpga_100 glpf / (2 pi tau_servo_s), with tau_servo_s from the servo's block run at tt and ff_hot and, at ss_cold, where the servo's stacks have no operating point in ngspice, from one stack device's zero-bias conductance and the integrating capacitors (Design failures, section Behavioural model). The model and low-pass figures come from the model bench of the sign-off run named under Electrical characteristics. The passband and stopband figures are the worst of the five settings. The low-pass pole pair comes from a fit of the low-pass block's ac response, on its schematic, with the servo's sense divider and the 10 pF converter load.
 
 Electrical characteristics
 --------------------------
 
-@@CHARACTERISTICS@@
+The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit @@RUN@@. "ext." marks a figure from the whole chain with the INA as Magic extracts it from its layout (parallel fingers merged, as in LVS) and every other block from its SPICE netlist. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 10 10 10 10 12
+
+   * - Parameter
+     - Conditions
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source
+   * - Gain, setting 10
+     - 10 Hz
+     - 9.998
+     - -
+     - 9.998
+     - 9.8 to 10.2
+     - ext.
+   * - Gain, setting 50
+     - 10 Hz
+     - 49.97
+     - -
+     - 50.02
+     - 49 to 51
+     - ext.
+   * - Gain, setting 100
+     - 10 Hz
+     - 99.91
+     - -
+     - 100.12
+     - 98 to 102
+     - ext.
+   * - Gain, setting 500
+     - 10 Hz
+     - 498.1
+     - -
+     - 503.7
+     - 490 to 510
+     - ext.
+   * - Gain, setting 1000
+     - 10 Hz
+     - 992.6
+     - -
+     - 1014.0
+     - 980 to 1020
+     - ext.
+   * - Tone gain, setting 1000
+     - 10 Hz transient with interference and offset, worse sign
+     - 992.6
+     - 992.2
+     - 1013.8
+     - 980 to 1020
+     - ext.
+   * - Tone gain error, worst setting
+     - 10 Hz transient, five settings
+     - 0.74 %
+     -
+     -
+     - 2 %
+     - ext.
+   * - Passband flatness
+     - 2 to 70 Hz from the 10 Hz gain, worst setting
+     - 0.114 dB
+     - -
+     - 0.405 dB
+     - 1 dB
+     - ext.
+   * - Stopband attenuation
+     - 500 Hz below the 10 Hz gain, worst setting
+     - 20.77 dB
+     - -
+     - 16.96 dB
+     - at least 12 dB
+     - ext.
+   * - High-pass corner
+     - setting 1000, -3 dB
+     - 0.0033 Hz
+     - -
+     - 0.727 Hz
+     - 1 Hz
+     - ext.
+   * - Input-referred noise
+     - 0.5 to 100 Hz, setting 1000, electrodes included
+     - 1.360 uVrms
+     - -
+     - 1.562 uVrms
+     - 3 uVrms
+     - ext.
+   * - CMRR
+     - 60 Hz, setting 1000, worst of 20 mismatch samples
+     - 81.7 dB
+     - -
+     - 77.8 dB
+     - at least 70 dB
+     - ext.
+   * - Output DC from VREF
+     - setting 1000, 30 mV offset of either sign, worst of 20 samples
+     - 0.014 V
+     - -
+     - 0.025 V
+     - 0.25 V
+     - ext.
+   * - THD
+     - 1 Vpp at 10 Hz, setting 100, worse offset sign
+     - -100.5 dB
+     - -101.4 dB
+     - -82.5 dB
+     - -50 dB
+     - ext.
+   * - Least phase margin
+     - every op-amp loop in place, and the servo loop
+     - 65.1 deg
+     - -
+     - 65.5 deg
+     - 45 deg
+     - ext.
+   * - Supply current
+     - 1.8 V, 27 C
+     - 77.3 uA
+     -
+     -
+     - 110 uA
+     - ext.
+   * - Bias start-up
+     - supply ramp end to reference within 5 percent
+     - 32.0 us
+     - 39.2 us
+     - 28.4 us
+     - 100 us
+     - ext.
+   * - Input-referred PSRR
+     - 60 Hz
+     - 87.8 dB
+     -
+     -
+     - 70 dB (goal)
+     - ext.
+   * - Gain, servo held, settings 10 to 1000
+     - 10 Hz
+     - 9.999 / 49.99 / 99.98 / 499.8 / 999.5
+     - 9.999 / 49.95 / 99.99 / 500.2 / 999.0
+     - 9.996 / 49.98 / 99.96 / 499.7 / 999.2
+     - 2 %
+     - ext., stand-in
+   * - Passband and stopband, servo held
+     - as above
+     - 0.115 dB, 20.82 dB
+     - 0.260 dB, 24.26 dB
+     - 0.045 dB, 16.96 dB
+     - 1 dB, 12 dB
+     - ext., stand-in
+   * - Input-referred noise, servo held
+     - as above, without the servo's share
+     - 1.356 uVrms
+     - 1.357 uVrms
+     - 1.466 uVrms
+     - 3 uVrms
+     - ext., stand-in
+   * - CMRR, servo held
+     - as above, worst of 20 samples
+     -
+     - 82.3 dB
+     -
+     - at least 70 dB
+     - ext., stand-in
+   * - Output DC from VREF, by parts
+     - ten times the servo op-amp's offset and the stacks' leakage difference, worst of 20 samples
+     -
+     - 0.024 V
+     -
+     - 0.25 V
+     - stand-in
+   * - Model against transistors
+     - 10 Hz gain at setting 1000
+     - 0.0001 dB
+     - 0.0004 dB
+     - 0.0024 dB
+     - 0.2 dB
+     - model and ext.
+
+The held and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the held rows stand in where no settled state exists and are not a substitute.
+
+The drawn INA alone, with its own op-amps and bias extracted (signoff/ina.toml, same run): gain 9.998, 9.995 and 9.994 at tt, ss_cold and ff_hot (limit 9.8 to 10.2), with Magic DRC and netgen LVS clean.
 
 Behavioural model
 -----------------
 
-models/bodia.va is a Verilog-A model of the whole front end with the same ports, compiled with OpenVAF for ngspice. It is continuous-time. It carries the gain of each setting, the INA's common-mode gain, the low-pass pole pair, the servo as an integrator, input-referred white and 1/f noise, input-referred offset and clipping at the measured output swing. Its parameters come from block simulations at the same corner, which the model bench makes and fits on every sign-off run.
+models/bodia.va is a Verilog-A model of the whole front end with the same ports, compiled with OpenVAF for ngspice. It is continuous-time. It carries the gain of each setting, the INA's common-mode gain, the low-pass pole pair, the servo as an integrator, input-referred white and 1/f noise, input-referred offset and clipping at the measured output swing. Its parameters come from block simulations at the same corner, which the model bench makes and fits on every sign-off run. The figures below were printed by that bench in the sign-off run named under Electrical characteristics, with the INA extracted and the other blocks schematic.
 
-@@MODEL@@
+.. list-table:: Fitted parameters
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Block run
+   * - gina, INA gain at 10 Hz (inverting)
+     - 9.9975
+     - 9.9964
+     - 9.9936
+     - INA, extracted, loaded by the PGA
+   * - acm_ina, INA common-mode gain at 60 Hz
+     - 4.95e-5
+     - 7.19e-5
+     - 1.05e-4
+     - INA, extracted, nominal devices
+   * - gpga_1 / 5 / 10 / 50 / 100
+     - 1.0000 / 5.0000 / 9.9999 / 49.998 / 99.992
+     - 1.0000 / 5.0000 / 10.000 / 49.997 / 99.986
+     - 1.0000 / 5.0000 / 9.9999 / 49.996 / 99.983
+     - PGA with the decoder, loaded by the low-pass
+   * - f0_hz, q, glpf
+     - 150.6 Hz, 0.716, 1.000
+     - 123.4 Hz, 0.718, 1.000
+     - 188.6 Hz, 0.715, 1.000
+     - low-pass, fit of its ac response
+   * - tau_servo_s
+     - 4749 s
+     - 1.23e6 s (by parts)
+     - 22.24 s
+     - servo
+   * - servo_kp, feed-through to ref at 10 Hz
+     - 7.27e-5
+     - 7.58e-5 (by parts)
+     - -1.15e-4
+     - servo
+   * - en_white_v, fc_flicker_hz
+     - 68.6 nV/rtHz, 49.2 Hz
+     - 64.4 nV/rtHz, 59.1 Hz
+     - 76.5 nV/rtHz, 45.2 Hz
+     - INA and PGA, .noise at setting 1000, fit over 0.5 to 100 Hz
+   * - vos_in_v
+     - -1.9 uV
+     - -14.5 uV
+     - 6.0 uV
+     - INA, PGA and low-pass operating points, nominal devices
+   * - ina_low_v to ina_high_v
+     - 0.007 to 1.721 V
+     - 0.006 to 1.638 V
+     - 0.009 to 1.797 V
+     - INA, DC sweep
+   * - pga_low_v to pga_high_v
+     - 0.000 to 1.798 V
+     - 0.000 to 1.708 V
+     - 0.000 to 1.888 V
+     - PGA at stage gain 100, DC sweep
+   * - out_low_v to out_high_v
+     - 0.000 to 1.799 V
+     - 0.000 to 1.709 V
+     - 0.000 to 1.889 V
+     - low-pass, DC sweep
+   * - Chain gain at 10 Hz, setting 1000, transistors
+     - 992.62
+     - 992.17
+     - 1013.8
+     - the whole chain (main_tone's transient, +30 mV offset)
+   * - Model gain, same transient
+     - 992.63
+     - 992.22
+     - 1013.5
+     - model
+   * - Agreement (model_agreement, limit 0.2 dB)
+     - 0.0001 dB
+     - 0.0004 dB
+     - 0.0024 dB
+     -
+
+The low-pass inverts, so the output stage's swing reaches the chain's output through the PGA's: with the PGA's output at 0 V, the output is 2 VREF, 1.5 V, which is where the chain stops in the recorded output-range run.
+
+The model's own figures differ from the chain's in these ways. The common-mode gain is that of nominal devices and carries no phase, so the model's CMRR (about 106 dB at tt) is far above the chain's worst mismatch sample (81.7 dB), and the offset is the nominal devices' systematic offset only. The noise covers the INA and the PGA at setting 1000, without the electrodes, the servo or the low-pass. The servo senses a copy of the low-pass ahead of every clipping, so the model does not reproduce recovery from a clipped output. The follower input range of the PGA at setting 10 is not modelled. Supply current is not modelled, and only out (through 10 ohm) and ibias carry current.
+
+On the 30 s synthetic record at tt, setting 1000 (5 uV of alpha at 10 Hz, delta below 4 Hz, 100 mVpp of 60 Hz interference, 30 mV of electrode offset and input-referred noise drawn from the fitted density with a fixed seed), the recovered alpha SNR is 20.21 dB in the 8 to 13 Hz band (`make record` on commit 88a6cf3; Recorded runs, section Synthetic record, states how it is measured).
 
 Gain decoder
 ------------
 
 The decoder that drives the PGA's transmission gates is static CMOS in the product (cells/gain_decode.spice). rtl/gain_decode.sv is its logic view, equal to it for all eight codes.
 
-@@LOGIC@@
+.. list-table::
+   :header-rows: 1
+
+   * - Code g2 g1 g0
+     - Asserted select
+   * - 000
+     - sel_1
+   * - 001
+     - sel_5
+   * - 010
+     - sel_10
+   * - 011
+     - sel_50
+   * - 1xx
+     - sel_100
+
+Each sel_*_b is the complement of its select. The RTL's self-checking testbench (rtl/tb/gain_decode_tb.sv) steps from every code to every code and checks all ten outputs against the table that benches/decode.sp holds the transistor decoder to, and a test in tests/ checks that the two tables are the same. A reset test starts with the pins undriven and fails on any unknown or floating output once they are driven. Both run in Icarus Verilog.
+
+The stock OpenROAD flow on sky130hd routes the decoder on a 60 x 60 um die (flow/). It is combinational, so it is timed with a 10 ns virtual clock and 2 ns input and output delays, at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 percent derate. The kit has no sky130hd view inside the product's supply and temperature range, so both corners lie outside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Testbench and reset-test failures
+     - 0
+     - 0
+   * - Worst setup slack
+     - 3.251 ns
+     - at least 0
+   * - Worst hold slack
+     - 0.530 ns
+     - at least 0
+   * - Routing, DRC and antenna violations
+     - 0
+     - 0
+
+The figures come from the logic and flow benches of the same sign-off run. The flow's own LVS step is not run, because it fails as installed, and no gate-level simulation or equivalence check of the routed netlist is made.
 
 Area
 ----
 
-The INA, the op-amp and the bias block are drawn, and their areas are measured from the layout. The other networks are not drawn yet, and their areas are estimates: the sum of the devices' drawn-size areas times the packing factor of the drawn INA's resistor array. Generated by `python3 -m bodia.area` after `make layout`.
+The INA, the op-amp and the bias block are drawn, and their areas are measured from the layout. The other networks are not drawn yet, and their areas are estimates: the sum of the devices' drawn-size areas times the packing factor of the drawn INA's resistor array. The table is generated by `python3 -m bodia.area` after `make layout`, on commit 88a6cf3.
 
-@@AREA@@
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area, mm2
+     - Source
+   * - ina
+     - 0.249
+     - drawn, measured
+   * - pga
+     - 0.064
+     - opamp drawn, pga_net, gain_decode estimated
+   * - lpf
+     - 0.197
+     - opamp drawn, lpf_net estimated
+   * - servo
+     - 0.109
+     - opamp drawn, servo_net estimated
+   * - bias
+     - 0.015
+     - drawn, measured
+   * - total, without top-level wiring
+     - 0.633
+     - packing factor 1.60
 
 Recovery and output range
 -------------------------
 
-@@RECOVERY@@
+The servo moves ref only at the rate of its pseudo-resistor stacks, so every large step at the input or in the gain holds the output at a rail until the servo has caught up. These figures come from the recorded runs (Recorded runs, sections Power-up recovery, Gain-code step and Output range), each made by `signoff sim` on runs/records.toml with the INA schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Event
+     - Figure
+     - Run
+   * - Power-up, setting 1000, +30 mV offset, tt
+     - output within 0.25 V of vref after 1912 s
+     - tree of commit f45a614
+   * - Power-up, as above, ss_cold
+     - not recovered: 0.436 V from vref after 3e6 s
+     - tree of commit f45a614
+   * - Gain step from 10 to 1000, tt, 20 mismatch samples
+     - largest excursion 0.116 to 0.809 V (a rail in 12 samples), back within 10 mV after 80 to 303 s
+     - tree of commit f45a614
+
+.. list-table:: Output range at ss_cold, 10 Hz, the narrower offset sign
+   :header-rows: 1
+
+   * - Setting
+     - Low
+     - High
+   * - 10
+     - 0 V
+     - 0.90 V
+   * - 50 to 1000
+     - 0 V
+     - 1.51 V
+
+The range is where the output follows its source within 10 mV (tree of commit 8d21c40). At setting 10 the PGA is a follower, so its input, the INA output, must follow the output, and with +30 mV of offset the range ends at 0.90 V, 0.15 V above vref. At every other setting the output reaches the 0 V rail and about 0.2 V under the 1.71 V supply.
 
 Limits of use
 -------------
 
-@@LIMITS@@
+- Recovery from power-up, an electrode step or a gain change takes about half an hour at tt and more than 35 days at ss_cold, because the servo's stacks are slow when cold. A fast-settle switch across the stacks is the first mode planned beyond this design and is not built.
+- At setting 10 the output range is 0 to 0.90 V at ss_cold with +30 mV of electrode offset. Use setting 10 only where the signal stays within 0.15 V above vref, or with the offset of the other sign.
+- The high-pass corner at setting 1000 spreads from 0.727 Hz at ff_hot to millihertz at tt and below at ss_cold. The band below 0.5 Hz is therefore not defined.
+- The small-signal figures at ss_cold are stand-ins with the servo held at its operating point, because ngspice finds no settled servo state at that corner. The servo corner, CMRR, output DC and phase margin have no transistor figure there.
+- CMRR is set by resistor mismatch in the difference amplifier and is untrimmed. The 70 dB limit holds over 20 mismatch samples, which is a short run, not a yield figure.
+- The electrode impedances are taken as equal. An imbalance between the two electrodes converts common-mode interference to a differential signal ahead of the INA, and no figure here includes it.
+- The op-amp's top mirror runs 9.9 mV short of saturation at ss_cold (Recorded runs, section Op-amp common-mode sweep). Every row holds at ss_cold, but the margin there is thin.
+- The areas of the gain stage, the low-pass and the servo are estimates until they are drawn.
 
 Plots
 -----
 
-@@PLOTS@@
+The plots are made by `make plots` (bodia/plots.py) on commit 88a6cf3, and the layout plot by `make layout`.
+
+.. figure:: plots/ac.png
+
+   Frequency response at the five settings, transistor chain from the servo's settled state at tt, INA schematic (runs/records.toml, bench plot_ac). The gains at 10 Hz are 9.998, 49.97, 99.91, 498.1 and 992.6.
+
+.. figure:: plots/noise.png
+
+   Input-referred noise density at setting 1000 with the electrodes, transistor chain from the settled state at tt, INA schematic (bench plot_noise): 1.373 uVrms from 0.5 to 100 Hz, against 1.360 uVrms with the INA extracted in the sign-off run.
+
+.. figure:: plots/record.png
+
+   The last 3 s of the 30 s synthetic record at tt, setting 1000, on the fitted model (`make record`), and the spectrum of the recovered output around 10 Hz.
+
+.. figure:: ina_layout.png
+
+   The drawn INA: A1, A2 and A3 with the common-centroid resistor array, 435.2 x 572.0 um.

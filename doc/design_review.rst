@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases by hand from the kit's model cards and ran no simulation. Every case below was checked against the plan and the model cards, and the plan was changed as shown. No limit was eased.
 
-Cases 1 to 12 come from that reading. Cases 13 to 19 come from a review of the first transistor cut by a reviewer who had no part in it, and cases 20 to 22 were found while the circuit was built and are kept here in the same form.
+Cases 1 to 12 come from that reading. Cases 13 to 19 come from a review of the first transistor cut by a reviewer who had no part in it, and cases 20 to 24 were found while the circuit and its model were built and are kept here in the same form.
 
 The last column names the test or run that covers each case. Figures in rows 20 and 21 come from block runs, scratch ngspice decks of the block alone at the named corners that were not kept in the project. Figures named "CI-form run" come from `.ci/run` on a fresh clone of the named commit.
 
@@ -29,8 +29,8 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 3
      - After power-up, an electrode step or a gain change the output stays clipped for minutes at tt and hours at ss_cold, and no bench that starts from the operating point sees it.
      - serious
-     - Recovery is to be stated in the datasheet from a recorded run. A fast-settle switch is the first mode planned beyond the specification.
-     - make recovery (doc/records.rst): 1912 s at tt. The run at ss_cold is in doc/records.rst.
+     - Recovery is stated in the datasheet (section Recovery and output range) from a recorded run. A fast-settle switch is the first mode planned beyond the specification.
+     - make recovery (doc/records.rst): 1912 s at tt, and not recovered after 3e6 s at ss_cold.
    * - 4
      - ngspice's default gmin of 1e-12 S exceeds a stack's 1e-15 S at ss_cold and sets the servo's operating point.
      - serious
@@ -74,7 +74,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 12
      - At setting 10 the gain stage is a follower, and a 1 Vpp output needs 1.25 V at a PMOS input, out of range at 1.71 V. No row covers it.
      - moderate
-     - The datasheet states the output range at each setting from a recorded run.
+     - The datasheet states the output range at each setting from a recorded run (section Recovery and output range).
      - make range at ss_cold (doc/records.rst): the output follows from 0 V to about 1.51 V at every setting, except at setting 10 with +30 mV of offset, where it stops at 0.90 V.
    * - 13
      - ngspice finds no operating point of the whole chain at tt and ss_cold, so the small-signal benches gave no figure there, and a 1e5 s pseudo-transient at ss_cold is still far from the servo's settled state.
@@ -104,7 +104,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 18
      - An upward gain change moves the output by twice the low-pass op-amp's offset times the gain ratio less one, 0.28 V at 3 sigma from setting 10 to 1000, for the servo's recovery time.
      - moderate
-     - A recorded code-step run at tt is to state the excursion and recovery in the datasheet.
+     - A recorded code-step run at tt states the excursion and recovery in the datasheet (section Recovery and output range).
      - make codestep at tt over twenty samples (doc/records.rst): excursions of 0.12 to 0.81 V, so the output reaches a rail in 12 samples, and recovery within 10 mV in 80 to 303 s.
    * - 19
      - The stability bench simulates a hand copy of the INA, which would go on simulating the schematic once the INA is drawn.
@@ -126,3 +126,13 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - serious
      - The degeneration drop is 0.15 V (60 kohm at 2.5 uA, and 150 kohm for the 1 uA reference and pbias sinks so that the mirrors keep their ratios), which leaves every sink 60 mV above Vdsat at ss_cold in a scratch run of the held state.
      - pinned_noise_in at ss_cold and noise_in at tt and ff_hot (signoff run).
+   * - 23
+     - The model's agreement with the transistors at setting 1000 needs a chain figure at every corner, but at ss_cold no settled servo state can be simulated, so an ac figure of the chain exists only at tt and ff_hot.
+     - moderate
+     - The model bench compares the 10 Hz gain the way main_tone measures it: a transient of the whole chain from its held servo state, read over the last three cycles of 1.2 s, with the model run through the same fixture and the same measurement. That figure exists at every corner.
+     - model_agreement at every corner (signoff run), with chain_gain and model_gain printed.
+   * - 24
+     - A model that clips only its output at the low-pass op-amp's own swing (about 1.8 V at tt) lets the output reach 1.8 V, where the chain stops at 1.5 V because the inverting low-pass turns the gain stage's 0 V floor into 2 VREF.
+     - minor
+     - Each stage of the model clips at the swing of its own block run (INA, gain stage, low-pass), and the servo senses a copy of the low-pass ahead of the clipping so that the model's operating point stays solvable (doc/failures.rst).
+     - The model bench prints ina_low_v to out_high_v at every corner (signoff run). The recorded output-range run (1.51 V at ss_cold) is the chain's figure.

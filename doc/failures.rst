@@ -88,3 +88,12 @@ With ina taken from its extraction, the chain's cell list first left out ina_rne
 Magic writes every finger of a transistor as its own device, so the extracted INA held 225 transistors against 63 in the schematic (66 once merged, with the three shorted dummies), and the chain's benches ran about 2.4 times longer (a cmrr run at tt with nominal devices took 69 s of CPU against 28 s on the schematic). With mismatch it was worse: in sample 1 of the cmrr bench at tt every held operating point failed gmin and source stepping and fell back on ngspice's 10 ms transient, where the schematic converged by gmin stepping. The CI-form run of commit ead7463 had not finished the dc bench after 37 minutes on 8 cores and was stopped. The chain's benches now take the extraction with each transistor's parallel fingers merged back into one device of nf fingers and their summed width, areas and perimeters (layout/merge_fingers.py), which is how netgen compares them in LVS. All wiring capacitance, resistor segments and MIM units are kept. The merged netlist runs the same nominal cmrr in 28 s of CPU, and both mismatch samples tried at tt converged by gmin stepping. The merged device draws one mismatch sample where the fingers drew twenty, as the schematic does. The INA's own row in signoff/ina.toml is still simulated on Magic's netlist as written.
 
 The planted layout fault was first meant to pass LVS and be caught by the gain alone, since a resistor's body is not compared. Netgen does compare res_high_po sizes within 1 percent, and reports the slip ("W=11.1 L=542 in the schematic and W=11.1 L=452 in the layout"), while a 1 percent error in Rg moves the gain by about 0.8 percent, well inside its 2 percent. The fault therefore has two entries on one patch, one caught by lvs and one by ina_gain (11.58 at every corner with the slip, in the run of signoff/ina.toml on the working tree of commit 774f069).
+
+Behavioural model
+-----------------
+
+The servo's block run (servo.sp of the model bench) fails Newton at ss_cold, as every run with a free stack does there. The bench then takes the servo's integrator by parts: one stack device between held nodes at zero bias and the integrating and lead capacitors on their own, from which tau_servo_s is the sense divider's ratio times 32 device resistances times one side's capacitance. At tt both routes were run and gave 4749 s and 4765 s for tau_servo_s, and 7.268e-5 and 7.263e-5 for servo_kp (`signoff sim` of the model bench at tt, working tree of commit 8af30fc with the bench added). The by-parts figure leaves out the well leakage and the stack's nonlinearity, so the model's corner at ss_cold (about 1.3e-5 Hz) is an estimate.
+
+Without servo_kp, the lead capacitors' feed-through from the output to ref at 10 Hz, the model sat at about 999.5 at setting 1000, 0.06 dB from the chain at tt and 0.13 dB at ff_hot, where the wells make the term negative. With it the model agrees within 0.003 dB at every corner.
+
+The first model clipped only the low-pass output, at the op-amp's own swing of about 1.8 V at tt, while the chain's output stops near 1.5 V, where the gain stage's output reaches 0 V (Recorded runs, section Output range). Each stage's output is now clipped at its swing from a DC sweep of that block. With a clipped stage in the loop, Newton found no DC solution of the integrator: the clip has no slope, so gmin alone set the integrator's node and ref went to -5.7e10 V in the model's own test. The servo now senses a copy of the low-pass that is fed ahead of every clipping, which keeps the operating point a linear problem. The model therefore does not reproduce recovery from a clipped output.

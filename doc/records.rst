@@ -186,9 +186,9 @@ The output's SNR is the source's within 0.01 dB. The 60 Hz interference comes th
 
 .. figure:: plots/record.png
 
-Run: `make record` on the working tree of commit 8af30fc, in 36 s.
+Run: `make record` on commit 88a6cf3, in 37 s.
 
-`make plots` writes doc/plots/ac.png, noise.png and record.png with bodia/plots.py, and record.png is drawn from build/record, so `make record` must run first. The plot_ac and plot_noise benches of runs/records.toml settle the servo at tt as the ac and noise benches do, and write the response at the five settings from 1 mHz to 10 kHz and the input-referred density at setting 1000 from 0.1 Hz to 1 kHz. The records configuration simulates the INA from its schematic, as both plots state. Their gains at 10 Hz were 9.998, 49.97, 99.91, 498.1 and 992.6, and the noise was 1.373 uVrms from 0.5 to 100 Hz with the electrodes, against 1.360 uVrms for noise_in with the INA extracted in the CI-form run of commit c87396b. Run: `make plots` on the working tree of commit 8af30fc, in 2 minutes.
+`make plots` writes doc/plots/ac.png, noise.png and record.png with bodia/plots.py, and record.png is drawn from build/record, so `make record` must run first. The plot_ac and plot_noise benches of runs/records.toml settle the servo at tt as the ac and noise benches do, and write the response at the five settings from 1 mHz to 10 kHz and the input-referred density at setting 1000 from 0.1 Hz to 1 kHz. The records configuration simulates the INA from its schematic, as both plots state. Their gains at 10 Hz were 9.998, 49.97, 99.91, 498.1 and 992.6, and the noise was 1.373 uVrms from 0.5 to 100 Hz with the electrodes, against 1.360 uVrms for noise_in with the INA extracted in the CI-form run of commit c87396b. Run: `make plots` on commit 88a6cf3, after `make record`, in about 4 minutes.
 
 .. figure:: plots/ac.png
 

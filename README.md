@@ -74,7 +74,7 @@ The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5
 
 ## Tools and running
 
-The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYTHON_EXE`, default /opt/eda/bin/python3), the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners and the mismatch run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints.
+The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYTHON_EXE`, default /opt/eda/bin/python3), the sky130A PDK under `$PDK_ROOT`, OpenVAF for the Verilog-A model, Icarus Verilog for the decoder's testbenches, Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) for the decoder's flow, and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners and the mismatch run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. `make record` and `make plots` also need matplotlib, which CI does not install.
 
 | Command | What it does |
 |---|---|
@@ -82,7 +82,11 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 | `make layout` | draws the INA, and the op-amp and bias block of its testbench, into build/layout/*.gds, and doc/ina_layout.png |
 | `make extract` | the INA as Magic extracts it (build/extracted/ina.spice), which the whole chain's benches simulate |
 | `make sim` | the main transient at tt, with its figures |
-| `signoff sim signoff/bodia.toml BENCH --corner tt` | one bench at one corner |
+| `signoff sim signoff/bodia.toml BENCH --corner tt` | one bench at one corner (`model` fits and runs the Verilog-A model) |
+| `make logic`, `make flow` | the decoder's RTL testbenches, and its stock OpenROAD flow, into build/ |
+| `make record` | the fitted model at tt on the 30 s synthetic record, with its alpha SNR (build/record) |
+| `make plots` | the datasheet's plots in doc/plots, from settled runs at tt and the record |
+| `python3 -m bodia.area` | the area table of the datasheet, after `make layout` |
 | `make records` | the runs outside CI (`make recovery`, `codestep`, `range`, `gmin`, `crossings`), through runs/records.toml |
 
 `.ci/run` installs the Python packages, checks that the tools are there and calls `make test`.
@@ -92,10 +96,13 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 | Path | Content |
 |---|---|
 | cells/ | one subcircuit a file: the leaf cells bias, opamp, ina_rnet, pga_net, gain_decode, lpf_net, servo_net, the blocks ina, pga, lpf, servo and the top bodia |
-| benches/ | ngspice decks, one a bench, the channel fixture that every bench uses, and settle.py, which types out the servo-state block that the decks share |
+| benches/ | ngspice decks, one a bench, the channel fixture that every bench uses (and its variant around the model), settle.py, which types out the servo-state block that the decks share, and model/, the block decks of the model bench |
+| models/ | bodia.va, the Verilog-A model of the whole front end |
+| rtl/ | gain_decode.sv, the decoder's logic view, and its Icarus testbenches with their runner |
+| flow/ | the decoder's stock OpenROAD flow on sky130hd: configuration, constraints, timing report and runner |
 | layout/ | the klayout.db script that draws the INA (A1, A2, A3 and ina_rnet), with its device, op-amp, resistor and bias pieces, and merge_fingers.py, which merges the extraction's parallel fingers for the chain's benches |
-| bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD, the servo's DC errors by parts) |
+| bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD, the servo's DC errors by parts), the model bench, the synthetic record, the plots and the area table |
 | signoff/ | the locked limits, the whole chain's configuration (bodia.toml), the drawn INA's (ina.toml) and the pending list |
-| runs/ | the configuration of the runs outside CI, with the crossing corners |
-| tests/ | tests of the measurements, and the planted faults (tests/faults/: a gain-string unit left open, and an Rg unit drawn short in the layout script) |
-| doc/ | the design review table, the design failures, the recorded runs and the INA's layout plot |
+| runs/ | the configuration of the runs outside CI, with the crossing corners and the plots' benches |
+| tests/ | tests of the measurements, the model's fits, the record, the decoder's table and runners, and the planted faults (tests/faults/: a gain-string unit left open, the setting-1000 tap on the wrong unit, two decoder terms with their pins swapped, and an Rg unit drawn short in the layout script) |
+| doc/ | the datasheet and its plots, the design review table, the design failures and the recorded runs |
