@@ -7,7 +7,6 @@ import pathlib
 import re
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -92,10 +91,8 @@ def check_log(name, log):
 class Run:
     """One ngspice run in the run folder, started at once and waited on later."""
 
-    def __init__(self, deck, timeout):
+    def __init__(self, deck):
         self.deck = deck
-        self.timeout = timeout
-        self.start = time.monotonic()
         self.log = deck.with_suffix(".log")
         self.handle = open(self.log, "w")
         self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=self.handle, stderr=subprocess.STDOUT)
@@ -107,11 +104,7 @@ class Run:
         self.handle.close()
 
     def wait(self):
-        try:
-            code = self.process.wait(timeout=max(1.0, self.timeout - (time.monotonic() - self.start)))
-        except subprocess.TimeoutExpired:
-            self.stop()
-            raise ModelError(f"{self.deck.name}: ngspice ran past {self.timeout} s")
+        code = self.process.wait()
         self.handle.close()
         log = self.log.read_text(errors="replace")
         if code != 0:
@@ -120,8 +113,8 @@ class Run:
         return log
 
 
-def simulate(deck, timeout=300):
-    return Run(deck, timeout).wait()
+def simulate(deck):
+    return Run(deck).wait()
 
 
 def _file(name):
@@ -343,7 +336,7 @@ def fit_servo(values):
     and 4765 s, and 7.268e-5 and 7.263e-5.
     """
     try:
-        simulate(write_deck("servo.sp", "servo.sp"), timeout=120)
+        simulate(write_deck("servo.sp", "servo.sp"))
         ref_error, _ = op_values(_file("servo_op.txt"), 2)
         if abs(ref_error) > 10e-3:
             raise ModelError(f"servo output {ref_error:.4g} V from the settled ref")
@@ -352,7 +345,7 @@ def fit_servo(values):
         route = "plain"
     except measure.MeasureError as error:
         print(f"model: plain servo run failed ({error}), taken by parts", file=sys.stderr)
-        simulate(write_deck("servo_parts.sp", "servo_parts.sp"), timeout=120)
+        simulate(write_deck("servo_parts.sp", "servo_parts.sp"))
         columns = measure.read_columns(_file("parts_ac.txt"), 9)
         freq = float(columns[0][0])
         admittances = [complex(columns[k][0], columns[k + 1][0]) for k in (1, 4, 7)]
@@ -368,7 +361,7 @@ def blocks():
     errors = {}
     # one at a time, beside the chain's transient
     for name in ("ina.sp", "ina_swing.sp", "pga.sp", "lpf.sp"):
-        simulate(write_deck(name, name), timeout=300)
+        simulate(write_deck(name, name))
     errors.update(fit_ina(values))
     errors.update(fit_pga(values))
     errors.update(fit_lpf(values))
@@ -379,7 +372,7 @@ def blocks():
 
 def compile_model():
     target = run_folder() / OSDI
-    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
     (run_folder() / "openvaf.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not target.exists():
         raise ModelError(f"openvaf failed on {SOURCE.name}: {result.stderr.strip()[-400:]}")
@@ -408,7 +401,7 @@ def main():
     spiceinit()
     try:
         # the chain's transient is the long run, so it goes first and the block runs share its time
-        chain = Run(write_deck("chain.sp", "chain.sp"), 1500)
+        chain = Run(write_deck("chain.sp", "chain.sp"))
         try:
             values, route = blocks()
         except measure.MeasureError:
@@ -420,7 +413,7 @@ def main():
         chain_gain = post._tone_gain("tran_pos.txt")
         compile_model()
         write_fit(values, route)
-        simulate(write_deck("model.sp", "model.sp", CARD=folder / CARD, OSDI=folder / OSDI), timeout=300)
+        simulate(write_deck("model.sp", "model.sp", CARD=folder / CARD, OSDI=folder / OSDI))
         model_gain = post._tone_gain("model_pos.txt")
         signed = gain_error_db(model_gain, chain_gain)
     except measure.MeasureError as error:

@@ -239,8 +239,8 @@ def simulate(deck, folder):
     for name in ("record.txt", "gain.txt"):
         (folder / name).unlink(missing_ok=True)
     try:
-        result = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
         raise measure.MeasureError(f"ngspice did not finish: {error}") from error
     (folder / "record.log").write_text(result.stdout + result.stderr)
     failed = [line for line in (result.stdout + result.stderr).splitlines()

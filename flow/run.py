@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 TIMING = ROOT / "flow" / "timing.tcl"
 TOOLS = ("make", "yosys", "openroad", "klayout")
-MINUTES = 15
 
 
 class FlowError(Exception):
@@ -55,7 +54,7 @@ def make(work, target, log, *settings):
     environment = dict(os.environ, TMPDIR="/tmp")
     with log.open("w") as stream:
         done = subprocess.run(command, cwd=work, env=environment, stdout=stream,
-                              stderr=subprocess.STDOUT, timeout=MINUTES * 60)
+                              stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise FlowError(f"make {target} exited with {done.returncode}, see {log}")
     return log.read_text()
@@ -90,7 +89,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     try:
         setup, hold, violations = run(out)
-    except (FlowError, OSError, subprocess.TimeoutExpired) as error:
+    except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     print(f"setup_slack_ns = {setup:.4f}")

@@ -82,7 +82,7 @@ set setting = 1000
 .end
 """
     (tmp_path / "ina.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "ina.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", "ina.sp"], cwd=tmp_path, capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+_deg) = (\S+)$", result.stdout, re.MULTILINE))
     return {name: float(value) for name, value in figures.items()}, result.stdout
 

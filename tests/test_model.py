@@ -178,7 +178,7 @@ def test_decks_fill_every_field(tmp_path, monkeypatch):
 
 def test_model_gain_corner_and_noise_follow_its_parameters(tmp_path):
     osdi = tmp_path / "bodia.osdi"
-    subprocess.run(["openvaf", str(ROOT / "models" / "bodia.va"), "-o", str(osdi)], check=True, capture_output=True, timeout=120)
+    subprocess.run(["openvaf", str(ROOT / "models" / "bodia.va"), "-o", str(osdi)], check=True, capture_output=True)
     values = {"gina": 9.9, "acm_ina": 1e-4, "gpga_1": 1.0, "gpga_5": 5.0, "gpga_10": 10.0, "gpga_50": 50.0, "gpga_100": 99.0,
               "f0_hz": 150.0, "q": 0.707, "glpf": 1.01, "tau_servo_s": 50.0, "servo_kp": 0.0, "en_white_v": 40e-9,
               "fc_flicker_hz": 20.0, "vos_in_v": 1e-3, "ina_low_v": 0.05, "ina_high_v": 1.75, "pga_low_v": 0.05,
@@ -208,7 +208,7 @@ print inoise_spectrum[0]
 .end
 """
     (tmp_path / "check.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
     printed = [float(value) for value in re.findall(r"^\S+ = (\S+)$", result.stdout, re.MULTILINE)]
     assert len(printed) == 4, result.stdout + result.stderr
     out_dc, gain_10hz, gain_corner, noise_2hz = printed

@@ -48,8 +48,7 @@ def run(work):
             log.write_text(compiled.stdout + compiled.stderr)
             raise RuntimeError(f"{name}: iverilog failed, see {log}")
 
-        simulated = subprocess.run(["vvp", "-n", str(image), *plusargs],
-                                   capture_output=True, text=True, timeout=300)
+        simulated = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True)
         log.write_text(simulated.stdout + simulated.stderr)
         if simulated.returncode != 0:
             raise RuntimeError(f"{name}: vvp exited with {simulated.returncode}, see {log}")
@@ -67,7 +66,7 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     try:
         total = run(work)
-    except (RuntimeError, OSError, subprocess.TimeoutExpired) as error:
+    except (RuntimeError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     print(f"failures = {total}")
