@@ -173,7 +173,7 @@ The high-pass corner scales with the PGA gain, so at setting 10 it is a hundred 
 Electrical characteristics
 --------------------------
 
-The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit @@RUN@@. "ext." marks a figure from the whole chain with the INA as Magic extracts it from its layout (parallel fingers merged, as in LVS) and every other block from its SPICE netlist. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
+The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 39baa57, which took 23 minutes on 8 cores. "ext." marks a figure from the whole chain with the INA as Magic extracts it from its layout (parallel fingers merged, as in LVS) and every other block from its SPICE netlist. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
 
 .. list-table::
    :header-rows: 1

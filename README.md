@@ -39,7 +39,7 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 
 ## Results
 
-The figures below come from `signoff run` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it) on commit c87396b (2026-12-24). In signoff/bodia.toml every bench simulates the INA as Magic extracts it from its drawn layout, with each transistor's parallel fingers merged into one device as in LVS (`make extract`), and every other block from its SPICE netlist ("ext." below). Every small-signal figure is taken at the servo's settled state: a held search, a 5000 s release transient shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold ngspice's Newton method fails on the held state, so no settled state can be simulated; those rows have no figure there (a dash), each settled bench stops with that error, and the rows stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows and bound_out_dc stand in for them under their own names. The whole CI run took 23 minutes on 8 cores and 160 CPU-minutes.
+The figures below come from `signoff run` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it, and an empty HOME) on commit 39baa57 (2026-12-24). In signoff/bodia.toml every bench simulates the INA as Magic extracts it from its drawn layout, with each transistor's parallel fingers merged into one device as in LVS (`make extract`), and every other block from its SPICE netlist ("ext." below). Every small-signal figure is taken at the servo's settled state: a held search, a 5000 s release transient shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold ngspice's Newton method fails on the held state, so no settled state can be simulated; those rows have no figure there (a dash), each settled bench stops with that error, and the rows stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows and bound_out_dc stand in for them under their own names. The whole CI run took 23 minutes on 8 cores and 151 CPU-minutes, and ended SIGNOFF OPEN for bodia (every failed row in `signoff/pending`) and SIGNOFF PASS for ina.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -64,9 +64,16 @@ The figures below come from `signoff run` in CI's own form (`.ci/run` on a fresh
 | pinned_noise_in, without the servo's share (ext.) | 3 uVrms | 1.356 uVrms | 1.357 uVrms | 1.466 uVrms | met |
 | pinned_cmrr_60hz, worst of 20 samples (ext.) | 70 dB | | 82.3 dB | | met |
 | bound_out_dc, the servo's DC errors by parts, worst of 20 samples | 0.25 V | | 0.024 V | | met |
-| model_agreement, logic, flow rows | | not built | | | pending |
+| model_agreement, 10 Hz gain at setting 1000, Verilog-A model against the chain (ext.) | 0.2 dB | 0.0001 dB | 0.0004 dB | 0.0024 dB | met |
+| logic, RTL decoder testbench and reset test failures | 0 | 0 | | | met |
+| flow_setup / flow_hold, routed decoder, slow and fast Liberty, 5 % derate | 0 ns | 3.251 / 0.530 ns | | | met |
+| flow_violations, routing, DRC and antenna | 0 | 0 | | | met |
 
 The drawn INA, in signoff/ina.toml on the same run: Magic DRC and netgen LVS clean for ina, opamp and bias (the op-amp and bias are drawn too so that the INA's testbench is wholly extracted), ina_gain 9.998 / 9.995 / 9.994 at tt / ss_cold / ff_hot on the extracted netlist (limit 9.8 to 10.2), 0.249 mm2 (435.2 x 572.0 um) and 8.9 pF of wiring capacitance, with its planted layout fault (an Rg unit drawn short) caught by both LVS and ina_gain. SIGNOFF PASS.
+
+The three planted faults of signoff/bodia.toml were each caught in the same run: a gain-string unit left open (main_settings_typ), the setting-1000 tap switch on the wrong unit, which also halves the model's fitted gpga_100 (main_tone), and two decoder terms with their pins swapped in the RTL (logic).
+
+The Verilog-A model (models/bodia.va) is fitted at every corner from block runs of the INA, the gain stage, the low-pass and the servo, and it agrees with the chain's 10 Hz gain at setting 1000 within 0.003 dB. On the 30 s synthetic record at tt the recovered alpha SNR is 20.21 dB (`make record` on commit 88a6cf3, doc/records.rst). doc/datasheet.rst gives the bands, the electrical characteristics, the fitted parameters, the area of every block and the limits of use.
 
 The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. Runs too long for CI (power-up recovery, the gain-code step, the output range, a tenfold-lower gmin, the crossings of the specification's ranges and the op-amp's common-mode sweep) are `make` targets recorded in doc/records.rst; those were made on the schematic INA.
 
