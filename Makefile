@@ -73,10 +73,9 @@ record:
 	$(SIGNOFF) sim signoff/bodia.toml model --corner tt --out build/record/model
 	$(PYTHON) -m bodia.record build/record/model/spec/model/tt build/record
 
-plots:
-	$(SIGNOFF) sim runs/records.toml plot_ac --corner tt --out build/plots/ac
-	$(SIGNOFF) sim runs/records.toml plot_noise --corner tt --out build/plots/noise
-	$(PYTHON) -m bodia.plots build/plots/ac/spec/plot_ac/tt build/plots/noise/spec/plot_noise/tt build/record doc/plots
+plots: extract
+	$(SIGNOFF) sim signoff/bodia.toml ac noise --corner tt --out build/plots
+	$(PYTHON) -m bodia.plots build/plots/spec/ac/tt build/plots/spec/noise/tt build/record doc/plots
 
 clean:
 	rm -rf build

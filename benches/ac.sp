@@ -341,6 +341,8 @@ foreach setting 10 50 100 500 1000
 
   ac dec 20 1u 2k
   let gdb = vdb(out)
+  * the curve, for the datasheet's plot (make plots)
+  wrdata ac_g{$setting}.txt gdb
   meas ac g10db find gdb at=10
   meas ac g500db find gdb at=500
   let rel = gdb - g10db

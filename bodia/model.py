@@ -335,22 +335,27 @@ def fit_servo(values):
     side's capacitors, and servo_kp the lead capacitor's share. At tt the two routes gave 4749 s
     and 4765 s, and 7.268e-5 and 7.263e-5.
     """
+    deck = write_deck("servo.sp", "servo.sp")
     try:
-        simulate(write_deck("servo.sp", "servo.sp"))
-        ref_error, _ = op_values(_file("servo_op.txt"), 2)
-        if abs(ref_error) > 10e-3:
-            raise ModelError(f"servo output {ref_error:.4g} V from the settled ref")
-        freq, real, imag = measure.read_columns(_file("servo_ac.txt"), 3)
-        tau, kp = servo_terms(freq, real + 1j * imag, values["gpga_100"] * values["glpf"])
-        route = "plain"
-    except measure.MeasureError as error:
-        print(f"model: plain servo run failed ({error}), taken by parts", file=sys.stderr)
+        simulate(deck)
+    except ModelError:
+        # only the stacks' missing operating point sends the servo by parts; any other failure stands
+        if "operating point could not be simulated" not in deck.with_suffix(".log").read_text(errors="replace"):
+            raise
+        print("model: the servo's operating point failed, so it is taken by parts", file=sys.stderr)
         simulate(write_deck("servo_parts.sp", "servo_parts.sp"))
         columns = measure.read_columns(_file("parts_ac.txt"), 9)
         freq = float(columns[0][0])
         admittances = [complex(columns[k][0], columns[k + 1][0]) for k in (1, 4, 7)]
         tau, kp = servo_by_parts(*admittances, freq)
         route = "by parts"
+    else:
+        ref_error, _ = op_values(_file("servo_op.txt"), 2)
+        if abs(ref_error) > 10e-3:
+            raise ModelError(f"servo output {ref_error:.4g} V from the settled ref")
+        freq, real, imag = measure.read_columns(_file("servo_ac.txt"), 3)
+        tau, kp = servo_terms(freq, real + 1j * imag, values["gpga_100"] * values["glpf"])
+        route = "plain"
     values["tau_servo_s"] = tau
     values["servo_kp"] = kp
     return route

@@ -15,11 +15,11 @@ import tomllib
 
 import numpy as np
 
-from bodia import measure
+from bodia import measure, model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "include" / "channel_model.spice"
-CORNERS = ROOT / "runs" / "records.toml"
+CORNERS = ROOT / "signoff" / "bodia.limits.toml"
 
 CORNER = "tt"
 SETTING = 1000
@@ -243,10 +243,9 @@ def simulate(deck, folder):
     except OSError as error:
         raise measure.MeasureError(f"ngspice did not finish: {error}") from error
     (folder / "record.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error") or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise measure.MeasureError(f"ngspice failed (exit {result.returncode}): {failed[:3]}, see {folder / 'record.log'}")
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice exited with {result.returncode}, see {folder / 'record.log'}")
+    model.check_log("record.sp", result.stdout + result.stderr)
     freq, gain = measure.read_columns(folder / "gain.txt", 2)
     if freq.size != 1 or not gain[0] > 0:
         raise measure.MeasureError(f"{folder / 'gain.txt'}: expected one positive gain")

@@ -11,7 +11,7 @@ SPEC = importlib.util.spec_from_file_location("settle", ROOT / "benches" / "sett
 settle = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(settle)
 
-SETTLED = ("ac", "noise", "psrr", "cmrr", "dc", "stability", "supply", "codestep", "plot_ac", "plot_noise")
+SETTLED = ("ac", "noise", "psrr", "cmrr", "dc", "stability", "supply", "codestep")
 HELD = ("tran", "tran_settings", "thd", "pinned", "pinned_cmrr", "range", "model/chain")
 
 

@@ -1,11 +1,7 @@
 bodia model fit: the fitted model's 10 Hz tone at setting 1000 through the channel fixture, positive offset only
 .include @HEADER@
 .include @CARD@
-.include @ROOT@/benches/include/channel.spice
-
-.subckt bodia vdd vss inp inn vref ibias g0 g1 g2 out
-nmodel vdd vss inp inn vref ibias g0 g1 g2 out bodia_fit
-.ends
+.include @ROOT@/benches/include/channel_model.spice
 
 vdd vdd 0 {vdd}
 vsig sig body dc 0 sin(0 100u 10)
