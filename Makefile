@@ -74,6 +74,7 @@ record:
 	$(PYTHON) -m bodia.record build/record/model/spec/model/tt build/record
 
 plots: extract
+	rm -rf build/plots
 	$(SIGNOFF) sim signoff/bodia.toml ac noise --corner tt --out build/plots
 	$(PYTHON) -m bodia.plots build/plots/spec/ac/tt build/plots/spec/noise/tt build/record doc/plots
 

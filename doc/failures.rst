@@ -94,6 +94,10 @@ Behavioural model
 
 The servo's block run (servo.sp of the model bench) fails Newton at ss_cold, as every run with a free stack does there. The bench then takes the servo's integrator by parts: one stack device between held nodes at zero bias and the integrating and lead capacitors on their own, from which tau_servo_s is the sense divider's ratio times 32 device resistances times one side's capacitance. At tt both routes were run and gave 4749 s and 4765 s for tau_servo_s, and 7.268e-5 and 7.263e-5 for servo_kp (`signoff sim` of the model bench at tt, working tree of commit 8af30fc with the bench added). The by-parts figure leaves out the well leakage and the stack's nonlinearity, so the model's corner at ss_cold (about 1.3e-5 Hz) is an estimate.
 
-Without servo_kp, the lead capacitors' feed-through from the output to ref at 10 Hz, the model sat at about 999.5 at setting 1000, 0.06 dB from the chain at tt and 0.13 dB at ff_hot, where the wells make the term negative. With it the model agrees within 0.003 dB at every corner.
+Without servo_kp, the lead capacitors' feed-through from the output to ref at 10 Hz, the model's gain at setting 1000 would be the product of its block gains, 999.7 at tt and 999.2 at ff_hot, which is 0.06 dB above the chain's 992.6 at tt and 0.13 dB below its 1013.8 at ff_hot, where the wells make the term negative (figures of the model bench in the CI-form run of commit 39baa57). With it the model agrees within 0.003 dB at every corner in that run.
 
-The first model clipped only the low-pass output, at the op-amp's own swing of about 1.8 V at tt, while the chain's output stops near 1.5 V, where the gain stage's output reaches 0 V (Recorded runs, section Output range). Each stage's output is now clipped at its swing from a DC sweep of that block. With a clipped stage in the loop, Newton found no DC solution of the integrator: the clip has no slope, so gmin alone set the integrator's node and ref went to -5.7e10 V in the model's own test. The servo now senses a copy of the low-pass that is fed ahead of every clipping, which keeps the operating point a linear problem. The model therefore does not reproduce recovery from a clipped output.
+The first model clipped only the low-pass output, at the op-amp's own swing of about 1.8 V at tt, while the chain's output stops near 1.5 V, where the gain stage's output reaches 0 V (Recorded runs, section Output range). Each stage's output is now clipped at its swing from a DC sweep of that block. With a clipped stage in the loop, Newton found no DC solution of the integrator: the clip has no slope, so gmin alone set the integrator's node, and ref went to -5.7e10 V in the deck of the model's test in tests/test_model.py before the fix. The servo now senses a copy of the low-pass that is fed ahead of every clipping, which keeps the operating point a linear problem. The model therefore does not reproduce recovery from a clipped output.
+
+The INA's swing was first swept inside the INA's own block deck, with the gain stage and the low-pass at setting 1000 behind it, in 1 mV steps. Every point past a few millivolts rails both later stages, and the deck ran past the bench's own limit of 300 s at tt. The swing now has a deck of its own with the INA alone (its load is a gate, so it needs none at DC), in 10 mV steps over a range whose ends lie deep in both rails, and the gain stage and low-pass sweeps take coarser steps for the same reason. The whole model bench takes about 25 s at tt.
+
+The first model bench fell back on the by-parts servo after any failure of the servo's block run, and its runs had time-outs in seconds. A slow machine, or a failed fit at tt, could then have switched the servo's figure silently to the by-parts route. The bench now takes the by-parts route only when ngspice reports that the servo's operating point could not be simulated, and no script of the project sets a time limit of its own (the sign-off command limits each run).
