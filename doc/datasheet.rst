@@ -448,7 +448,7 @@ The low-pass inverts, so the output stage's swing reaches the chain's output thr
 
 The model's own figures differ from the chain's in these ways. The common-mode gain is that of nominal devices and carries no phase, so the model's CMRR (about 106 dB at tt) is far above the chain's worst mismatch sample (81.7 dB), and the offset is the nominal devices' systematic offset only. The noise covers the INA and the PGA at setting 1000, without the electrodes, the servo or the low-pass. The servo senses a copy of the low-pass ahead of every clipping, so the model does not reproduce recovery from a clipped output. The follower input range of the PGA at setting 10 is not modelled. Supply current is not modelled, and only out (through 10 ohm) and ibias carry current.
 
-On the 30 s synthetic record at tt, setting 1000 (5 uV of alpha at 10 Hz, delta below 4 Hz, 100 mVpp of 60 Hz interference, 30 mV of electrode offset and input-referred noise drawn from the fitted density with a fixed seed), the recovered alpha SNR is 20.21 dB in the 8 to 13 Hz band (`make record` on commit 88a6cf3; Recorded runs, section Synthetic record, states how it is measured).
+On the 30 s synthetic record at tt, setting 1000 (5 uV of alpha at 10 Hz, delta below 4 Hz, 100 mVpp of 60 Hz interference, 30 mV of electrode offset and input-referred noise drawn from the fitted density with a fixed seed), the recovered alpha SNR is 20.21 dB in the 8 to 13 Hz band (`make record` on commit 7243fef; Recorded runs, section Synthetic record, states how it is measured).
 
 Gain decoder
 ------------
@@ -578,15 +578,15 @@ Limits of use
 Plots
 -----
 
-The plots are made by `make plots` (bodia/plots.py) on commit 88a6cf3, and the layout plot by `make layout`.
+The plots are made by `make plots` (bodia/plots.py) on commit ba0300d, and the layout plot by `make layout`.
 
 .. figure:: plots/ac.png
 
-   Frequency response at the five settings, transistor chain from the servo's settled state at tt, INA schematic (runs/records.toml, bench plot_ac). The gains at 10 Hz are 9.998, 49.97, 99.91, 498.1 and 992.6.
+   Frequency response at the five settings, transistor chain from the servo's settled state at tt, INA extracted (the ac bench). The gains at 10 Hz are 9.998, 49.97, 99.91, 498.1 and 992.6, and the high-pass corner falls a hundredfold from setting 1000 to setting 10.
 
 .. figure:: plots/noise.png
 
-   Input-referred noise density at setting 1000 with the electrodes, transistor chain from the settled state at tt, INA schematic (bench plot_noise): 1.373 uVrms from 0.5 to 100 Hz, against 1.360 uVrms with the INA extracted in the sign-off run.
+   Input-referred noise density at setting 1000 with the electrodes, transistor chain from the settled state at tt, INA extracted (the noise bench): 1.360 uVrms from 0.5 to 100 Hz.
 
 .. figure:: plots/record.png
 

@@ -182,13 +182,13 @@ The SNR is measured over the window from 6 s to 30 s. The output, out - vref, is
    * - alpha SNR of the source alone
      - 20.21 dB
 
-The output's SNR is the source's within 0.01 dB. The 60 Hz interference comes through at 0.25 uV peak referred to the input, outside the band, and the servo holds the offset out. The fitted density itself gives 369 nVrms from 8 to 13 Hz, or 19.6 dB, so this noise sequence falls 0.6 dB on the quiet side, and the noise power of one 24 s sequence scatters by about 9 percent over its 120 bins. The chain's own density with the electrodes (noise.png below) gives 407 nVrms in that band, which would make the SNR 18.8 dB. In the plot the recovered trace sits below the source (12 uV at the start, 7 uV at the end), because the model's operating point is the servo's settled state and takes the source's value at 0 s as offset, which the servo then releases with its 47 s time constant at setting 1000.
+The output's SNR is the source's within 0.01 dB. The 60 Hz interference comes through at 0.25 uV peak referred to the input, outside the band, and the servo holds the offset out. The fitted density itself gives 369 nVrms from 8 to 13 Hz, or 19.6 dB, so this noise sequence falls 0.6 dB on the quiet side, and the noise power of one 24 s sequence scatters by about 9 percent over its 120 bins. The chain's own density with the electrodes and the INA extracted (noise.png below) gives 403 nVrms in that band, which would make the SNR 18.8 dB. In the plot the recovered trace sits below the source (12 uV at the start, 7 uV at the end), because the model's operating point is the servo's settled state and takes the source's value at 0 s as offset, which the servo then releases with its 47 s time constant at setting 1000.
 
 .. figure:: plots/record.png
 
-Run: `make record` on commit 88a6cf3, in 37 s.
+Run: `make record` on commit 7243fef, in 37 s.
 
-`make plots` writes doc/plots/ac.png, noise.png and record.png with bodia/plots.py, and record.png is drawn from build/record, so `make record` must run first. The plot_ac and plot_noise benches of runs/records.toml settle the servo at tt as the ac and noise benches do, and write the response at the five settings from 1 mHz to 10 kHz and the input-referred density at setting 1000 from 0.1 Hz to 1 kHz. The records configuration simulates the INA from its schematic, as both plots state. Their gains at 10 Hz were 9.998, 49.97, 99.91, 498.1 and 992.6, and the noise was 1.373 uVrms from 0.5 to 100 Hz with the electrodes, against 1.360 uVrms for noise_in with the INA extracted in the CI-form run of commit c87396b. Run: `make plots` on commit 88a6cf3, after `make record`, in about 4 minutes.
+`make plots` writes doc/plots/ac.png, noise.png and record.png with bodia/plots.py, and record.png is drawn from build/record, so `make record` must run first. It runs the ac and noise benches of signoff/bodia.toml at tt, with the INA extracted, and plots the curves that they write: the response at the five settings from 1 uHz to 2 kHz and the input-referred density at setting 1000 from 0.4 to 125 Hz. Their figures were those of the sign-off run (gains at 10 Hz of 9.998, 49.97, 99.91, 498.1 and 992.6, and 1.360 uVrms from 0.5 to 100 Hz). Run: `make plots` on commit ba0300d, after `make record`, in about 5 minutes.
 
 .. figure:: plots/ac.png
 

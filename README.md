@@ -73,7 +73,7 @@ The drawn INA, in signoff/ina.toml on the same run: Magic DRC and netgen LVS cle
 
 The three planted faults of signoff/bodia.toml were each caught in the same run: a gain-string unit left open (main_settings_typ), the setting-1000 tap switch on the wrong unit, which also halves the model's fitted gpga_100 (main_tone), and two decoder terms with their pins swapped in the RTL (logic).
 
-The Verilog-A model (models/bodia.va) is fitted at every corner from block runs of the INA, the gain stage, the low-pass and the servo, and it agrees with the chain's 10 Hz gain at setting 1000 within 0.003 dB. On the 30 s synthetic record at tt the recovered alpha SNR is 20.21 dB (`make record` on commit 88a6cf3, doc/records.rst). doc/datasheet.rst gives the bands, the electrical characteristics, the fitted parameters, the area of every block and the limits of use.
+The Verilog-A model (models/bodia.va) is fitted at every corner from block runs of the INA, the gain stage, the low-pass and the servo, and in that run it agrees with the chain's 10 Hz gain at setting 1000 within 0.003 dB. On the 30 s synthetic record at tt the recovered alpha SNR is 20.21 dB (`make record` on commit 7243fef, doc/records.rst). doc/datasheet.rst gives the bands, the electrical characteristics, the fitted parameters, the area of every block and the limits of use.
 
 The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. Runs too long for CI (power-up recovery, the gain-code step, the output range, a tenfold-lower gmin, the crossings of the specification's ranges and the op-amp's common-mode sweep) are `make` targets recorded in doc/records.rst; those were made on the schematic INA.
 
@@ -92,7 +92,7 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 | `signoff sim signoff/bodia.toml BENCH --corner tt` | one bench at one corner (`model` fits and runs the Verilog-A model) |
 | `make logic`, `make flow` | the decoder's RTL testbenches, and its stock OpenROAD flow, into build/ |
 | `make record` | the fitted model at tt on the 30 s synthetic record, with its alpha SNR (build/record) |
-| `make plots` | the datasheet's plots in doc/plots, from settled runs at tt and the record |
+| `make plots` | the datasheet's plots in doc/plots, from the ac and noise benches at tt and the record |
 | `python3 -m bodia.area` | the area table of the datasheet, after `make layout` |
 | `make records` | the runs outside CI (`make recovery`, `codestep`, `range`, `gmin`, `crossings`), through runs/records.toml |
 
@@ -110,6 +110,6 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 | layout/ | the klayout.db script that draws the INA (A1, A2, A3 and ina_rnet), with its device, op-amp, resistor and bias pieces, and merge_fingers.py, which merges the extraction's parallel fingers for the chain's benches |
 | bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD, the servo's DC errors by parts), the model bench, the synthetic record, the plots and the area table |
 | signoff/ | the locked limits, the whole chain's configuration (bodia.toml), the drawn INA's (ina.toml) and the pending list |
-| runs/ | the configuration of the runs outside CI, with the crossing corners and the plots' benches |
+| runs/ | the configuration of the runs outside CI, with the crossing corners |
 | tests/ | tests of the measurements, the model's fits, the record, the decoder's table and runners, and the planted faults (tests/faults/: a gain-string unit left open, the setting-1000 tap on the wrong unit, two decoder terms with their pins swapped, and an Rg unit drawn short in the layout script) |
 | doc/ | the datasheet and its plots, the design review table, the design failures and the recorded runs |
