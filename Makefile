@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest layout extract signoff pending sim records recovery codestep range gmin crossings clean
+.PHONY: test pytest layout extract signoff pending sim records recovery codestep anystate leakage range gmin crossings clean
 
 test: pytest signoff
 
@@ -29,18 +29,27 @@ signoff: extract
 pending:
 	@$(PENDING)
 
-sim:
+# the main transient at tt, on the extracted INA that it builds first
+sim: extract
 	$(SIGNOFF) sim signoff/bodia.toml tran --corner tt
 
 # runs too long for CI, recorded in doc/records.rst; each leaves its logs in build/records
-records: recovery codestep range gmin crossings
+records: recovery codestep anystate leakage range gmin crossings
 
-recovery:
-	$(SIGNOFF) sim runs/records.toml recovery --corner tt --at tstop=2e4 --out build/records/recovery_tt
-	$(SIGNOFF) sim runs/records.toml recovery --corner ss_cold --at tstop=3e6 --out build/records/recovery_ss_cold
+# power-up, gain change and pop with fast settle; the gain change alone over the mismatch run
+recovery: extract
+	$(SIGNOFF) sim runs/records.toml recovery --corner tt,ss_cold,sf,fs --out build/records/recovery
 
-codestep:
-	$(SIGNOFF) sim runs/records.toml codestep --corner tt --out build/records/codestep
+codestep: extract
+	$(SIGNOFF) sim runs/records.toml codestep --corner tt --at only=2 --out build/records/codestep
+
+# power-up with p and m starting at either rail
+anystate: extract
+	$(SIGNOFF) sim runs/records.toml anystate --corner tt,ss_cold,ff_hot,sf,fs --out build/records/anystate
+
+# the open fast-settle switches' leakage against a stack's current
+leakage:
+	$(SIGNOFF) sim runs/records.toml switch_leak --corner tt,ss_cold,ff_hot --out build/records/switch_leak
 
 range:
 	$(SIGNOFF) sim runs/records.toml range --corner ss_cold --out build/records/range
@@ -75,8 +84,8 @@ record:
 
 plots: extract
 	rm -rf build/plots
-	$(SIGNOFF) sim signoff/bodia.toml ac noise --corner tt --out build/plots
-	$(PYTHON) -m bodia.plots build/plots/spec/ac/tt build/plots/spec/noise/tt build/record doc/plots
+	$(SIGNOFF) sim signoff/bodia.toml ac noise fast --corner tt --out build/plots
+	$(PYTHON) -m bodia.plots build/plots/spec/ac/tt build/plots/spec/noise/tt build/plots/spec/fast/tt build/record doc/plots
 
 clean:
 	rm -rf build

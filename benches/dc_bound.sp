@@ -10,7 +10,8 @@ bodia output DC bound from the servo's DC errors, for corners where no settled s
 * where vos is p - m at the op-amp's balance. This deck measures vos, every stack device and every
 * well diode, each between held nodes, which Newton solves at every corner. The post script solves
 * each stack from its open end, where the op-amp's gate draws no current (the kit's models carry
-* no gate current). Left out: each well's own level (all are taken at vref less 25 mV, where the
+* no gate current) and the open fast-settle switch adds its leakage, read here with vref 25 mV
+* above p and m. Left out: each well's own level (all are taken at vref less 25 mV, where the
 * diodes' reverse current is flat), and the transient's current errors of the settled benches.
 
 vdd vdd 0 {vdd}
@@ -32,10 +33,15 @@ vload aload 0 {vref}
 * servo_net with every node held. Outer nodes of both stacks at d through ammeters, wells of odd
 * pairs at c1 and of even pairs at c2. Sweeping c1 with c2 at d puts the sweep across every device
 * of the odd pairs alone, so each outer node's ammeter reads one device; then the even pairs.
-vd d 0 {vref - 0.025}
-vc1 c1 0 {vref - 0.025}
-vc2 c2 0 {vref - 0.025}
-xnet vdd 0 d rv pp mm d servo_net
+* servo_net is referred to a ground at its own level, sub and netdd standing for its vss and vdd, so
+* that its nodes sit near 0 V. The kit's 50 ohm body resistors of the switch devices on vref would
+* otherwise round the currents on rv to 3e-17 A, coarser than a stack device's 1 mV step at ss_cold.
+vsub 0 sub {vref - 0.025}
+vnetdd netdd sub {vdd}
+vd d 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+xnet netdd sub d d rv pp mm d sub netdd servo_net
 vtap xnet.tap d 0
 vs1 xnet.s1 d 0
 vs2 xnet.s2 d 0
@@ -141,19 +147,27 @@ save @d.xnet.ds1w[id] @d.xnet.ds2w[id] @d.xnet.ds3w[id] @d.xnet.ds4w[id] @d.xnet
 save @d.xnet.ds9w[id] @d.xnet.ds10w[id] @d.xnet.ds11w[id] @d.xnet.ds12w[id] @d.xnet.ds13w[id] @d.xnet.ds14w[id] @d.xnet.ds15w[id] @d.xnet.ds16w[id]
 save @d.xnet.dr1w[id] @d.xnet.dr2w[id] @d.xnet.dr3w[id] @d.xnet.dr4w[id] @d.xnet.dr5w[id] @d.xnet.dr6w[id] @d.xnet.dr7w[id] @d.xnet.dr8w[id]
 save @d.xnet.dr9w[id] @d.xnet.dr10w[id] @d.xnet.dr11w[id] @d.xnet.dr12w[id] @d.xnet.dr13w[id] @d.xnet.dr14w[id] @d.xnet.dr15w[id] @d.xnet.dr16w[id]
+save i(vsp) i(vrm)
 op
 write wells.raw
+
+* open fast-settle switches, with vref (rv) back at its own level above p and m; the readings of the
+* op above, where the switches sit at zero bias, are the zero
+save v(pp) v(rv) v(xnet.gate_in)
+alter vrv dc = 0.025
+op
+write switches.raw
+alter vrv dc = 0
 
 * every device from +30 to -30 mV, drain less well
 save v(d) i(vtap) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8)
 save i(vs9) i(vs10) i(vs11) i(vs12) i(vs13) i(vs14) i(vs15) i(vsp) i(vrv)
 save i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) i(vr6) i(vr7) i(vr8) i(vr9)
 save i(vr10) i(vr11) i(vr12) i(vr13) i(vr14) i(vr15) i(vrm)
-dc vc1 0.695 0.755 1m
+dc vc1 -0.03 0.03 1m
 write odd.raw
-let c_level = vref_cs - 0.025
-alter vc1 dc = $&c_level
-dc vc2 0.695 0.755 1m
+alter vc1 dc = 0
+dc vc2 -0.03 0.03 1m
 write even.raw
 .endc
 .end

@@ -2,10 +2,12 @@
 
 A deck marks where a block goes with '* begin settle NAME' ... '* end settle', NAME being a
 chain in the deck (x1 for a channel instance, top for a chain wired at the top level). Above
-.control the marker takes the hold elements; inside it, the held search followed by the
-settling release. '* begin held NAME' ... '* end held' inside .control takes the held search
-alone, for transients that start from the held state. Run 'python3 benches/settle.py' after
-changing the text below; the tests check that the decks carry the current text.
+.control the marker takes the hold elements; inside it, the held operating point followed by
+the settling release. Inside .control, '* begin held NAME' ... '* end held' takes the held
+start alone, for transients that begin with the product's own fast settle, and
+'* begin pinned NAME' ... '* end pinned' the fast-settled state held for small-signal runs.
+Run 'python3 benches/settle.py' after changing the text below; the tests check that the decks
+carry the current text.
 """
 
 import pathlib
@@ -86,13 +88,16 @@ end
 NETLIST = """\
 * settled servo state, typed out by benches/settle.py
 * Newton fails on the chain with the pseudo-resistor stacks free (doc/failures.rst). ref, p
-* and m are held by conductances while ref is searched to centre the output, released for a
-* transient of settle_time seconds (set by the deck), and the end state, once stationary,
-* is held through 1e24 H inductors, which are open at every analysed frequency and carry no
-* noise.
-.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=-30000 settle_mu=-30000
+* and m are held by conductances for the operating point and released at the first time step,
+* where the fs pin is driven high for settle_fs seconds so that the chain's own fast settle
+* centres the output. For the settled state the release runs settle_time seconds (both set by
+* the deck), and the end state, once stationary, is held through 1e24 H inductors, which are
+* open at every analysed frequency and carry no noise.
+.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=0 settle_mu=0
 .csparam settle_time={{settle_time}}
+.csparam settle_fs={{settle_fs}}
 .csparam settle_target={{vref + settle_guess}}
+.csparam settle_vref={{vref}}
 bsettle_ref {ref} 0 i={{settle_hold}} * (time <= 0) * 100 * (v({ref}) - ({{vref + settle_guess + settle_ru*1e-6}}))
 bsettle_p {p} 0 i={{settle_hold}} * (time <= 0) * 100 * (v({p}) - ({{vref + settle_pu*1e-6}}))
 bsettle_m {m} 0 i={{settle_hold}} * (time <= 0) * 100 * (v({m}) - ({{vref + settle_mu*1e-6}}))
@@ -107,22 +112,22 @@ rsettle_m settle_m1 settle_m2 {{settle_lhold}}
 vsettle_m settle_m2 0 {{vref + settle_mu*1e-6}}
 """
 
-# the holds of the held search, at its first trial
+# the holds of the operating point: ref at its guess, p and m at vref
 HOLDS = """\
 alterparam settle_hold = 1
 alterparam settle_lhold = 1e30
-alterparam settle_pu = -30000
-alterparam settle_mu = -30000
+alterparam settle_ru = 0
+alterparam settle_pu = 0
+alterparam settle_mu = 0
 """
 
 PROBE = """\
 * settled servo state, typed out by benches/settle.py
 * The settled end state is held through the inductors by Newton's method alone, so where Newton
 * fails on the held state (at ss_cold, doc/failures.rst) no settled state can be given, and the
-* bench stops before the search and the release. The first held op runs with no transient
-* fallback; where it fails, ngspice reports an error and the op leaves no vectors.
+* bench stops before the release. The held op runs with no transient fallback; where it
+* fails, ngspice reports an error and the op leaves no vectors.
 """ + HOLDS + """\
-alterparam settle_ru = 0
 reset
 optran 1 1 1 0 0 0
 op
@@ -134,66 +139,45 @@ if $settle_solved < 10
 end
 """
 
-SEARCH = """\
-* held search, typed out by benches/settle.py
-* optran is given again after each reset, so that the fallback never depends on what reset keeps
+HELD = """\
+* held start, typed out by benches/settle.py
+* The operating point holds ref at its guess and p and m at vref, with ngspice's transient
+* fallback where Newton fails (ss_cold). The deck's transient releases the holds at its first
+* step and begins with settle_fs seconds of fast settle from the fs pin.
 """ + HOLDS + """\
+reset
+optran 1 1 1 10u 10m 0
+"""
 
-* search the held ref, in uV from the guess, until the output sits at vref: secant
-* steps once the output is off the rails, halving the bracket while it is on them
-set settle_lo = -150000
-set settle_hi = 150000
-set settle_trial = 0
-set settle_have = 0
-foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  alterparam settle_ru = $settle_trial
-  reset
-  optran 1 1 1 10u 10m 0
-  op
-  let settle_err = v({out}) - v({vref})
-  let settle_base = v({ref}) - $settle_trial * 1u
-  set settle_base = "$&settle_base"
-  if abs(settle_err) < 1m
-    break
-  end
-  if settle_err > 0
-    set settle_lo = $settle_trial
-  else
-    set settle_hi = $settle_trial
-  end
-  let settle_next = ($settle_lo + $settle_hi) / 2
-  if abs(settle_err) < 0.3
-    if $settle_have = 1
-      let settle_next = $settle_trial - settle_err * ($settle_trial - $settle_tp) / (settle_err - $settle_ep)
-    else
-      let settle_next = $settle_trial + settle_err * 1e4
-    end
-    set settle_tp = $settle_trial
-    set settle_ep = "$&settle_err"
-    set settle_have = 1
-  end
-  if settle_next <= $settle_lo
-    let settle_next = ($settle_lo + $settle_hi) / 2
-  end
-  if settle_next >= $settle_hi
-    let settle_next = ($settle_lo + $settle_hi) / 2
-  end
-  set settle_trial = "$&settle_next"
-end
-if abs(settle_err) > 5m
-  echo "Error: no held state with the output at vref, $&settle_err V off"
+PINNED = HELD + """\
+
+* run the fast settle, then hold ref, p and m where it left them for the analyses that follow
+save {out} {ref} {p} {m}
+let settle_stop = settle_fs + 5m
+set settle_stop = "$&settle_stop"
+tran 10u $settle_stop 0 100u
+let settle_last = length(v({out})) - 1
+let settle_off = v({out})[settle_last] - settle_vref
+let settle_ru = (v({ref})[settle_last] - settle_target) * 1e6
+let settle_pu = (v({p})[settle_last] - settle_vref) * 1e6
+let settle_mu = (v({m})[settle_last] - settle_vref) * 1e6
+set settle_ru = "$&settle_ru"
+set settle_pu = "$&settle_pu"
+set settle_mu = "$&settle_mu"
+echo "settle: fast settle leaves the output $&settle_off V from vref"
+if abs(settle_off) > 0.25
+  echo "Error: fast settle left the output $&settle_off V from vref"
   quit
 end
-
-* move m until the servo op-amp's output carries no hold current, so that nothing kicks ref
-* when the holds are released
-set settle_mb = -30000
-""" + hold_search("100 * (v({ref}) - settle_target - $settle_trial * 1u)", 200) + """\
-echo "settle: held state carries $&settle_hold_i A of hold current at ref"
+delete all
+alterparam settle_ru = $settle_ru
+alterparam settle_pu = $settle_pu
+alterparam settle_mu = $settle_mu
+reset
 """
 
 RELEASE = """\
-* release the holds and let the servo settle
+* release the holds, fast settle from the fs pin, then let the servo settle
 save {out} {ref} {p} {m} {vref}
 let settle_w0 = settle_time - 2000
 let settle_w1 = settle_time - 1000
@@ -237,7 +221,7 @@ if settle_creep > 100u
   quit
 end
 let settle_out = settle_out2
-let settle_ru = (settle_ref2 - $settle_base) * 1e6
+let settle_ru = (settle_ref2 - settle_target) * 1e6
 let settle_pu = (settle_p2 - settle_vref2) * 1e6
 let settle_mu = (settle_m2 - settle_vref2) * 1e6
 set settle_out = "$&settle_out"
@@ -289,7 +273,7 @@ def fill(deck):
     index = 0
     while index < len(lines):
         line = lines[index]
-        match = re.match(r"^(\s*)\* begin (settle|held) (\w+)$", line)
+        match = re.match(r"^(\s*)\* begin (settle|held|pinned) (\w+)$", line)
         if not match:
             result.append(line)
             index += 1
@@ -304,9 +288,11 @@ def fill(deck):
         if not inside_control:
             template = NETLIST
         elif kind == "settle":
-            template = PROBE + "\n" + SEARCH + "\n" + RELEASE
+            template = PROBE + "\n" + RELEASE
+        elif kind == "held":
+            template = HELD
         else:
-            template = SEARCH
+            template = PINNED
         result.append(line)
         result.extend(block(template, chain, indent))
         result.append(lines[end])

@@ -35,6 +35,7 @@ PARAMETERS = (
     ("glpf", "V/V", "low-pass DC gain, magnitude, inverting"),
     ("tau_servo_s", "s", "servo integrator time constant from out - vref to ref"),
     ("servo_kp", "V/V", "servo feed-through from out - vref to ref at 10 Hz"),
+    ("tau_fs_s", "s", "servo integrator time constant from ina_out - vref to ref in fast settle"),
     ("en_white_v", "V/sqrt(Hz)", "input-referred white noise density"),
     ("fc_flicker_hz", "Hz", "input-referred 1/f noise corner"),
     ("vos_in_v", "V", "input-referred offset, nominal devices"),
@@ -233,6 +234,34 @@ def servo_terms(freq, response, loop_gain, f_kp=10.0):
     return tau, kp
 
 
+def fast_settle_tau(freq, response):
+    """Integrator time constant of the servo in fast settle, from its response ref / ina_out.
+
+    H = -1 / (j w tau). ina_out follows ref at unit gain, so |H| = 1 is the fast-settle loop's
+    crossover, which sets the settling. tau is read there, 1 / (2 pi f) at the frequency where
+    |H| falls through 1, interpolated on logarithmic axes between the two points about it.
+    """
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq.size != response.size or freq.size < 2 or not np.all(np.isfinite(response)):
+        raise ModelError("fast-settle response needs one finite value at each of two or more frequencies")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ModelError("fast-settle frequencies must be positive and rise")
+    magnitude = np.abs(response)
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ModelError("the fast-settle response does not fall through unity gain inside the sweep")
+    upper = int(below[0])
+    pair = slice(upper - 1, upper + 1)
+    slope = math.log(magnitude[upper] / magnitude[upper - 1]) / math.log(freq[upper] / freq[upper - 1])
+    phase = np.degrees(np.angle(response[pair]))
+    if abs(slope + 1) > 0.1 or np.any(np.abs(phase - 90) > 20):
+        raise ModelError(f"the fast-settle response does not integrate and invert at its crossover "
+                         f"(slope {slope:.3g}, phase {phase[0]:.3g} degrees)")
+    crossover = freq[upper - 1] * magnitude[upper - 1] ** (-1 / slope)
+    return 1 / (2 * np.pi * crossover)
+
+
 def servo_by_parts(device_admittance, int_admittance, lead_admittance, freq, pairs=16, divider=10.0):
     """Integrator time constant and feed-through from one stack device and the capacitors.
 
@@ -361,15 +390,24 @@ def fit_servo(values):
     return route
 
 
+def fit_fast_settle(values):
+    ref_error = op_values(_file("servo_fs_op.txt"))
+    if abs(ref_error) > 10e-3:
+        raise ModelError(f"servo output in fast settle {ref_error:.4g} V from the settled ref")
+    freq, real, imag = measure.read_columns(_file("servo_fs_ac.txt"), 3)
+    values["tau_fs_s"] = fast_settle_tau(freq, real + 1j * imag)
+
+
 def blocks():
     values = {}
     errors = {}
     # one at a time, beside the chain's transient
-    for name in ("ina.sp", "ina_swing.sp", "pga.sp", "lpf.sp"):
+    for name in ("ina.sp", "ina_swing.sp", "pga.sp", "lpf.sp", "servo_fs.sp"):
         simulate(write_deck(name, name))
     errors.update(fit_ina(values))
     errors.update(fit_pga(values))
     errors.update(fit_lpf(values))
+    fit_fast_settle(values)
     route = fit_servo(values)
     values["vos_in_v"] = input_offset(errors["ina"], errors["pga"], errors["lpf"], values["gina"], values["gpga_100"], values["glpf"])
     return values, route
@@ -412,9 +450,8 @@ def main():
         except measure.MeasureError:
             chain.stop()
             raise
-        chain_log = chain.wait()
-        if "settle: held state carries" not in chain_log:
-            raise ModelError("chain.sp: the held search did not finish")
+        # the deck reports a clipped output itself, which check_log turns into a failure
+        chain.wait()
         chain_gain = post._tone_gain("tran_pos.txt")
         compile_model()
         write_fit(values, route)

@@ -151,6 +151,34 @@ PAIRS_PER_STACK = 16
 # driven end, prefix of the outer nodes and wells, open end
 STACKS = {"sense": ("tap", "s", "sp"), "ref": ("rv", "r", "rm")}
 
+# Gate-induced drain leakage of an open inner switch, which the kit's lvt card leaves out (agidl = 0).
+# It is bounded with the regular pfet_01v8 card of the same size (bin W 0.42 to 0.55, L 4 to 8 um) at
+# the ss corner, whose wider poly and narrower active give the largest current of the three corners
+# once binned: Leff 4.039 um, Weff 0.360 um, agidl 1.224 nS, bgidl 0.835e9 V/m, egidl 0.1 V, 3 toxe
+# 12.69 nm. The card's drain-body factor Vdb^3 / (cgidl + Vdb^3) is taken as one, so the bound holds
+# whatever the drain-body bias, and it is doubled because ngspice's own evaluation of the card reads
+# up to 16 percent above this formula.
+GIDL_AGIDL = 1.224e-9
+GIDL_WEFF = 0.360e-6
+GIDL_BGIDL = 0.835e9
+GIDL_EGIDL = 0.1
+GIDL_THREE_TOXE = 3 * 4.23e-9
+GIDL_MARGIN = 2.0
+
+
+def gidl_bound(gate_drain):
+    """Upper bound of the gate-induced drain current of one open inner switch, in A."""
+    field = (gate_drain - GIDL_EGIDL) / GIDL_THREE_TOXE
+    if field <= 0:
+        return 0.0
+    return GIDL_MARGIN * GIDL_AGIDL * GIDL_WEFF * field * np.exp(-GIDL_BGIDL / field)
+
+
+def _stack_drop(delta, upstream, downstream, wells, open_current):
+    """measure.stack_drop with open_current leaving the open end, entered as the well of a shorted pair beyond it."""
+    short = np.asarray(delta, dtype=float)
+    return measure.stack_drop(delta, upstream + [short], downstream + [short], wells + [open_current])
+
 
 def _one_value(name):
     _, value = measure.read_columns(_path(name), 2)
@@ -189,7 +217,24 @@ def dc_bound():
         raise measure.MeasureError("the odd and even sweeps differ")
     delta = sweeps["odd"]["delta"]
     wells_raw = measure.read_raw(_path("wells.raw"))
+    switches_raw = measure.read_raw(_path("switches.raw"))
+    for key in ("v(pp)", "v(xnet.gate_in)"):
+        if key not in switches_raw:
+            raise measure.MeasureError(f"switches.raw lacks {key}")
+    # the open switches' current into p and m, less the same ammeter's reading at zero bias
+    leaks = {}
+    for stack, (_, _, open_end) in STACKS.items():
+        key = f"i(v{open_end})"
+        if key not in wells_raw or key not in switches_raw:
+            raise measure.MeasureError(f"wells.raw or switches.raw lacks {key}")
+        leaks[stack] = float(switches_raw[key][0]) - float(wells_raw[key][0])
+        figures[f"switch_{stack}_fa"] = 1e15 * leaks[stack]
+    gate_drain = float(switches_raw["v(xnet.gate_in)"][0]) - float(switches_raw["v(pp)"][0])
+    gidl = gidl_bound(gate_drain)
+    figures["switch_gate_drain_v"] = gate_drain
+    figures["gidl_bound_a"] = gidl
     drops = {}
+    gidl_shift = 0.0
     for stack, (end, outer, open_end) in STACKS.items():
         nodes = [end] + [f"{outer}{k}" for k in range(1, PAIRS_PER_STACK)] + [open_end]
         upstream, downstream, wells = [], [], []
@@ -204,14 +249,19 @@ def dc_bound():
             wells.append(-float(wells_raw[key][0]))
         if min(wells) < 0:
             raise measure.MeasureError(f"a well of the {stack} stack gains current from the substrate")
-        drops[stack] = measure.stack_drop(delta, upstream, downstream, wells)
+        # current into p or m from the switch flows back through the stack, against the wells'
+        drops[stack] = _stack_drop(delta, upstream, downstream, wells, -leaks[stack])
         figures[f"drop_{stack}_v"] = drops[stack]
+        for sign in (1, -1):
+            shifted = _stack_drop(delta, upstream, downstream, wells, -leaks[stack] + sign * gidl)
+            gidl_shift = max(gidl_shift, abs(shifted - drops[stack]))
         figures[f"well_{stack}_fa"] = 1e15 * float(np.mean(wells))
     # tap sits a tenth of the way from vref to out
     for sign in SIGNS:
         vos = _one_value(f"vos_{sign}.txt")
         figures[f"vos_{sign}_v"] = vos
-        figures[f"out_dev_{sign}_v"] = abs(10 * (vos + drops["sense"] - drops["ref"]))
+        # the leakage bound may sit on either side, in either direction
+        figures[f"out_dev_{sign}_v"] = 10 * (abs(vos + drops["sense"] - drops["ref"]) + gidl_shift)
     figures["out_dev_v"] = measure.worst([figures[f"out_dev_{sign}_v"] for sign in SIGNS], "max")
     return figures
 

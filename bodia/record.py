@@ -1,4 +1,5 @@
-"""The 30 s synthetic record: the fitted Verilog-A model of the chain at setting 1000 on an EEG-like input.
+"""The 30 s synthetic record: the fitted Verilog-A model of the chain at setting 1000 on an EEG-like input,
+with an electrode pop halfway and a fast-settle pulse from the fs pin.
 
 Run as python3 -m bodia.record MODEL_RUN OUT (make record). MODEL_RUN is the run folder of the
 model bench, which holds the compiled model, its card and its parameters. OUT receives the deck,
@@ -26,8 +27,15 @@ SETTING = 1000
 DURATION = 30.0
 RATE = 1000.0
 SEED = 1
-# an even number of seconds, so that the half-hertz delta tones fall on bins too
-WINDOW = (6.0, 30.0)
+# Every window is an even number of seconds, so that the half-hertz delta tones fall on bins too.
+# The one before the pop ends at the pop.
+WINDOW = (7.0, 15.0)
+
+# electrode pop: a step of the inp half-cell offset, with a pulse on fs from the same instant
+POP_AT = 15.0
+POP_V = 30e-3
+FS_LEN = 5e-3
+RECOVERY_BAND = 0.25
 
 # input, peak amplitudes in volts and phases in radians
 ALPHA = (10.0, 5e-6, 0.0)
@@ -118,6 +126,55 @@ def alpha_snr(time, output, vref, gain, window=WINDOW, rate=RATE, tone=ALPHA[0],
             "tone_v": amplitude, "noise_vrms": math.sqrt(noise)}
 
 
+def recovery(time, output, vref, start, band=RECOVERY_BAND):
+    """How the output answers a disturbance at start: its recovery time and its peak excursion.
+
+    The recovery time (recovery_s) runs from start until the output stays within band (volts) of
+    vref, with the crossing back into the band after the last sample outside it interpolated
+    linearly. It is zero where the output never leaves the band. The peak (peak_v) is the
+    largest excursion of out - vref after start, with its sign, and peak_s its time from start.
+    An output still outside the band at the end of the record has no recovery time.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    vref = np.broadcast_to(np.asarray(vref, dtype=float), output.shape)
+    if time.ndim != 1 or time.shape != output.shape:
+        raise measure.MeasureError("the record needs one output sample for each time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(output)) and np.all(np.isfinite(vref))):
+        raise measure.MeasureError("the record holds a value that is not finite")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("the record's time must rise")
+    if not (band > 0 and math.isfinite(band)):
+        raise measure.MeasureError(f"band {band!r} must be positive")
+    if not time[0] <= start < time[-1]:
+        raise measure.MeasureError(f"the record spans {time[0]:g} to {time[-1]:g} s, which does not hold {start:g} s")
+    after = time >= start
+    times = time[after]
+    deviation = output[after] - vref[after]
+    error = np.abs(deviation)
+    peak = int(np.argmax(error))
+    figures = {"recovery_s": 0.0, "peak_v": float(deviation[peak]), "peak_s": float(times[peak] - start)}
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return figures
+    last = int(outside[-1])
+    if last == error.size - 1:
+        raise measure.MeasureError(f"the output is still {error[-1]:.3g} V from vref at the end of the record")
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    figures["recovery_s"] = float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+    return figures
+
+
+def window_after(start, stop=DURATION):
+    """The longest window of an even number of seconds that starts at start and ends by stop."""
+    if not (math.isfinite(start) and math.isfinite(stop)):
+        raise measure.MeasureError("a window edge is not finite")
+    span = 2 * math.floor((stop - start) / 2 + 1e-9)
+    if span < 2:
+        raise measure.MeasureError(f"{stop - start:.3g} s from {start:g} s leave no window of two seconds")
+    return (start, start + span)
+
+
 def read_parameters(path):
     """The fitted model's input-referred noise and passband gain at the record's setting, from its JSON."""
     try:
@@ -146,6 +203,21 @@ def read_record(path):
     return time, out, vref, sig - body
 
 
+def read_trace(path):
+    """Time, out and vref at the simulator's own time points, from the deck's wrdata file.
+
+    wrdata prints times to nine digits, so the short steps about a breakpoint repeat a time. The
+    last sample of each time is kept.
+    """
+    time, out, _, vref = measure.read_columns(path, 4)
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise measure.MeasureError(f"{path}: time does not rise")
+    last = np.append(np.diff(time) > 0, True)
+    if np.count_nonzero(last) < 2:
+        raise measure.MeasureError(f"{path}: fewer than two distinct times")
+    return time[last], out[last], vref[last]
+
+
 def model_files(folder):
     """The compiled model, its card and its fit in the model bench's run folder."""
     folder = pathlib.Path(folder).resolve()
@@ -169,7 +241,8 @@ def ina_view(folder):
         text = path.read_text()
     except OSError as error:
         raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    if "/build/extracted/ina" in text:
+    # signoff names an extracted cell in a comment above it, or included its netlist by path
+    if re.search(r"^\* ina, extracted\b", text, re.MULTILINE) or "/build/extracted/ina" in text:
         return "extracted"
     if re.search(r"^\.subckt ina ", text, re.MULTILINE | re.IGNORECASE):
         return "schematic"
@@ -212,7 +285,10 @@ bsig sig noisy v = {source}
 vnoise noisy body dc 0 ac 1 pwl(
 {_pwl(noise_time, noise_value)}
 + )
-x1 vdd 0 sig body out 0 0 vdd channel vos={{vos_el}} cm=1
+
+* the pop adds to the inp half-cell offset, in series with it
+vpop sig electrode pwl(0 0 {POP_AT!r} 0 {POP_AT + 1e-6!r} {POP_V!r})
+x1 vdd 0 electrode body out 0 0 vdd channel vos={{vos_el}} cm=1 fs_at={POP_AT!r} fs_len={FS_LEN!r}
 
 .control
 pre_osdi {files['osdi']}
@@ -225,6 +301,7 @@ let gain = mag(v(out) / (v(sig) - v(body)))
 wrdata gain.txt gain
 
 tran {0.5 / RATE!r} {DURATION!r} 0 {0.5 / RATE!r}
+wrdata trace.txt v(out) v(x1.vref)
 * the steps are uneven and crowd at the noise's corners, so the record is written on a uniform grid
 linearize out x1.vref sig body
 wrdata record.txt v(out) v(x1.vref) v(sig) v(body)
@@ -236,7 +313,7 @@ wrdata record.txt v(out) v(x1.vref) v(sig) v(body)
 def simulate(deck, folder):
     folder = pathlib.Path(folder)
     (folder / "record.sp").write_text(deck)
-    for name in ("record.txt", "gain.txt"):
+    for name in ("record.txt", "trace.txt", "gain.txt"):
         (folder / name).unlink(missing_ok=True)
     try:
         result = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder, capture_output=True, text=True)
@@ -249,7 +326,7 @@ def simulate(deck, folder):
     freq, gain = measure.read_columns(folder / "gain.txt", 2)
     if freq.size != 1 or not gain[0] > 0:
         raise measure.MeasureError(f"{folder / 'gain.txt'}: expected one positive gain")
-    return float(gain[0]), read_record(folder / "record.txt")
+    return float(gain[0]), read_record(folder / "record.txt"), read_trace(folder / "trace.txt")
 
 
 def main(argv):
@@ -264,10 +341,15 @@ def main(argv):
         corner = corner_values()
         ina = ina_view(argv[1])
         noise = noise_sequence(parameters[WHITE_KEY], parameters[CORNER_KEY], RATE, DURATION, SEED)
-        gain, (time, output, vref, source) = simulate(record_deck(files, corner, noise), out)
+        gain, (time, output, vref, source), trace = simulate(record_deck(files, corner, noise), out)
+        pop = recovery(*trace, POP_AT)
+        # the chain passes no band while fs is high, so the window after the pop also waits for its end
+        after = window_after(POP_AT + max(pop["recovery_s"], FS_LEN))
         figures = alpha_snr(time, output, vref, gain)
+        after_figures = alpha_snr(time, output, vref, gain, window=after)
         # the same measure on the source itself, for what the chain adds
         source_figures = alpha_snr(time, source, 0.0, 1.0)
+        source_after = alpha_snr(time, source, 0.0, 1.0, window=after)
     except measure.MeasureError as error:
         print(f"record: {error}", file=sys.stderr)
         return 1
@@ -286,15 +368,30 @@ def main(argv):
         "model": {name: str(path) for name, path in files.items()}, "ina": ina,
         "snr_db": figures["snr_db"], "tone_v": figures["tone_v"], "noise_vrms": figures["noise_vrms"],
         "source_snr_db": source_figures["snr_db"],
+        "pop": {"at_s": POP_AT, "step_v": POP_V, "fs_len_s": FS_LEN, "band_v": RECOVERY_BAND, **pop},
+        "after": {"window_s": list(after), "snr_db": after_figures["snr_db"], "tone_v": after_figures["tone_v"],
+                  "noise_vrms": after_figures["noise_vrms"], "source_snr_db": source_after["snr_db"]},
     }
     (out / "record.json").write_text(json.dumps(summary, indent=2) + "\n")
 
-    # matplotlib is needed here only, not by the measurement
-    from bodia import plots
-    plots.record_plot(out, out / "record.png")
-    print(f"alpha_snr_db = {figures['snr_db']:.2f} (tone {1e6 * figures['tone_v']:.3f} uV, "
-          f"noise {1e9 * figures['noise_vrms']:.1f} nVrms in {ALPHA_BAND[0]:g} to {ALPHA_BAND[1]:g} Hz, "
+    band = f"{ALPHA_BAND[0]:g} to {ALPHA_BAND[1]:g} Hz"
+    print(f"alpha_snr_db = {figures['snr_db']:.2f} (before the pop, {WINDOW[0]:g} to {WINDOW[1]:g} s, "
+          f"tone {1e6 * figures['tone_v']:.3f} uV, noise {1e9 * figures['noise_vrms']:.1f} nVrms in {band}, "
           f"{corner['name']}, setting {SETTING}), source alone {source_figures['snr_db']:.2f} dB")
+    print(f"pop_recovery_ms = {1e3 * pop['recovery_s']:.3f} ({1e3 * POP_V:g} mV pop at {POP_AT:g} s, "
+          f"{1e3 * FS_LEN:g} ms on fs, to within {RECOVERY_BAND:g} V of vref)")
+    print(f"pop_peak_v = {pop['peak_v']:.4f} (out - vref, {1e3 * pop['peak_s']:.3f} ms after the pop)")
+    print(f"alpha_snr_after_db = {after_figures['snr_db']:.2f} (after recovery and the fs pulse, {after[0]:.4f} to {after[1]:.4f} s, "
+          f"tone {1e6 * after_figures['tone_v']:.3f} uV, noise {1e9 * after_figures['noise_vrms']:.1f} nVrms in {band}), "
+          f"source alone {source_after['snr_db']:.2f} dB")
+
+    # matplotlib draws the plot only, so the figures above stand without it
+    try:
+        from bodia import plots
+    except ImportError as error:
+        print(f"record: record.png not drawn ({error})", file=sys.stderr)
+        return 0
+    plots.record_plot(out, out / "record.png")
     return 0
 
 

@@ -1,7 +1,7 @@
-.subckt servo vdd vss sense vref out pbias nbias pcas ncas
+.subckt servo vdd vss sense ina_out vref out fsi fsi_b pbias nbias pcas ncas
 
 xamp vdd vss p m out pbias nbias pcas ncas opamp
-xnet vdd vss sense vref p m out servo_net
+xnet vdd vss sense ina_out vref p m out fsi fsi_b servo_net
 
 * wire load estimates
 cwire_sense sense vss 30f

@@ -1,4 +1,4 @@
-.subckt servo_net vdd vss sense vref p m out
+.subckt servo_net vdd vss sense ina_out vref p m out fsi fsi_b
 
 * nwell to substrate junction
 * The combined library has no nwell junction, and its deep nwell one leaks 15 to 160 times
@@ -126,6 +126,42 @@ dr16w vss r_mid16 nwell_psub area=42 pj=48
 * lead across each stack
 xleads p tap sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7  $ cancels half the wells' delay, splitting the 10 Hz error between ff_hot and tt
 xleadr m vref sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
+
+* fast-settle switches
+* While fsi is high, ina_out drives m and p is tied to vref, so the integrator inverts and holds
+* ina_out at vref through A3's reference. Each side is a T: an outer transmission gate, an inner
+* lvt PMOS on p or m in its own well at vref, and a hold device that keeps the middle at vref
+* while the T is open, so the inner device sees only the working drop of p or m. A side measures
+* 0.79 Mohm at tt, 1.5 at ss_cold and 0.56 at ff_hot.
+
+* m side
+xfmop ina_out fsi_b t_m vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ well at vdd, so no ina_out level forward-biases it
+xfmon ina_out fsi t_m vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ without it the body-biased pmos gives 15 Mohm at ss_cold
+xfmin t_m gate_in m vref sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest channel charge that keeps the side under 2 Mohm
+xfmhold t_m fsi vref vref sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds t_m within 0.3 uV of vref against the outer gate's leakage
+
+* p side, a copy of the m side for equal charge at release
+xfpop vref fsi_b t_p vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfpon vref fsi t_p vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfpin t_p gate_in p vref sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfphold t_p fsi vref vref sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* inner gates
+* The open level of gate_in is a follower's output clamped near vref + 0.37 V, not vdd, so the
+* inner devices never see a gate-drain field near 1 V. The kit's lvt card carries no gate-induced
+* drain leakage, and the regular card's formula allows up to 0.5 pA at 1.05 V at the ss corner,
+* against 17 aA in a stack at ss_cold; at 0.4 V it allows under 1e-23 A.
+xgup vdd fsi_b gate_in vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak follower, 53 nA at most (ff_hot) through the clamp
+xgdown gate_in fsi vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgclamp vss vref gate_in gate_in sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sinks the follower's current to vss, so vref carries none
+
+* switch wells
+dfmin vss vref nwell_psub area=20 pj=18  $ 4.4 x 4.5 um each
+dfmhold vss vref nwell_psub area=20 pj=18
+dfpin vss vref nwell_psub area=20 pj=18
+dfphold vss vref nwell_psub area=20 pj=18
+dgclamp vss gate_in nwell_psub area=20 pj=18
+doutw vss vdd nwell_psub area=30 pj=22  $ both outer pmos
 
 * integrating capacitors
 xcp1 p vref sky130_fd_pr__cap_mim_m3_1 W=29 L=29  $ 24 units of 1.7 pF set the corner with the attenuator

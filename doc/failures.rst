@@ -101,3 +101,24 @@ The first model clipped only the low-pass output, at the op-amp's own swing of a
 The INA's swing was first swept inside the INA's own block deck, with the gain stage and the low-pass at setting 1000 behind it, in 1 mV steps. Every point past a few millivolts rails both later stages, and the deck ran past the bench's own limit of 300 s at tt. The swing now has a deck of its own with the INA alone (its load is a gate, so it needs none at DC), in 10 mV steps over a range whose ends lie deep in both rails, and the gain stage and low-pass sweeps take coarser steps for the same reason. The whole model bench takes about 25 s at tt.
 
 The first model bench fell back on the by-parts servo after any failure of the servo's block run, and its runs had time-outs in seconds. A slow machine, or a failed fit at tt, could then have switched the servo's figure silently to the by-parts route. The bench now takes the by-parts route only when ngspice reports that the servo's operating point could not be simulated, and no script of the project sets a time limit of its own (the sign-off command limits each run).
+
+Fast settle
+-----------
+
+The first switches on the m and p sides were lvt PMOS devices in wells tied to vref, including the outer device on ina_out. With ina_out above vref that device's junction conducted into vref (0.15 nA at tt and 2.9 nA at ff_hot with ina_out at vref + 0.5 V, block runs), and in power-up runs the T's middle node sat at 1.34 to 1.56 V before fast settle took hold. The outer device of each T is now a transmission gate with its PMOS in a well at vdd. Only the inner device, which touches p or m, and the hold device that keeps the middle node at vref sit in wells at vref. Without the NMOS, the body-biased PMOS alone gave 2.75 Mohm at tt and 15 Mohm at ss_cold.
+
+With their gates at vdd while open, the inner devices would see about 1.05 V from gate to drain. The kit's lvt PMOS card has no gate-induced drain leakage (agidl = 0), so no bench would show it. The regular pfet_01v8 card of the same bin (W 0.42 to 0.55, L 4 to 8) gives 4.7e-13 A at that field on the ss card by hand (agidl 1.224e-9, bgidl 0.835e9 V/m, egidl 0.1 V, three times toxe 12.69 nm, Weff 0.360 um), and 5.5e-13 A in ngspice's own evaluation of that card, against 17 aA in a stack at ss_cold. Both figures leave out the card's drain-body factor, which at 25 mV would make the leakage negligible, and the design does not rest on that empirical factor. The inner gates therefore open only to about vref + 0.37 V (1.125, 1.113 and 1.144 V at tt, ss_cold and ff_hot), from a weak follower on fsi_b clamped by an lvt PMOS, where the same formula gives under 1e-23 A. The clamp first returned the follower's current to vref, and its 0.5 nA made the dc_bound bench's sweep on vref non-monotonic, so it now sinks to vss.
+
+The kit's transistors carry 50 ohm body resistors (rbodymod = 1). On the vref node, which now carries the switches' wells, they rounded the currents of the dc_bound and switch_leak benches to about 3e-17 A at 0.7 V levels, and the dc_bound post stopped at ss_cold with "a device's current does not rise with its bias over the sweep". Both benches now refer servo_net to a ground at its own level, so that its nodes sit near 0 V and currents resolve below 1e-20 A.
+
+The first settle_ctl, a placeholder of two inverters, carried an fs pull-down of nfet_01v8 W 0.42 L 20, which falls in a model bin with a negative Pclm at ss, and ngspice stopped with a fatal model check. Together with a non-increasing time in the channel fixture's fs source, this made every transient from a dead circuit at ss_cold stop at its first time point ("timestep too small; initial timepoint"), while the original tree ran. The pull-down was moved to L 8 and the fixture's fs source given increasing times. The kit's combined models, which signoff includes, bin the 1.8 V devices only up to L 20.2 um ("could not find a valid modelname" at L 25), so the timer's nanoampere source in settle_ctl is 24 devices of L 20 in series.
+
+The settle_ctl bench with the default trapezoidal integration and 50 us steps gave pulses of 10 ms after gain-pin edges against 15 ms after power-up. After a fast edge the Schmitt trigger's outputs rang 16 to 30 mV above vdd for milliseconds and its threshold fell from 1.13 to 0.72 V. The bench now integrates with gear, which agreed within 0.03 ms with a run at 5 us steps. The chain's fast bench reads pulses of 13.6 to 15.1 ms with trapezoidal integration and 200 us steps, within 0.3 ms of the block bench at each corner.
+
+A first retrigger check measured the last gain-edge pulse with the retriggering edge inside it and read 20.2 ms, so the retrigger check moved to the other copy of the bench. With one timing unit planted, the bench first stopped on its ramp check, whose window ran to 5 ms, so a short pulse gave an error in place of a figure. The windows now end 0.5 ms after each ramp, and a short pulse is printed and fails its row.
+
+In the settled benches the held search on ref was replaced by fast settle from the fs pin at the start of the release. The release's end state was then held at a ref computed from the search's last trial, which no longer existed, and ngspice stopped on "Wrong format in line 'alterparam settle_ru='"; the held state's check then found it 2.36 mV from the transient (dc bench at tt, nominal). ref is now held relative to its guess.
+
+Fast settle at the start of the settled benches did not make them cheaper. The search's fourteen or so operating points went, but the 5000 s release and the hold on m remain, and the new cells raise the cost of each Newton iteration: in the thd bench at ff_hot the transient's iterations and time points were the same as before (24,400 and 12,150), while its time rose from 13.4 s to 24.8 s. settle_ctl alone adds 101 transistors to a chain of about 270.
+
+Behavioural model: at ss_cold the fast-settle block run of the model bench (servo_fs.sp) failed its operating point at gmin 1e-18 S, as every run with the stacks does there. In fast settle the switches hold p and m through R_on, so that deck sets gmin to 1e-12 S. At tt, tau_fs_s was the same at both values. The 30 s record's output trace repeated a time up to 24 times near breakpoints, because wrdata prints nine digits, and the first reader refused it; the last sample at each time is now kept. The first recovery measure refused an output that never left the 0.25 V band after the pop, which is the real result with fs rising together with the pop. It now reports zero with the peak excursion beside it. An SNR window that started at the pop read 20.01 dB against the source's 20.78 dB, because the pop's transient and the fs pulse fell inside it, so the window now starts at the later of recovery and the end of the pulse.

@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module bodia_model(vdd, vss, inp, inn, vref, ibias, g0, g1, g2, out);
-    inout vdd, vss, inp, inn, vref, ibias, g0, g1, g2, out;
-    electrical vdd, vss, inp, inn, vref, ibias, g0, g1, g2, out;
+module bodia_model(vdd, vss, inp, inn, vref, ibias, g0, g1, g2, fs, out);
+    inout vdd, vss, inp, inn, vref, ibias, g0, g1, g2, fs, out;
+    electrical vdd, vss, inp, inn, vref, ibias, g0, g1, g2, fs, out;
     electrical ref, integ, lp, lpd, sense, sensed, noise_in;
 
     // instrumentation amplifier (V/V): ina_out = ref - gina (inp - inn) + acm_ina (vcm - vref)
@@ -27,6 +27,9 @@ module bodia_model(vdd, vss, inp, inn, vref, ibias, g0, g1, g2, out);
     parameter real tau_servo_s = 500.0 from (0:inf);
     parameter real servo_kp = 0.0;
 
+    // fast settle: integrator time constant from ina_out - vref to ref while fs is high
+    parameter real tau_fs_s = 50e-6 from (0:inf);
+
     // input-referred noise: S(f) = en_white_v^2 (1 + fc_flicker_hz / f), en_white_v in V/sqrt(Hz)
     parameter real en_white_v = 40e-9 from [0:inf);
     parameter real fc_flicker_hz = 1.0 from [0:inf);
@@ -43,11 +46,12 @@ module bodia_model(vdd, vss, inp, inn, vref, ibias, g0, g1, g2, out);
     parameter real knee_v = 0.01 from (0:inf);
 
     // pin currents: out is driven through rout_ohm and ibias is loaded by rbias_ohm, both
-    // returning to vss. vdd, inp, inn, vref and the gain pins carry none.
+    // returning to vss. vdd, inp, inn, vref, the gain pins and fs carry none.
     parameter real rout_ohm = 10.0 from (0:inf);
     parameter real rbias_ohm = 600e3 from (0:inf);
 
-    real high, vd, vcm, gpga, ina_linear, pga_linear, ina_out, pga_out, out_clip, w0;
+    integer fast;
+    real high, rate, vd, vcm, gpga, ina_linear, pga_linear, ina_out, pga_out, out_clip, w0;
 
     analog function real softplus;
         input u, w;
@@ -106,9 +110,17 @@ module bodia_model(vdd, vss, inp, inn, vref, ibias, g0, g1, g2, out);
         out_clip = clip(V(vref) + V(lp), out_low_v, out_high_v, knee_v);
         I(out, vss) <+ (V(out) - out_clip) / rout_ohm;
 
-        // servo: d(integ)/dt = (out - vref) / tau_servo_s, ref = vref + integ + servo_kp (out - vref)
-        I(integ) <+ tau_servo_s * ddt(V(integ)) - V(sense);
-        I(ref) <+ V(ref) - V(vref) - V(integ) - servo_kp * V(sense);
+        // servo: ref = vref + integ + servo_kp (out - vref), d(integ)/dt = (out - vref) / tau_servo_s
+        // While fs is high, ina_out drives the integrator's m side and its p side is tied to vref,
+        // so d(integ)/dt = -(ina_out - vref) / tau_fs_s and the lead's feed-through is shunted.
+        // Only the rate switches: a ddt whose coefficient changed with fs would kick integ.
+        fast = V(fs, vss) > high;
+        if (fast)
+            rate = -(ina_out - V(vref)) / tau_fs_s;
+        else
+            rate = V(sense) / tau_servo_s;
+        I(integ) <+ ddt(V(integ)) - rate;
+        I(ref) <+ V(ref) - V(vref) - V(integ) - (fast ? 0.0 : servo_kp * V(sense));
 
         I(ibias, vss) <+ V(ibias, vss) / rbias_ohm;
     end

@@ -11,30 +11,46 @@ SPEC = importlib.util.spec_from_file_location("settle", ROOT / "benches" / "sett
 settle = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(settle)
 
-SETTLED = ("ac", "noise", "psrr", "cmrr", "dc", "stability", "supply", "codestep")
-HELD = ("tran", "tran_settings", "thd", "pinned", "pinned_cmrr", "range", "model/chain")
+SETTLED = ("ac", "noise", "psrr", "cmrr", "dc", "stability")
+HELD = ("tran", "tran_settings", "thd", "supply", "range", "model/chain")
+PINNED = ("pinned", "pinned_cmrr")
 
 
-@pytest.mark.parametrize("bench", SETTLED + HELD)
+@pytest.mark.parametrize("bench", SETTLED + HELD + PINNED)
 def test_deck_carries_current_servo_blocks(bench):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert text.count("* begin settle") == (2 if bench in SETTLED else 1)
     assert text.count("* begin held") == (1 if bench in HELD else 0)
+    assert text.count("* begin pinned") == (1 if bench in PINNED else 0)
     assert settle.fill(text) == text
+
+
+@pytest.mark.parametrize("bench", SETTLED + HELD + PINNED)
+def test_deck_drives_fast_settle_from_the_pin(bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert "fs_len={settle_fs}" in text or "settle_fs" in text.split(".control")[0]
 
 
 def test_settle_block_follows_the_chain_name():
     deck = "title\n* begin settle top\n* end settle\n.control\n  * begin settle x1\n  * end settle\n.endc\n"
     filled = settle.fill(deck)
     assert "bsettle_p xservo.p 0" in filled
-    assert "  let settle_err = v(out) - v(x1.vref)" in filled
+    assert "  save out x1.xdut.ref x1.xdut.xservo.p x1.xdut.xservo.m x1.vref" in filled
 
 
 def test_held_block_stops_before_the_release():
     deck = "title\n.control\n* begin held x1\n* end held\n.endc\n"
     filled = settle.fill(deck)
-    assert "alterparam settle_ru = $settle_trial" in filled
-    assert "tran 1u 5000" not in filled
+    assert "alterparam settle_ru = 0" in filled
+    assert "optran 1 1 1 10u 10m 0" in filled
+    assert "tran 1u" not in filled
+
+
+def test_pinned_block_holds_the_fast_settled_state():
+    deck = "title\n.control\n* begin pinned x1\n* end pinned\n.endc\n"
+    filled = settle.fill(deck)
+    assert filled.index("tran 10u $settle_stop") < filled.index("alterparam settle_ru = $settle_ru")
+    assert "let settle_pu = (v(x1.xdut.xservo.p)[settle_last] - settle_vref) * 1e6" in filled
 
 
 def test_settle_block_without_end_fails():

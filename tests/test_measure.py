@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bodia import measure
+from bodia import measure, post
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -435,8 +435,9 @@ def test_stack_drop_of_a_falling_curve_fails():
         measure.stack_drop(delta, [-device], [device], [1e-17])
 
 
-def _dc_bound_case(folder, sense_scale=1.0, vos=1e-4, well=1e-17, drop_well=None):
-    """Held-node sweeps of two stacks of linear 1e-14 S devices, wells of well A each."""
+def _dc_bound_case(folder, sense_scale=1.0, vos=1e-4, well=1e-17, drop_well=None, switch_sense=0.0, switch_ref=0.0, gate_drain=0.4):
+    """Held-node sweeps of two stacks of linear 1e-14 S devices, wells of well A each, and the open
+    switches' currents into p and m."""
     pairs = 16
     vd = 0.725
     sweep = np.linspace(0.695, 0.755, 61)
@@ -454,7 +455,10 @@ def _dc_bound_case(folder, sense_scale=1.0, vos=1e-4, well=1e-17, drop_well=None
         _raw(folder / f"{parity}.raw", vectors)
     wells = {f"i(@d.xnet.d{stack}{k}w[id])": [-(drop_well if drop_well is not None and stack == "s" else well)]
              for stack in "sr" for k in range(1, pairs + 1)}
+    wells.update({"i(vsp)": [2e-19], "i(vrm)": [-1e-19]})
     _raw(folder / "wells.raw", wells)
+    _raw(folder / "switches.raw", {"i(vsp)": [2e-19 + switch_sense], "i(vrm)": [-1e-19 + switch_ref],
+                                   "v(pp)": [0.0], "v(xnet.gate_in)": [gate_drain]})
     for sign in ("pos", "neg"):
         np.savetxt(folder / f"vos_{sign}.txt", [[1.71, vos]])
 
@@ -475,6 +479,44 @@ def test_post_dc_bound_weaker_sense_stack_moves_the_output(tmp_path):
     figures = _figures(_post("dc_bound", tmp_path).stdout)
     assert figures["drop_sense_v"] == pytest.approx(2 * figures["drop_ref_v"], rel=1e-3)
     assert figures["out_dev_v"] == pytest.approx(10 * figures["drop_ref_v"], rel=1e-3)
+
+
+def test_post_dc_bound_equal_switch_leakage_cancels(tmp_path):
+    _dc_bound_case(tmp_path, switch_sense=1e-18, switch_ref=1e-18)
+    figures = _figures(_post("dc_bound", tmp_path).stdout)
+    assert figures["switch_sense_fa"] == pytest.approx(1e-3, rel=1e-6)
+    # the current into p runs back through all 32 devices, against the wells
+    assert figures["drop_sense_v"] == pytest.approx((256 * 1e-17 - 32 * 1e-18) / 1e-14, rel=1e-3)
+    assert figures["out_dev_v"] == pytest.approx(10 * 1e-4, rel=1e-3)
+
+
+def test_post_dc_bound_switch_leakage_on_one_side_moves_the_output(tmp_path):
+    _dc_bound_case(tmp_path, vos=0.0, switch_sense=1e-18)
+    figures = _figures(_post("dc_bound", tmp_path).stdout)
+    assert figures["out_dev_v"] == pytest.approx(10 * 32 * 1e-18 / 1e-14, rel=1e-3)
+
+
+def test_post_dc_bound_adds_the_gidl_bound(tmp_path):
+    _dc_bound_case(tmp_path, vos=0.0, gate_drain=0.55)
+    figures = _figures(_post("dc_bound", tmp_path).stdout)
+    gidl = post.gidl_bound(0.55)
+    assert figures["gidl_bound_a"] == pytest.approx(gidl, rel=1e-5)
+    assert figures["out_dev_v"] == pytest.approx(10 * 32 * gidl / 1e-14, rel=1e-3)
+
+
+def test_gidl_bound_from_the_regular_card():
+    # ss card at 1.05 V, doubled: 2 * 1.224e-9 * 0.360e-6 * 7.486e7 * exp(-0.835e9 / 7.486e7)
+    assert post.gidl_bound(1.05) == pytest.approx(0.945e-12, rel=0.01)
+    assert post.gidl_bound(0.4) < 1e-22
+    assert post.gidl_bound(0.05) == 0.0
+
+
+def test_post_dc_bound_missing_switch_run_fails(tmp_path):
+    _dc_bound_case(tmp_path)
+    (tmp_path / "switches.raw").unlink()
+    result = _post("dc_bound", tmp_path)
+    assert result.returncode == 1
+    assert "switches.raw" in result.stderr
 
 
 def test_post_dc_bound_missing_file_fails(tmp_path):

@@ -118,7 +118,7 @@ def test_missing_column_raises(tmp_path):
 
 
 def test_short_record_raises(tmp_path):
-    _write_record(tmp_path / "record.txt", _rows(np.arange(20001) / RATE))
+    _write_record(tmp_path / "record.txt", _rows(np.arange(12001) / RATE))
     time, output, vref, _ = record.read_record(tmp_path / "record.txt")
     with pytest.raises(measure.MeasureError):
         record.alpha_snr(time, output, vref, GAIN)
@@ -128,6 +128,132 @@ def test_window_of_part_seconds_raises():
     time, output = _tone_in_white(5e-6, 3e-6, duration=31.0)
     with pytest.raises(measure.MeasureError):
         record.alpha_snr(time, output, VREF, GAIN, window=(6.0, 29.5))
+
+
+# recovery after the pop
+
+POP = 15.0
+
+
+def _decay(step, tau, start=POP, stop=POP + 0.1, rate=1e5):
+    time = np.concatenate([[0.0, start - 1e-3], start + np.arange(int(round((stop - start) * rate)) + 1) / rate])
+    output = np.full(time.size, VREF)
+    after = time >= start
+    output[after] += step * np.exp(-(time[after] - start) / tau)
+    return time, output
+
+
+def _recovery(*args):
+    return record.recovery(*args)["recovery_s"]
+
+
+def test_recovery_of_a_known_decay():
+    # 1 V decaying with 2 ms comes within 0.25 V after 2 ms ln 4
+    time, output = _decay(1.0, 2e-3)
+    assert _recovery(time, output, VREF, POP) == pytest.approx(2e-3 * math.log(4), rel=1e-4)
+    # a negative step the same
+    time, output = _decay(-1.0, 2e-3)
+    assert _recovery(time, output, VREF, POP) == pytest.approx(2e-3 * math.log(4), rel=1e-4)
+
+
+def test_doubled_time_constant_doubles_the_recovery():
+    single = _recovery(*_decay(1.0, 2e-3), VREF, POP)
+    double = _recovery(*_decay(1.0, 4e-3), VREF, POP)
+    assert double / single == pytest.approx(2.0, rel=1e-4)
+
+
+def test_recovery_counts_from_the_last_excursion():
+    # out of the band until 1 ms, back in, out again from 2 ms to 3 ms
+    time = POP + np.arange(1001) * 1e-5
+    error = np.where((time < POP + 1e-3) | ((time > POP + 2e-3) & (time < POP + 3e-3)), 0.5, 0.1)
+    assert _recovery(time, VREF + error, VREF, POP) == pytest.approx(3e-3, abs=2e-5)
+
+
+def test_recovery_follows_vref():
+    time, output = _decay(1.0, 2e-3)
+    vref = np.full(time.size, 0.9)
+    assert _recovery(time, output + 0.15, vref, POP) == pytest.approx(2e-3 * math.log(4), rel=1e-4)
+
+
+def test_peak_of_a_known_decay():
+    figures = record.recovery(*_decay(-1.0, 2e-3), VREF, POP)
+    assert figures["peak_v"] == pytest.approx(-1.0)
+    assert figures["peak_s"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_output_that_stays_in_the_band_recovers_at_once():
+    # a sine of 0.2 V peak, its top 1.25 ms after the pop
+    time = POP - 1e-3 + np.arange(20001) * 1e-5
+    output = VREF + 0.2 * np.sin(2 * np.pi * 200 * (time - POP))
+    figures = record.recovery(time, output, VREF, POP)
+    assert figures["recovery_s"] == 0.0
+    assert figures["peak_v"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["peak_s"] == pytest.approx(1.25e-3, abs=1e-5)
+
+
+def test_recovery_refuses_a_record_that_cannot_give_one():
+    time, output = _decay(1.0, 2e-3)
+    # still outside the band at the end
+    with pytest.raises(measure.MeasureError):
+        _recovery(*_decay(1.0, 1.0), VREF, POP)
+    # a pop outside the record
+    with pytest.raises(measure.MeasureError):
+        _recovery(time, output, VREF, time[-1] + 1)
+    # garbled samples
+    holed = output.copy()
+    holed[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        _recovery(time, holed, VREF, POP)
+    with pytest.raises(measure.MeasureError):
+        _recovery(time[::-1], output[::-1], VREF, POP)
+    with pytest.raises(measure.MeasureError):
+        _recovery(time[:-1], output, VREF, POP)
+
+
+@pytest.mark.parametrize("start, window", [(15.0031, (15.0031, 29.0031)), (16.5, (16.5, 28.5)), (28.0, (28.0, 30.0))])
+def test_window_after_recovery_holds_even_seconds(start, window):
+    assert record.window_after(start, 30.0) == pytest.approx(window)
+
+
+def test_window_after_a_late_recovery_raises():
+    with pytest.raises(measure.MeasureError):
+        record.window_after(28.5, 30.0)
+    with pytest.raises(measure.MeasureError):
+        record.window_after(float("nan"), 30.0)
+
+
+def _write_trace(path, time, output):
+    path.write_text("".join(f"{t:.9e} {v:.9e} {t:.9e} 0.75\n" for t, v in zip(time, output)))
+
+
+def test_trace_reads_back(tmp_path):
+    time, output = _decay(1.0, 2e-3)
+    _write_trace(tmp_path / "trace.txt", time, output)
+    read_time, read_output, read_vref = record.read_trace(tmp_path / "trace.txt")
+    assert np.allclose(read_time, time, rtol=1e-8) and np.allclose(read_output, output, rtol=1e-8)
+    assert np.all(read_vref == 0.75)
+    assert _recovery(read_time, read_output, read_vref, POP) == pytest.approx(2e-3 * math.log(4), rel=1e-4)
+
+
+def test_trace_keeps_the_last_sample_of_a_repeated_time(tmp_path):
+    (tmp_path / "trace.txt").write_text("1.0 0.70 1.0 0.75\n2.0 0.71 2.0 0.75\n2.0 0.72 2.0 0.75\n3.0 0.73 3.0 0.75\n")
+    time, output, _ = record.read_trace(tmp_path / "trace.txt")
+    assert list(time) == [1.0, 2.0, 3.0]
+    assert list(output) == [0.70, 0.72, 0.73]
+
+
+def test_missing_or_garbled_trace_raises(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        record.read_trace(tmp_path / "trace.txt")
+    time, output = _decay(1.0, 2e-3)
+    _write_trace(tmp_path / "trace.txt", time, output)
+    lines = (tmp_path / "trace.txt").read_text().splitlines()
+    for broken in (lines[:5] + ["1.5e1 oops 1.5e1 0.75"] + lines[5:],
+                   lines[:5] + [" ".join(lines[5].split()[:3])] + lines[6:],
+                   lines[:5] + [lines[7]] + lines[5:]):
+        (tmp_path / "trace.txt").write_text("\n".join(broken) + "\n")
+        with pytest.raises(measure.MeasureError):
+            record.read_trace(tmp_path / "trace.txt")
 
 
 PARAMETERS = {"gina": 9.9975, "gpga_100": 99.992, "glpf": 1.0, "en_white_v": 6.86e-8, "fc_flicker_hz": 49.2}
@@ -188,3 +314,21 @@ def test_run_folder_with_another_card_raises(tmp_path):
 def test_empty_run_folder_raises(tmp_path):
     with pytest.raises(measure.MeasureError):
         record.model_files(tmp_path)
+
+
+@pytest.mark.parametrize("text, view", [
+    ("* The cells of bench model\n* ina, extracted by the project\n* ina\n.subckt ina vdd vss inp inn ref out pbias nbias pcas ncas\n", "extracted"),
+    (".include /work/main/build/extracted/ina_merged.spice\n", "extracted"),
+    ("* ina\n.subckt ina vdd vss inp inn ref out pbias nbias pcas ncas\n", "schematic"),
+])
+def test_ina_view_from_the_cells_of_a_run(tmp_path, text, view):
+    (tmp_path / "cells.spice").write_text(text)
+    assert record.ina_view(tmp_path) == view
+
+
+def test_ina_view_without_an_ina_raises(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        record.ina_view(tmp_path)
+    (tmp_path / "cells.spice").write_text("* bias\n.subckt bias vdd vss ibias pbias nbias pcas ncas\n")
+    with pytest.raises(measure.MeasureError):
+        record.ina_view(tmp_path)

@@ -10,7 +10,7 @@ ribias vdd ibias 100meg
 xbias vdd 0 ibias pbias nbias pcas ncas bias
 
 vsense sense vref dc 0 ac 1
-xservo vdd 0 sense vref ref pbias nbias pcas ncas servo
+xservo vdd 0 sense vref vref ref 0 vdd pbias nbias pcas ncas servo
 
 * its load, the INA's ref input: three ina_rnet units to o2, which sits 2.5 vos_el from vref
 xload1 ref load1 0 sky130_fd_pr__res_high_po w=11.1 l=542
