@@ -4,12 +4,13 @@ bodia power-up from p and m held at either rail, setting 1000
 .param vdd=1.8 vref=0.75 ibias=1u rel_s=1k rel_p=51k cel_p=47n vcm_pk=0.05 vos_el=0.03 cload=10p
 
 * the servo's inputs start at 0 V or at vdd (pstart, mstart as fractions of vdd) while the
-* supply ramps from 0 V in 1 ms; only the power-on pulse acts
+* supply ramps from 0 V in 1 ms, with vref present from the start so that the integrating
+* capacitors hold those levels against it; only the power-on pulse acts
 .param pstart=0 mstart=0
 vdd vdd 0 pwl(0 0 1m {vdd})
 vsig sig body dc 0
 x1 vdd 0 sig body out 0 0 vdd channel vos={vos_el}
-.ic v(x1.xdut.xservo.p)={pstart*vdd} v(x1.xdut.xservo.m)={mstart*vdd}
+.ic v(x1.xdut.xservo.p)={pstart*vdd} v(x1.xdut.xservo.m)={mstart*vdd} v(x1.vref)={vref} v(x1.vref_buf)={vref}
 
 .control
 set num_threads=1
