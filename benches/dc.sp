@@ -8,18 +8,20 @@ vsig sig body dc 0
 .param vsign=1
 x1 vdd 0 sig body out 0 0 vdd channel vos={vsign*vos_el} cm=0 fs_len={settle_fs}
 
-.param settle_guess={-10*vsign*vos_el} settle_time=5000 settle_fs=50m
+.param settle_guess={-10*vsign*vos_el} settle_time=5000 settle_fs=50m settle_fast=1
 * begin settle x1
 * settled servo state, typed out by benches/settle.py
 * Newton fails on the chain with the pseudo-resistor stacks free (doc/failures.rst). ref, p
-* and m are held by conductances for the operating point and released at the first time step,
-* where the fs pin is driven high for settle_fs seconds so that the chain's own fast settle
-* centres the output. For the settled state the release runs settle_time seconds (both set by
-* the deck), and the end state, once stationary, is held through 1e24 H inductors, which are
-* open at every analysed frequency and carry no noise.
-.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=0 settle_mu=0
+* and m are held by conductances for the operating point. For the settled state ref is
+* searched until the output sits at vref, the holds are released for a transient of settle_time
+* seconds, and the end state, once stationary, is held through 1e24 H inductors, which are open
+* at every analysed frequency and carry no noise. Transients that start from the held state
+* instead begin with settle_fs seconds of the chain's own fast settle from the fs pin (both
+* times set by the deck).
+.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=-30000 settle_mu=-30000
 .csparam settle_time={settle_time}
 .csparam settle_fs={settle_fs}
+.csparam settle_fast={settle_fast}
 .csparam settle_target={vref + settle_guess}
 .csparam settle_vref={vref}
 bsettle_ref x1.xdut.ref 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.ref) - ({vref + settle_guess + settle_ru*1e-6}))
@@ -47,13 +49,13 @@ foreach sign 1 -1
   * settled servo state, typed out by benches/settle.py
   * The settled end state is held through the inductors by Newton's method alone, so where Newton
   * fails on the held state (at ss_cold, doc/failures.rst) no settled state can be given, and the
-  * bench stops before the release. The held op runs with no transient fallback; where it
-  * fails, ngspice reports an error and the op leaves no vectors.
+  * bench stops before the search and the release. The held op runs with no transient fallback;
+  * where it fails, ngspice reports an error and the op leaves no vectors.
   alterparam settle_hold = 1
   alterparam settle_lhold = 1e30
   alterparam settle_ru = 0
-  alterparam settle_pu = 0
-  alterparam settle_mu = 0
+  alterparam settle_pu = -30000
+  alterparam settle_mu = -30000
   reset
   optran 1 1 1 0 0 0
   op
@@ -64,7 +66,139 @@ foreach sign 1 -1
     quit
   end
 
-  * release the holds, fast settle from the fs pin, then let the servo settle
+  if settle_fast > 0
+    * the release begins with settle_fs seconds of fast settle from the fs pin
+    let settle_base = settle_target
+    set settle_base = "$&settle_base"
+  else
+    * held search, typed out by benches/settle.py
+    * optran is given again after each reset, so that the fallback never depends on what reset keeps
+    alterparam settle_hold = 1
+    alterparam settle_lhold = 1e30
+    alterparam settle_ru = 0
+    alterparam settle_pu = -30000
+    alterparam settle_mu = -30000
+
+    * 10 ms of the chain's own fast settle from the held state gives the search its first trial
+    save out x1.xdut.ref
+    alterparam settle_fs = 10m
+    reset
+    optran 1 1 1 10u 10m 0
+    tran 10u 15m 0 100u
+    let settle_last = length(v(x1.xdut.ref)) - 1
+    let settle_start = (v(x1.xdut.ref)[settle_last] - settle_target) * 1e6
+    set settle_start = "$&settle_start"
+    alterparam settle_fs = 0
+
+    * search the held ref, in uV from the guess, until the output sits at vref: secant
+    * steps once the output is off the rails, halving the bracket while it is on them
+    set settle_lo = -150000
+    set settle_hi = 150000
+    set settle_trial = $settle_start
+    set settle_have = 0
+    foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+      alterparam settle_ru = $settle_trial
+      reset
+      optran 1 1 1 10u 10m 0
+      op
+      let settle_err = v(out) - v(x1.vref)
+      let settle_base = v(x1.xdut.ref) - $settle_trial * 1u
+      set settle_base = "$&settle_base"
+      if abs(settle_err) < 1m
+        break
+      end
+      if settle_err > 0
+        set settle_lo = $settle_trial
+      else
+        set settle_hi = $settle_trial
+      end
+      let settle_next = ($settle_lo + $settle_hi) / 2
+      if abs(settle_err) < 0.3
+        if $settle_have = 1
+          let settle_next = $settle_trial - settle_err * ($settle_trial - $settle_tp) / (settle_err - $settle_ep)
+        else
+          let settle_next = $settle_trial + settle_err * 1e4
+        end
+        set settle_tp = $settle_trial
+        set settle_ep = "$&settle_err"
+        set settle_have = 1
+      end
+      if settle_next <= $settle_lo
+        let settle_next = ($settle_lo + $settle_hi) / 2
+      end
+      if settle_next >= $settle_hi
+        let settle_next = ($settle_lo + $settle_hi) / 2
+      end
+      set settle_trial = "$&settle_next"
+    end
+    if abs(settle_err) > 5m
+      echo "Error: no held state with the output at vref, $&settle_err V off"
+      quit
+    end
+
+    * move m until the servo op-amp's output carries no hold current, so that nothing kicks ref
+    * when the holds are released
+    set settle_mb = -30000
+    * The hold current falls as m rises and saturates at the op-amp's output limits, where a plain
+    * secant stalls. m is stepped the way the current points, by 200 uV and then doubling, until
+    * the current changes sign (at most eight steps), then false-position steps follow, halving the
+    * current of the end that stays when the other end has moved twice running (Illinois).
+    let settle_hold_i = 100 * (v(x1.xdut.ref) - settle_target - $settle_trial * 1u)
+    set settle_ilo = 0
+    set settle_ihi = 0
+    set settle_side = 0
+    set settle_step = 200
+    foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+      if abs(settle_hold_i) < 20n
+        break
+      end
+      if settle_hold_i > 0
+        set settle_mlo = "$settle_mb"
+        set settle_ilo = "$&settle_hold_i"
+        if $settle_side = 1
+          let settle_ihi = ($settle_ihi) / 2
+          set settle_ihi = "$&settle_ihi"
+        end
+        set settle_side = 1
+      else
+        set settle_mhi = "$settle_mb"
+        set settle_ihi = "$&settle_hold_i"
+        if $settle_side = -1
+          let settle_ilo = ($settle_ilo) / 2
+          set settle_ilo = "$&settle_ilo"
+        end
+        set settle_side = -1
+      end
+      let settle_mc = ($settle_mb) + ($settle_side) * ($settle_step)
+      let settle_bracket = 0
+      if ($settle_ilo) > 0
+        if ($settle_ihi) < 0
+          let settle_bracket = 1
+          let settle_mc = ($settle_mhi) - ($settle_ihi) * (($settle_mhi) - ($settle_mlo)) / (($settle_ihi) - ($settle_ilo))
+        end
+      end
+      if settle_bracket = 0
+        if $settle_k > 8
+          break
+        end
+        let settle_step = 2 * ($settle_step)
+        set settle_step = "$&settle_step"
+      end
+      * $& prints six digits, which stalls the search a few tenths of a microvolt from the root
+      * (3 uA per uV at tt), so m is written as whole microvolts plus a fraction
+      let settle_whole = floor(settle_mc)
+      let settle_part = settle_mc - settle_whole
+      set settle_mb = "$&settle_whole+$&settle_part"
+      alterparam settle_mu = $settle_mb
+      reset
+      optran 1 1 1 10u 10m 0
+      op
+      let settle_hold_i = 100 * (v(x1.xdut.ref) - settle_target - $settle_trial * 1u)
+    end
+    echo "settle: held state carries $&settle_hold_i A of hold current at ref"
+  end
+
+  * release the holds and let the servo settle
   save out x1.xdut.ref x1.xdut.xservo.p x1.xdut.xservo.m x1.vref
   let settle_w0 = settle_time - 2000
   let settle_w1 = settle_time - 1000
@@ -108,7 +242,7 @@ foreach sign 1 -1
     quit
   end
   let settle_out = settle_out2
-  let settle_ru = (settle_ref2 - settle_target) * 1e6
+  let settle_ru = (settle_ref2 - $settle_base) * 1e6
   let settle_pu = (settle_p2 - settle_vref2) * 1e6
   let settle_mu = (settle_m2 - settle_vref2) * 1e6
   set settle_out = "$&settle_out"

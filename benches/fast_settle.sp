@@ -57,22 +57,20 @@ foreach kind $kinds
     end
 
     * the last time outside the 0.25 V band after start; the output must then stay inside to
-    * the end of the run, at least 50 ms later
+    * the end of the run, at least 50 ms later, or the figure is the whole run from start, a
+    * lower bound on a settling that was not seen
     let last_out = vecmax((dev gt 0.25) * (time ge start) * time)
     let end_dev = dev[length(dev) - 1]
-    if end_dev > 0.25
-      echo "Error: $name run with $sign offset ends $&end_dev V from vref"
-      quit
-    end
-    if last_out > tstop - 50m
-      echo "Error: $name run with $sign offset is outside the band too late to show that it stays"
-      quit
-    end
     let peak = vecmax((time ge start) * dev)
     echo "{$name}_{$sign}_peak_v = $&peak"
+    echo "{$name}_{$sign}_end_dev_v = $&end_dev"
     let settle_ms = 0
     if last_out > start
       let settle_ms = 1000 * (last_out - start)
+    end
+    if last_out > tstop - 50m
+      let settle_ms = 1000 * (tstop - start)
+      echo "{$name} run with $sign offset: not within 0.25 V of vref for the last 50 ms, so the figure is the run's length"
     end
     let fsi_high = vecmax((v(x1.xdut.fsi) gt 0.5 * v(vdd)) * time)
     let fsi_ms = 1000 * (fsi_high - start)

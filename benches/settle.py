@@ -88,14 +88,16 @@ end
 NETLIST = """\
 * settled servo state, typed out by benches/settle.py
 * Newton fails on the chain with the pseudo-resistor stacks free (doc/failures.rst). ref, p
-* and m are held by conductances for the operating point and released at the first time step,
-* where the fs pin is driven high for settle_fs seconds so that the chain's own fast settle
-* centres the output. For the settled state the release runs settle_time seconds (both set by
-* the deck), and the end state, once stationary, is held through 1e24 H inductors, which are
-* open at every analysed frequency and carry no noise.
-.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=0 settle_mu=0
+* and m are held by conductances for the operating point. For the settled state ref is
+* searched until the output sits at vref, the holds are released for a transient of settle_time
+* seconds, and the end state, once stationary, is held through 1e24 H inductors, which are open
+* at every analysed frequency and carry no noise. Transients that start from the held state
+* instead begin with settle_fs seconds of the chain's own fast settle from the fs pin (both
+* times set by the deck).
+.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=-30000 settle_mu=-30000
 .csparam settle_time={{settle_time}}
 .csparam settle_fs={{settle_fs}}
+.csparam settle_fast={{settle_fast}}
 .csparam settle_target={{vref + settle_guess}}
 .csparam settle_vref={{vref}}
 bsettle_ref {ref} 0 i={{settle_hold}} * (time <= 0) * 100 * (v({ref}) - ({{vref + settle_guess + settle_ru*1e-6}}))
@@ -112,21 +114,21 @@ rsettle_m settle_m1 settle_m2 {{settle_lhold}}
 vsettle_m settle_m2 0 {{vref + settle_mu*1e-6}}
 """
 
-# the holds of the operating point: ref at its guess, p and m at vref
+# the holds of the operating point: ref at its guess, p and m near their settled level
 HOLDS = """\
 alterparam settle_hold = 1
 alterparam settle_lhold = 1e30
 alterparam settle_ru = 0
-alterparam settle_pu = 0
-alterparam settle_mu = 0
+alterparam settle_pu = -30000
+alterparam settle_mu = -30000
 """
 
 PROBE = """\
 * settled servo state, typed out by benches/settle.py
 * The settled end state is held through the inductors by Newton's method alone, so where Newton
 * fails on the held state (at ss_cold, doc/failures.rst) no settled state can be given, and the
-* bench stops before the release. The held op runs with no transient fallback; where it
-* fails, ngspice reports an error and the op leaves no vectors.
+* bench stops before the search and the release. The held op runs with no transient fallback;
+* where it fails, ngspice reports an error and the op leaves no vectors.
 """ + HOLDS + """\
 reset
 optran 1 1 1 0 0 0
@@ -139,9 +141,78 @@ if $settle_solved < 10
 end
 """
 
+SEARCH = """\
+* held search, typed out by benches/settle.py
+* optran is given again after each reset, so that the fallback never depends on what reset keeps
+""" + HOLDS + """\
+
+* 10 ms of the chain's own fast settle from the held state gives the search its first trial
+save {out} {ref}
+alterparam settle_fs = 10m
+reset
+optran 1 1 1 10u 10m 0
+tran 10u 15m 0 100u
+let settle_last = length(v({ref})) - 1
+let settle_start = (v({ref})[settle_last] - settle_target) * 1e6
+set settle_start = "$&settle_start"
+alterparam settle_fs = 0
+
+* search the held ref, in uV from the guess, until the output sits at vref: secant
+* steps once the output is off the rails, halving the bracket while it is on them
+set settle_lo = -150000
+set settle_hi = 150000
+set settle_trial = $settle_start
+set settle_have = 0
+foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  alterparam settle_ru = $settle_trial
+  reset
+  optran 1 1 1 10u 10m 0
+  op
+  let settle_err = v({out}) - v({vref})
+  let settle_base = v({ref}) - $settle_trial * 1u
+  set settle_base = "$&settle_base"
+  if abs(settle_err) < 1m
+    break
+  end
+  if settle_err > 0
+    set settle_lo = $settle_trial
+  else
+    set settle_hi = $settle_trial
+  end
+  let settle_next = ($settle_lo + $settle_hi) / 2
+  if abs(settle_err) < 0.3
+    if $settle_have = 1
+      let settle_next = $settle_trial - settle_err * ($settle_trial - $settle_tp) / (settle_err - $settle_ep)
+    else
+      let settle_next = $settle_trial + settle_err * 1e4
+    end
+    set settle_tp = $settle_trial
+    set settle_ep = "$&settle_err"
+    set settle_have = 1
+  end
+  if settle_next <= $settle_lo
+    let settle_next = ($settle_lo + $settle_hi) / 2
+  end
+  if settle_next >= $settle_hi
+    let settle_next = ($settle_lo + $settle_hi) / 2
+  end
+  set settle_trial = "$&settle_next"
+end
+if abs(settle_err) > 5m
+  echo "Error: no held state with the output at vref, $&settle_err V off"
+  quit
+end
+
+* move m until the servo op-amp's output carries no hold current, so that nothing kicks ref
+* when the holds are released
+set settle_mb = -30000
+""" + hold_search("100 * (v({ref}) - settle_target - $settle_trial * 1u)", 200) + """\
+echo "settle: held state carries $&settle_hold_i A of hold current at ref"
+"""
+
 HELD = """\
 * held start, typed out by benches/settle.py
-* The operating point holds ref at its guess and p and m at vref, with ngspice's transient
+* The operating point holds ref at its guess and p and m 30 mV under vref, with the transient
 * fallback where Newton fails (ss_cold). The deck's transient releases the holds at its first
 * step and begins with settle_fs seconds of fast settle from the fs pin.
 """ + HOLDS + """\
@@ -176,8 +247,20 @@ alterparam settle_mu = $settle_mu
 reset
 """
 
+# decks at setting 1000 alone start the release with fast settle; decks that also settle at the
+# low settings, where the servo's time constant reaches thousands of seconds at tt, search first
+CHOOSE = """\
+if settle_fast > 0
+  * the release begins with settle_fs seconds of fast settle from the fs pin
+  let settle_base = settle_target
+  set settle_base = "$&settle_base"
+else
+""" + "\n".join(("  " + line) if line else "" for line in SEARCH.splitlines()) + """
+end
+"""
+
 RELEASE = """\
-* release the holds, fast settle from the fs pin, then let the servo settle
+* release the holds and let the servo settle
 save {out} {ref} {p} {m} {vref}
 let settle_w0 = settle_time - 2000
 let settle_w1 = settle_time - 1000
@@ -221,7 +304,7 @@ if settle_creep > 100u
   quit
 end
 let settle_out = settle_out2
-let settle_ru = (settle_ref2 - settle_target) * 1e6
+let settle_ru = (settle_ref2 - $settle_base) * 1e6
 let settle_pu = (settle_p2 - settle_vref2) * 1e6
 let settle_mu = (settle_m2 - settle_vref2) * 1e6
 set settle_out = "$&settle_out"
@@ -288,7 +371,7 @@ def fill(deck):
         if not inside_control:
             template = NETLIST
         elif kind == "settle":
-            template = PROBE + "\n" + RELEASE
+            template = PROBE + "\n" + CHOOSE + "\n" + RELEASE
         elif kind == "held":
             template = HELD
         else:

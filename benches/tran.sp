@@ -8,18 +8,20 @@ vsig sig body dc 0 sin(0 100u 10)
 .param vsign=1
 x1 vdd 0 sig body out 0 0 vdd channel vos={vsign*vos_el} fs_len={settle_fs}
 
-.param settle_guess={-10*vsign*vos_el} settle_time=5000 settle_fs=50m
+.param settle_guess={-10*vsign*vos_el} settle_time=5000 settle_fs=50m settle_fast=0
 * begin settle x1
 * settled servo state, typed out by benches/settle.py
 * Newton fails on the chain with the pseudo-resistor stacks free (doc/failures.rst). ref, p
-* and m are held by conductances for the operating point and released at the first time step,
-* where the fs pin is driven high for settle_fs seconds so that the chain's own fast settle
-* centres the output. For the settled state the release runs settle_time seconds (both set by
-* the deck), and the end state, once stationary, is held through 1e24 H inductors, which are
-* open at every analysed frequency and carry no noise.
-.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=0 settle_mu=0
+* and m are held by conductances for the operating point. For the settled state ref is
+* searched until the output sits at vref, the holds are released for a transient of settle_time
+* seconds, and the end state, once stationary, is held through 1e24 H inductors, which are open
+* at every analysed frequency and carry no noise. Transients that start from the held state
+* instead begin with settle_fs seconds of the chain's own fast settle from the fs pin (both
+* times set by the deck).
+.param settle_hold=1 settle_lhold=1e30 settle_ru=0 settle_pu=-30000 settle_mu=-30000
 .csparam settle_time={settle_time}
 .csparam settle_fs={settle_fs}
+.csparam settle_fast={settle_fast}
 .csparam settle_target={vref + settle_guess}
 .csparam settle_vref={vref}
 bsettle_ref x1.xdut.ref 0 i={settle_hold} * (time <= 0) * 100 * (v(x1.xdut.ref) - ({vref + settle_guess + settle_ru*1e-6}))
@@ -43,14 +45,14 @@ foreach sign 1 -1
   alterparam vsign = $sign
   * begin held x1
   * held start, typed out by benches/settle.py
-  * The operating point holds ref at its guess and p and m at vref, with ngspice's transient
+  * The operating point holds ref at its guess and p and m 30 mV under vref, with the transient
   * fallback where Newton fails (ss_cold). The deck's transient releases the holds at its first
   * step and begins with settle_fs seconds of fast settle from the fs pin.
   alterparam settle_hold = 1
   alterparam settle_lhold = 1e30
   alterparam settle_ru = 0
-  alterparam settle_pu = 0
-  alterparam settle_mu = 0
+  alterparam settle_pu = -30000
+  alterparam settle_mu = -30000
   reset
   optran 1 1 1 10u 10m 0
   * end held

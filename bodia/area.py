@@ -27,6 +27,7 @@ BLOCKS = {
     "lpf": ({"opamp": 1}, ["lpf_net"]),
     "servo": ({"opamp": 1}, ["servo_net"]),
     "bias": ({"bias": 1}, []),
+    "settle_ctl": ({}, ["settle_ctl"]),
 }
 
 MEASURE = """\
@@ -92,6 +93,8 @@ def table(python):
         area += sum(packing * device_area(cell) for cell in estimated)
         if not estimated:
             how = "drawn, measured"
+        elif not measured:
+            how = "estimated"
         else:
             how = f"{' and '.join(measured)} drawn, {', '.join(estimated)} estimated"
         rows.append((block, area / 1e6, how))

@@ -201,6 +201,17 @@ def fit_noise(freq, density, f_low=0.5, f_high=100.0):
     return math.sqrt(white), flicker / white
 
 
+def _response(freq, response, name):
+    """A response's frequencies and complex values as arrays, refused unless finite and rising."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq.size != response.size or freq.size < 2 or not np.all(np.isfinite(response)):
+        raise ModelError(f"{name} response needs one finite value at each of two or more frequencies")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ModelError(f"{name} frequencies must be positive and rise")
+    return freq, response
+
+
 def servo_terms(freq, response, loop_gain, f_kp=10.0):
     """Integrator time constant and feed-through of a servo response ref / sense.
 
@@ -208,12 +219,7 @@ def servo_terms(freq, response, loop_gain, f_kp=10.0):
     corner and the band, so tau is read from the imaginary part at the high-pass corner that it
     sets with the loop's in-band gain (loop_gain / (2 pi tau)), and kp is the real part at f_kp.
     """
-    freq = np.asarray(freq, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if freq.size != response.size or freq.size < 2 or not np.all(np.isfinite(response)):
-        raise ModelError("servo response needs one finite value at each of two or more frequencies")
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise ModelError("servo frequencies must be positive and rise")
+    freq, response = _response(freq, response, "servo")
     index = int(np.argmin(np.abs(np.log(freq / f_kp))))
     if abs(freq[index] / f_kp - 1) > 1e-3:
         raise ModelError(f"servo response has no point at {f_kp:g} Hz")
@@ -241,12 +247,7 @@ def fast_settle_tau(freq, response):
     crossover, which sets the settling. tau is read there, 1 / (2 pi f) at the frequency where
     |H| falls through 1, interpolated on logarithmic axes between the two points about it.
     """
-    freq = np.asarray(freq, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if freq.size != response.size or freq.size < 2 or not np.all(np.isfinite(response)):
-        raise ModelError("fast-settle response needs one finite value at each of two or more frequencies")
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise ModelError("fast-settle frequencies must be positive and rise")
+    freq, response = _response(freq, response, "fast-settle")
     magnitude = np.abs(response)
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0 or below[0] == 0:

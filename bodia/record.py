@@ -71,6 +71,20 @@ def noise_sequence(white, corner, rate, duration, seed):
     return np.fft.irfft(spectrum * shape, count) * white * math.sqrt(rate / 2.0)
 
 
+def _trace(time, output, vref):
+    """The record's time, output and vref as float arrays, refused unless time rises and all is finite."""
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    vref = np.broadcast_to(np.asarray(vref, dtype=float), output.shape)
+    if time.ndim != 1 or time.shape != output.shape:
+        raise measure.MeasureError("the record needs one output sample for each time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(output)) and np.all(np.isfinite(vref))):
+        raise measure.MeasureError("the record holds a value that is not finite")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("the record's time must rise")
+    return time, output, vref
+
+
 def alpha_snr(time, output, vref, gain, window=WINDOW, rate=RATE, tone=ALPHA[0], band=ALPHA_BAND):
     """SNR of the recovered alpha tone, in dB, with the tone's amplitude and the band's noise.
 
@@ -84,15 +98,7 @@ def alpha_snr(time, output, vref, gain, window=WINDOW, rate=RATE, tone=ALPHA[0],
     whole seconds, so that a tone at a whole number of hertz falls on a bin. The SNR is the
     tone's power (half its amplitude squared) over that noise power.
     """
-    time = np.asarray(time, dtype=float)
-    output = np.asarray(output, dtype=float)
-    vref = np.broadcast_to(np.asarray(vref, dtype=float), output.shape)
-    if time.ndim != 1 or time.shape != output.shape:
-        raise measure.MeasureError("the record needs one output sample for each time")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(output)) and np.all(np.isfinite(vref))):
-        raise measure.MeasureError("the record holds a value that is not finite")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise measure.MeasureError("the record's time must rise")
+    time, output, vref = _trace(time, output, vref)
     if not (gain > 0 and math.isfinite(gain)):
         raise measure.MeasureError(f"gain {gain!r} must be positive")
     start, stop = window
@@ -135,15 +141,7 @@ def recovery(time, output, vref, start, band=RECOVERY_BAND):
     largest excursion of out - vref after start, with its sign, and peak_s its time from start.
     An output still outside the band at the end of the record has no recovery time.
     """
-    time = np.asarray(time, dtype=float)
-    output = np.asarray(output, dtype=float)
-    vref = np.broadcast_to(np.asarray(vref, dtype=float), output.shape)
-    if time.ndim != 1 or time.shape != output.shape:
-        raise measure.MeasureError("the record needs one output sample for each time")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(output)) and np.all(np.isfinite(vref))):
-        raise measure.MeasureError("the record holds a value that is not finite")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise measure.MeasureError("the record's time must rise")
+    time, output, vref = _trace(time, output, vref)
     if not (band > 0 and math.isfinite(band)):
         raise measure.MeasureError(f"band {band!r} must be positive")
     if not time[0] <= start < time[-1]:

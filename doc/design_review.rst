@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases by hand from the kit's model cards and ran no simulation. Every case below was checked against the plan and the model cards, and the plan was changed as shown. No limit was eased.
 
-Cases 1 to 12 come from that reading. Cases 13 to 19 come from a review of the first transistor cut by a reviewer who had no part in it, and cases 20 to 24 were found while the circuit and its model were built and are kept here in the same form.
+Cases 1 to 12 come from that reading. Cases 13 to 19 come from a review of the first transistor cut by a reviewer who had no part in it, and cases 20 to 24 were found while the circuit and its model were built and are kept here in the same form. Cases 25 to 31 come from a review of the built specification and of the fast-settle plan: 25 to 27 and 31 from reading the landed project and running its CI on a clean clone, 28 to 30 from a reviewer of the plan, each checked by its arithmetic before the plan was changed.
 
 The last column names the test or run that covers each case. Figures in rows 20 and 21 come from block runs, scratch ngspice decks of the block alone at the named corners that were not kept in the project. Figures named "CI-form run" come from `.ci/run` on a fresh clone of the named commit.
 
@@ -29,8 +29,8 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 3
      - After power-up, an electrode step or a gain change the output stays clipped for minutes at tt and hours at ss_cold, and no bench that starts from the operating point sees it.
      - serious
-     - Recovery is stated in the datasheet (section Recovery and output range) from a recorded run. A fast-settle switch is the first mode planned beyond the specification.
-     - make recovery (doc/records.rst): 1912 s at tt, and not recovered after 3e6 s at ss_cold.
+     - Fast settle (case 25) re-points the servo for about 15 ms after power-up, a supply dip or a gain change, and on the fs pin after an electrode pop.
+     - settle_powerup_ms, settle_code_ms and settle_pop_ms at every corner (signoff run); make recovery (doc/records.rst). Before fast settle: 1912 s at tt, and not recovered after 3e6 s at ss_cold.
    * - 4
      - ngspice's default gmin of 1e-12 S exceeds a stack's 1e-15 S at ss_cold and sets the servo's operating point.
      - serious
@@ -104,8 +104,8 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 18
      - An upward gain change moves the output by twice the low-pass op-amp's offset times the gain ratio less one, 0.28 V at 3 sigma from setting 10 to 1000, for the servo's recovery time.
      - moderate
-     - A recorded code-step run at tt states the excursion and recovery in the datasheet (section Recovery and output range).
-     - make codestep at tt over twenty samples (doc/records.rst): excursions of 0.12 to 0.81 V, so the output reaches a rail in 12 samples, and recovery within 10 mV in 80 to 303 s.
+     - Fast settle after every gain-pin edge (case 25). The step before it was set by the servo op-amp's offset times 1000, not by the low-pass op-amp's (doc/records.rst, section Gain-code step).
+     - settle_code_ms at every corner (signoff run); make codestep at tt over twenty samples (doc/records.rst): at most 0.155 V, and no sample left the 0.25 V band. Before fast settle: 0.12 to 0.81 V, a rail in 12 samples.
    * - 19
      - The stability bench simulates a hand copy of the INA, which would go on simulating the schematic once the INA is drawn.
      - minor
@@ -136,3 +136,38 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - minor
      - Each stage of the model clips at the swing of its own block run (INA, gain stage, low-pass), and the servo senses a copy of the low-pass ahead of the clipping so that the model's operating point stays solvable (doc/failures.rst).
      - The model bench prints ina_low_v to out_high_v at every corner (signoff run). The recorded output-range run (1.51 V at ss_cold) is the chain's figure.
+   * - 25
+     - Power-up leaves the output at a rail for 1912 s at tt and for more than 35 days at ss_cold, a gain change from setting 10 to 1000 rails it in 12 of 20 samples at tt, and an electrode pop would do the same. No row named recovery, so CI was green on an IP a headset can't use.
+     - serious
+     - Fast settle: an fs pin and settle_ctl's one-shot (power-on, supply dip, any gain-pin edge) switch the servo to sense ina_out for 10.6 to 20.4 ms. Rows of the project's own hold power-up, gain change and pop to 50 ms at every corner.
+     - settle_powerup_ms, settle_code_ms, settle_pop_ms at every corner and fs_pulse_powerup, fs_pulse_code (signoff run); make recovery at tt, ss_cold, sf and fs, make codestep over twenty samples at tt, make anystate (doc/records.rst).
+   * - 26
+     - The chain's benches took the extracted INA by signoff's netlist key, so signoff printed every chain row as met on the schematic while the README called them extracted.
+     - moderate
+     - ina has its layout and the merged netlist under signoff's extracted key in signoff/bodia.toml, which signoff checks against the schematic. The README's labels follow signoff's.
+     - The labels in the sign-off run's table (README, section Results).
+   * - 27
+     - A clean-clone CI run of commit 854b301 took 32.9 minutes on 8 cores and 216 CPU-minutes, over both bounds.
+     - moderate
+     - The tone benches and the pinned stand-ins start from the chain's own fast settle in place of the held search, which removed the held search's twenty operating points per run, each falling back on ngspice's transient at ss_cold. Every corner and sample is kept.
+     - The CI run's time and CPU time (README, section Results).
+   * - 28
+     - Sensing ina_out in fast settle with the servo's non-inverting integrator is positive feedback, because the normal loop is negative only through the inverting low-pass: 1 mV of error grows to 0.5 V in 1.3 ms.
+     - serious
+     - In fast settle ina_out goes to the m side and vref to the p side, so the integrator inverts. A planted fault with the sense on the p side rails the output at power-up.
+     - fs_margin by Tian's method at every corner (88.5 degrees at tt, 89.2 at ss_cold in `signoff sim` runs of commit b533de7) and the fault on settle_powerup_ms (signoff run); make anystate from p and m at either rail.
+   * - 29
+     - A PMOS switch with its well at vdd reverse-biases its junctions on p and m by about 1 V. Generation current falls only about 130 times from 70 C to 0 C while a stack's current falls to 17 aA, so 16 aA of difference between the sides would put 0.48 V on the output at ss_cold. The lvt card has no GIDL, so no bench would show it.
+     - serious
+     - Each side is a T whose inner device on p or m is an lvt PMOS in its own well at vref, with the middle node held at vref while open and the outer device a transmission gate in a well at vdd. The inner gates open to about vref + 0.37 V, where the regular card's GIDL formula gives under 1e-23 A, against 4.7e-13 A with the gate at vdd. The switch leakage and the GIDL bound are in the out_dc stand-in.
+     - make leakage at tt, ss_cold and ff_hot (doc/records.rst: 1.37 aA per side against 18.2 aA in a stack at ss_cold); bound_out_dc at ss_cold and out_dc at tt and ff_hot with the switches in (signoff run).
+   * - 30
+     - With ina_out sensed alone, the output starts at G2 (Vos_servo + Vos_pga) + 2 Vos_lpf after fast settle, which the slow loop takes hours to remove at ss_cold. The reviewer took 1 mV at 1 sigma (0.42 V at 3 sigma); the servo op-amp's measured offset gives about 48 mV at 1 sigma at setting 1000.
+     - moderate
+     - The residual is held to 0.25 V over twenty samples at ss_cold. The first phase alone meets it, so the second phase (pga_out divided by ten) is not built. The op-amp's offset in the servo's configuration is 0.45 mV at 1 sigma at tt, which also explains the 0.81 V of the earlier code-step run (doc/records.rst).
+     - settle_residual_v, twenty samples at ss_cold (signoff run; 0.146 V worst in a `signoff sim` run of commit b533de7).
+   * - 31
+     - On a fresh clone `make sim`, the README's main command, stopped at once on a missing build/extracted/ina_merged.spice, because it did not build the extraction that signoff/bodia.toml names.
+     - moderate
+     - `make sim` builds the layout and its extraction first.
+     - `make sim` on a fresh clone (README, section Tools and running, with its run time).

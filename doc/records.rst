@@ -3,32 +3,199 @@ Recorded runs
 
 These runs are too long for CI. Each is a make target that calls `signoff sim` on runs/records.toml (or on signoff/bodia.toml for the gmin run), and each figure below names the tree it was run on. The records configuration carries the specification's three corners and the crossings of its ranges, and its rows gate nothing. Failures are kept here as found.
 
-Power-up recovery
------------------
+Power-up, gain change and electrode pop
+---------------------------------------
 
-`make recovery` ramps the supply from 0 V in 1 ms, with vref present from the start, at setting 1000 with +30 mV of electrode offset and no interference, and reads the time after which the output stays within 0.25 V of vref.
+`make recovery` runs the fast bench's deck (benches/fast_settle.sp) through runs/records.toml at tt, ss_cold and the skewed processes sf and fs. Each case starts from a dead circuit, with the supply ramping from 0 V in 1 ms, and is run at both signs of the 30 mV electrode offset. Power-up is at setting 1000 with no pin action, so only the power-on pulse of settle_ctl acts. The gain change powers up at setting 10 and raises g2 at 60 ms, which starts a pulse through the gain-pin edge detector. The pop powers up at setting 1000 and steps the inp half-cell by 30 mV towards zero offset at 60 ms, with 5 ms of fs from the pin. The figure is the time from the end of the ramp, or from the event, to the output staying within 0.25 V of vref, the worse sign.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Recovery
-     - Run
+     - Power-up
+     - Gain change
+     - Pop, largest excursion
+     - Power-on pulse
    * - tt
-     - 1912 s (the output sits at the 0 V rail until the servo has moved ref from 0.75 V to 0.45 V through its stacks)
-     - `signoff sim runs/records.toml recovery --corner tt --at tstop=2e4` on the tree of commit f45a614
+     - 2.74 ms
+     - 0 ms (2.3 mV)
+     - 0 ms (74 mV)
+     - 14.85 ms
    * - ss_cold
-     - not recovered: after 3e6 s (35 days) the output was still 0.436 V from vref, in a run of 100 CPU-minutes on the tree of commit f45a614
-     - `signoff sim runs/records.toml recovery --corner ss_cold --at tstop=3e6`
+     - 3.55 ms
+     - 0 ms (10.5 mV)
+     - 0 ms (115 mV)
+     - 13.57 ms
+   * - sf
+     - 2.82 ms
+     - 0 ms (2.2 mV)
+     - 0 ms (121 mV)
+     - 16.00 ms
+   * - fs
+     - 2.70 ms
+     - 0 ms (2.6 mV)
+     - 0 ms (65 mV)
+     - 13.84 ms
 
-The servo slews at the stacks' own rate, so recovery from power-up takes about half an hour at tt. A fast-settle mode, the first mode planned beyond the specification, is what would shorten it.
+A figure of 0 ms means that the output never left the band after the event. During power-up the output first runs to the rail that its offset sign gives (0.74 to 0.95 V from vref) and is inside the band 1.8 to 3.6 ms after the ramp, well inside the pulse. The same bench in CI gives settle_powerup_ms, settle_code_ms and settle_pop_ms at the specification's corners. Run: `make recovery` on the tree of commit b533de7, with the INA schematic.
+
+Before fast settle, the same power-up took 1912 s at tt, and at ss_cold the output was still 0.436 V from vref after 3e6 s (35 days), because the servo then moved ref only through its stacks (tree of commit f45a614).
 
 Gain-code step
 --------------
 
-`make codestep` settles the chain at setting 10 (20000 s, because the servo's time constant is near 5000 s there at tt), then raises g2 at t = 10 s and follows the output for 1000 s, over the twenty mismatch samples at tt.
+`make codestep` runs the gain change alone over the twenty mismatch samples at tt. In no sample did the output leave the 0.25 V band. The largest excursion from vref after the step ranged from 3.4 mV to 154 mV at the positive offset and from 2.8 mV to 155 mV at the negative one, and the pulse lasted 14.8 to 15.5 ms. Run: `make codestep` on the tree of commit b533de7, with the INA schematic.
 
-The largest output excursion from vref after the step ranged from 0.116 V to 0.809 V over the samples. In 12 of 20 samples it exceeded 0.5 V, so the output ran into a rail, which the records row codestep_excursion (at most 0.5 V) reports as missed. The output came back within 10 mV of its value at 1000 s between 80 s and 303 s after the step. The excursion is the low-pass op-amp's offset times the change in gain stage gain, about twice the 0.28 V that the plan estimated at 3 sigma. Run: `signoff sim runs/records.toml codestep --corner tt` on the tree of commit f45a614.
+Before fast settle, the chain settled at setting 10 moved by 0.116 to 0.809 V at the same step over the same samples, and in 12 of 20 it ran into a rail for minutes (tree of commit f45a614). That excursion was first read as the low-pass op-amp's offset times the change in gain (198 Vos_lpf, which for 0.81 V would need 4 mV). It is the servo op-amp's. Settled at setting 10, the servo leaves out - vref at -10 Vos_servo through its sense divider, which puts Vos_servo times 10 at the gain stage's input, so the step to setting 1000 moves the output by about 1000 Vos_servo - 198 Vos_lpf. Block runs of the op-amp over twenty mismatch samples at tt gave 0.45 mV at 1 sigma (-0.62 to +1.04 mV) in the servo's configuration and 0.35 mV (-0.58 to +0.67 mV) in the low-pass's, so the predicted step has 0.47 V at 1 sigma and spans -0.74 to +0.98 V over those samples. With fast settle the integrator senses ina_out, which the gain change does not move.
+
+Power-up from any state
+-----------------------
+
+`make anystate` ramps the supply from 0 V in 1 ms with p and m set by .ic to 0 V or to vdd in each of the four ways, with vref present from the start, at setting 1000 and +30 mV of offset, and only the power-on pulse acting. The figure is the time from the end of the ramp to the output staying within 0.25 V of vref, the worst of the four starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst of four starts
+     - Output at 150 ms, worst start
+   * - tt
+     - 2.60 ms
+     - 23 mV from vref
+   * - ss_cold
+     - 3.25 ms
+     - 13 mV
+   * - ff_hot
+     - 1.93 ms
+     - 0.6 mV
+   * - sf
+     - 2.54 ms
+     - 5.7 mV
+   * - fs
+     - 2.57 ms
+     - 1.8 mV
+
+In every start the p and m levels of the first time point were within 65 mV of the rail set (0 V or 1.64 to 1.89 V), and both ended within 4 mV of vref. The largest end offsets come from the start with p at vdd and m at 0 V, whose stacks' inner nodes carry the start's charge for hours at tt. Run: `make anystate` on the tree of commit 661bfd8, with the INA schematic.
+
+Fast-settle switches
+--------------------
+
+Each side of the servo has a T of an outer transmission gate, an inner lvt PMOS on p or m in its own well at vref, and a hold device that keeps the middle node at vref while the T is open. The inner gates open to a follower's level clamped near vref + 0.37 V, not to vdd. In block runs one side measured 0.79 Mohm at tt, 1.51 Mohm at ss_cold and 0.56 Mohm at ff_hot with ina_out at vref, which with 40.8 pF puts the fast loop's crossover at 2.6 to 7 kHz. The stability bench measures the loop itself (fs_margin).
+
+`make leakage` runs benches/switch_leak.sp: servo_net with fs low, p and m 25 mV below vref, every stack node held at the level of its open end so that the ammeters on p and m read the open switches alone, and ina_out at vref and at vref plus and minus 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - One stack at 50 mV
+     - Open switch into p, and into m
+     - Difference of the sides
+     - Inner gate open at
+   * - tt
+     - 4.18 fA
+     - 59.8 aA
+     - under 2e-27 A
+     - 0.375 V above vref
+   * - ss_cold
+     - 18.2 aA
+     - 1.37 aA
+     - under 1e-31 A
+     - 0.364 V
+   * - ff_hot
+     - 795 fA
+     - 10.9 fA
+     - under 4e-23 A
+     - 0.394 V
+
+ina_out's level moved no figure by more than 4e-23 A. At ss_cold the switch leakage is junction leakage, which the kit's models give no mismatch, so the difference of the sides here is that of nominal devices. A 10 percent mismatch of 1.37 aA would put about 4 mV on the output at ss_cold. Run: `make leakage` on the tree of commit b533de7.
+
+The kit's lvt PMOS card has no gate-induced drain leakage (agidl = 0). The bound uses the regular pfet_01v8 card of the same bin (W 0.42 to 0.55 um, L 4 to 8 um), whose ss card is the worst: Leff 4.039 um, Weff 0.360 um, agidl 1.224e-9, bgidl 0.835e9 V/m, egidl 0.1 V and three times toxe 12.69 nm. With a gate at vdd (Vgd 1.05 V) the field term is 0.95 V / 12.69 nm = 7.49e7 V/m, and I = 1.224e-9 x 0.360e-6 x 7.49e7 x exp(-0.835e9 / 7.49e7) = 4.7e-13 A, against 17 aA in a stack at ss_cold. That is why the inner gates open only to about vref + 0.37 V, where the same formula gives under 1e-23 A. The bound leaves out the card's drain-body factor Vdb^3 / (300 + Vdb^3), which at 25 mV would make it negligible. The dc_bound bench computes it from each sample's gate-drain voltage, doubles it, and adds it to either side in either direction, together with each sample's measured switch leakage: bound_out_dc is 0.0217 V, worst of twenty samples at ss_cold (`signoff sim signoff/bodia.toml dc_bound --corner ss_cold` on the tree of commit b533de7).
+
+The charge that each inner switch puts on p and m when fsi falls, with fsi and fsi_b driven through two kit inverters from a 10 ns edge, and the steps it leaves 5 ms later in a chain run at setting 1000 against a copy that was not released:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge into p and into m
+     - Step of ref
+     - Step of out
+   * - tt
+     - 0.90 fC
+     - 0.2 uV
+     - -0.12 mV
+   * - ss_cold
+     - 0.46 fC
+     - 0
+     - -0.23 mV
+   * - ff_hot
+     - 2.20 fC
+     - -1.4 uV
+     - -0.02 mV
+
+The two sides cancel in the balanced integrator. Over twenty mismatch samples at tt, the difference of the two charges had 0.071 fC at 1 sigma (-0.167 to +0.093 fC), which predicts 1.7 uV of ref and 0.17 mV of output at 1 sigma, 0.41 mV at worst. One side alone would leave about 2.2 mV at the output. These figures and the R_on above come from block decks run while the switches were sized, on the cell as committed in b533de7, and not kept in the project.
+
+Fast-settle controller
+----------------------
+
+settle_ctl's block bench (benches/settle_ctl.sp, the settle_ctl bench of signoff/bodia.toml) runs the bias cell and settle_ctl with fs and the gain pins through 10 kohm and the switches' gates as load. It was run at the specification's corners and at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power-up, 1 ms ramp
+     - Power-up, 1 us ramp
+     - After 1 ms at 0 V
+     - Gain-pin edges
+     - Idle supply
+   * - tt
+     - 14.87 ms
+     - 15.25 ms
+     - 14.85 ms
+     - 15.11 to 15.15 ms
+     - 0.0025 uA
+   * - ss_cold
+     - 13.58 ms
+     - 13.90 ms
+     - 13.56 ms
+     - 13.74 to 13.80 ms
+     - 0.00002 uA
+   * - ff_hot
+     - 15.73 ms
+     - 16.15 ms
+     - 15.73 ms
+     - 16.04 to 16.08 ms
+     - 0.23 uA
+   * - sf
+     - 16.02 ms
+     - 16.39 ms
+     - 15.99 ms
+     - 16.21 to 16.24 ms
+     - 0.0003 uA
+   * - fs
+     - 13.85 ms
+     - 14.27 ms
+     - 13.85 ms
+     - 14.12 to 14.17 ms
+     - 0.014 uA
+   * - ff_low
+     - 14.12 ms
+     - 14.53 ms
+     - 14.12 ms
+     - 14.39 to 14.41 ms
+     - 0.16 uA
+   * - ss_cold_rc_low
+     - 10.64 ms
+     - 11.02 ms
+     - 10.66 ms
+     - 10.86 to 10.90 ms
+     - 0.00002 uA
+
+At ff_hot with resistors and capacitors high (ff_hot_rc_high) the pulses were the longest, 20.0 ms after power-up and 20.33 to 20.36 ms after gain-pin edges. An edge 5 ms into a pulse restarted it (15.17 ms at tt). fsi and fsi_b swung to within 35 uV of the rails, fsi followed the supply from 0.5 V up during the ramp, and no current flowed from the fs pin while it was low. Runs: `signoff sim` of the bench at each corner, with the seven corners of runs/records.toml, on the cell as committed in b533de7.
+
+A dip of the supply re-arms the one-shot once its live node falls under its inverter's threshold. Scratch runs with 1 us supply edges, not kept in the project, found that 0.4 V for 10 us or 0.7 V for 1 ms re-armed a full pulse at tt, ss_cold and ff_hot, and that a dip to 1.0 V re-armed none. At tt 0.7 V for 10 us or 0.8 V for 100 us sufficed, and at ff_hot 0.9 V for 10 us. No dip gave a partial pulse. With one of the timer's eight capacitor units in place of all of them, the pulses lasted 1.5 to 2.0 ms at tt, ss_cold and ff_hot, which the fs_pulse rows catch as a planted fault.
 
 Output range
 ------------

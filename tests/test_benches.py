@@ -20,7 +20,7 @@ PINNED = ("pinned", "pinned_cmrr")
 def test_deck_carries_current_servo_blocks(bench):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert text.count("* begin settle") == (2 if bench in SETTLED else 1)
-    assert text.count("* begin held") == (1 if bench in HELD else 0)
+    assert text.count("* begin held") == (1 if bench in HELD + ("stability",) else 0)
     assert text.count("* begin pinned") == (1 if bench in PINNED else 0)
     assert settle.fill(text) == text
 

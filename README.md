@@ -5,12 +5,17 @@ BODIA is a single-channel EEG analog front end on SKY130 1.8 V devices, for a sc
 ```
  inp --+-- A1 (x5) --+                                                    +--> out
        |   ina_rnet  +-- A3 (x2) --> ina_out --> PGA x1..x100 --> LPF -1 -+   10 pF
- inn --+-- A2 (x5) --+    ^ ref                  ^ gain_decode            |
-                          +------------- servo (integrator, +1/s) <-------+
+ inn --+-- A2 (x5) --+    ^ ref         |        ^ gain_decode            |
+                          |             +----+                            |
+                          +--- servo (integrator, +1/s) <-----------------+
+                                 ^ fsi: senses ina_out, inverting, while high
+ fs, g0..g2 --> settle_ctl (pin, power-on one-shot, gain-edge detector) --> fsi
  vref, ibias --> bias --> pbias nbias pcas ncas to every op-amp
 ```
 
 In the passband, out - vref = G (inp - inn) with G = 10, 50, 100, 500 or 1000.
+
+The servo's stacks make its corner low and slow, so after power-up, a supply dip or a change of the gain pins the chain fast-settles: for about 15 ms the servo senses ina_out through switches and holds it at vref, which brings the output within 0.25 V of vref in 2 to 4 ms at every corner. Driving fs high does the same after an electrode pop.
 
 It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Integrated Circuit for Amplification and Treatment of the Brain Electrical Signal, sections 2 and 3.2) to a single 1.8 V supply. What changed and why:
 
@@ -30,7 +35,8 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 | inp, inn | input | electrodes, near vref |
 | vref | input | 0.75 V reference from the system |
 | ibias | input | 1 uA into the pin |
-| g0, g1, g2 | input | static gain select, CMOS levels |
+| g0, g1, g2 | input | static gain select, CMOS levels; any edge starts a fast-settle pulse |
+| fs | input | fast settle while high, CMOS level, pulled low inside (open means normal operation) |
 | out | output | about vref, drives a 10 pF sampling capacitor |
 
 | g2 g1 g0 | 000 | 001 | 010 | 011 | 1xx |
@@ -88,13 +94,13 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 | `make test` | Python tests, then the layout and its extraction, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make layout` | draws the INA, and the op-amp and bias block of its testbench, into build/layout/*.gds, and doc/ina_layout.png |
 | `make extract` | the INA as Magic extracts it (build/extracted/ina.spice), which the whole chain's benches simulate |
-| `make sim` | the main transient at tt, with its figures |
+| `make sim` | the layout and its extraction, then the main transient at tt with its figures (about 2 minutes on a fresh clone) |
 | `signoff sim signoff/bodia.toml BENCH --corner tt` | one bench at one corner (`model` fits and runs the Verilog-A model) |
 | `make logic`, `make flow` | the decoder's RTL testbenches, and its stock OpenROAD flow, into build/ |
 | `make record` | the fitted model at tt on the 30 s synthetic record, with its alpha SNR (build/record) |
-| `make plots` | the datasheet's plots in doc/plots, from the ac and noise benches at tt and the record |
+| `make plots` | the datasheet's plots in doc/plots, from the ac, noise and fast benches at tt and the record |
 | `python3 -m bodia.area` | the area table of the datasheet, after `make layout` |
-| `make records` | the runs outside CI (`make recovery`, `codestep`, `range`, `gmin`, `crossings`), through runs/records.toml |
+| `make records` | the runs outside CI (`make recovery`, `codestep`, `anystate`, `leakage`, `range`, `gmin`, `crossings`), through runs/records.toml |
 
 `.ci/run` installs the Python packages, checks that the tools are there and calls `make test`.
 
@@ -102,8 +108,8 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 
 | Path | Content |
 |---|---|
-| cells/ | one subcircuit a file: the leaf cells bias, opamp, ina_rnet, pga_net, gain_decode, lpf_net, servo_net, the blocks ina, pga, lpf, servo and the top bodia |
-| benches/ | ngspice decks, one a bench, the channel fixture that every bench uses (and its variant around the model), settle.py, which types out the servo-state block that the decks share, and model/, the block decks of the model bench |
+| cells/ | one subcircuit a file: the leaf cells bias, opamp, ina_rnet, pga_net, gain_decode, lpf_net, servo_net (with the fast-settle switches), settle_ctl, the blocks ina, pga, lpf, servo and the top bodia |
+| benches/ | ngspice decks, one a bench, the channel fixture that every bench uses (and its variant around the model), settle.py, which types out the servo-state blocks that the decks share (the held operating point, the release from fast settle, the pinned state), and model/, the block decks of the model bench |
 | models/ | bodia.va, the Verilog-A model of the whole front end |
 | rtl/ | gain_decode.sv, the decoder's logic view, and its Icarus testbenches with their runner |
 | flow/ | the decoder's stock OpenROAD flow on sky130hd: configuration, constraints, timing report and runner |
@@ -111,5 +117,5 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 | bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD, the servo's DC errors by parts), the model bench, the synthetic record, the plots and the area table |
 | signoff/ | the locked limits, the whole chain's configuration (bodia.toml), the drawn INA's (ina.toml) and the pending list |
 | runs/ | the configuration of the runs outside CI, with the crossing corners |
-| tests/ | tests of the measurements, the model's fits, the record, the decoder's table and runners, and the planted faults (tests/faults/: a gain-string unit left open, the setting-1000 tap on the wrong unit, two decoder terms with their pins swapped, and an Rg unit drawn short in the layout script) |
+| tests/ | tests of the measurements, the model's fits, the record, the decoder's table and runners, and the planted faults (tests/faults/: a gain-string unit left open, the setting-1000 tap on the wrong unit, two decoder terms with their pins swapped, the fast-settle sense on the servo's p side, the fast-settle timer's capacitor drawn as one unit of eight, and an Rg unit drawn short in the layout script) |
 | doc/ | the datasheet and its plots, the design review table, the design failures and the recorded runs |
