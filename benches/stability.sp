@@ -84,10 +84,8 @@ cw_out out 0 30f
 cw_fsi fsi 0 30f
 cw_fsi_b fsi_b 0 30f
 
-* fs pin through 10 kohm: a pulse of settle_fs at the start of a transient, or high throughout
-* with fs_dc = 1
-.param fs_dc=0
-vfs fs_drive 0 pwl(0 {fs_dc*vdd} 10u {fs_dc*vdd} 11u {settle_fs > 0 ? vdd : fs_dc*vdd} {11u + max(settle_fs, 1u)} {settle_fs > 0 ? vdd : fs_dc*vdd} {12u + max(settle_fs, 1u)} {fs_dc*vdd})
+* fs pin through 10 kohm, with a pulse of settle_fs at the start of a transient
+vfs fs_drive 0 pwl(0 0 10u 0 11u {settle_fs > 0 ? vdd : 0} {11u + max(settle_fs, 1u)} {settle_fs > 0 ? vdd : 0} {12u + max(settle_fs, 1u)} 0)
 rfs fs_drive fs 10k
 
 .param settle_guess={-10*vos_el} settle_time=5000 settle_fs=0 settle_fast=0
@@ -123,8 +121,7 @@ vsettle_m settle_m2 0 {vref + settle_mu*1e-6}
 .control
 set num_threads=1
 set pm_min = 1000
-* setting 0 stands for the fast-settle loop at setting 1000
-foreach setting 0 1000 10 50 100 500
+foreach setting 1000 10 50 100 500
   if $setting = 10
     alterparam code0 = 0
     alterparam code1 = 0
@@ -140,275 +137,109 @@ foreach setting 0 1000 10 50 100 500
   if $setting = 500
     alterparam code0 = 1
   end
-  if $setting = 0
-    * the fast-settle loop at the state that fast settle leaves, with fs held high: the chain
-    * settles from the held start for 15 ms, and ref, p and m are then held there through the
-    * inductors alone, which are open at every analysed frequency
-    alterparam fs_dc = 1
-    * begin held top
-    * held start, typed out by benches/settle.py
-    * The operating point holds ref at its guess and p and m 30 mV under vref, with the transient
-    * fallback where Newton fails (ss_cold). The deck's transient releases the holds at its first
-    * step and begins with settle_fs seconds of fast settle from the fs pin.
+  * begin settle top
+  * settled servo state, typed out by benches/settle.py
+  * The settled end state is held through the inductors by Newton's method alone, so where Newton
+  * fails on the held state (at ss_cold, doc/failures.rst) no settled state can be given, and the
+  * bench stops before the search and the release. The held op runs with no transient fallback;
+  * where it fails, ngspice reports an error and the op leaves no vectors.
+  alterparam settle_hold = 1
+  alterparam settle_lhold = 1e30
+  alterparam settle_ru = 0
+  alterparam settle_pu = -30000
+  alterparam settle_mu = -30000
+  reset
+  optran 1 1 1 0 0 0
+  op
+  let settle_len = length(v(out))
+  set settle_solved = "1$&settle_len"
+  if $settle_solved < 10
+    echo "Error: Newton finds no solution of the held state, so no settled state can be held"
+    quit
+  end
+
+  if settle_fast > 0
+    * the release begins with settle_fs seconds of fast settle from the fs pin
+    let settle_base = settle_target
+    set settle_base = "$&settle_base"
+  else
+    * held search, typed out by benches/settle.py
+    * optran is given again after each reset, so that the fallback never depends on what reset keeps
     alterparam settle_hold = 1
     alterparam settle_lhold = 1e30
     alterparam settle_ru = 0
     alterparam settle_pu = -30000
     alterparam settle_mu = -30000
+
+    * 10 ms of the chain's own fast settle from the held state gives the search its first trial
+    save out ref
+    alterparam settle_fs = 10m
     reset
     optran 1 1 1 10u 10m 0
-    * end held
-    save ref xservo.p xservo.m ina_out vref
     tran 10u 15m 0 100u
-    let fs_last = length(v(ref)) - 1
-    let fs_ina_dev = v(ina_out)[fs_last] - v(vref)[fs_last]
-    echo "fs_ina_dev_v = $&fs_ina_dev"
-    if abs(fs_ina_dev) > 10m
-      echo "Error: fast settle holds ina_out $&fs_ina_dev V from vref"
-      quit
-    end
-    let fs_ru = (v(ref)[fs_last] - settle_target) * 1e6
-    let fs_pu = (v(xservo.p)[fs_last] - settle_vref) * 1e6
-    let fs_mu = (v(xservo.m)[fs_last] - settle_vref) * 1e6
-    set fs_ru = "$&fs_ru"
-    set fs_pu = "$&fs_pu"
-    set fs_mu = "$&fs_mu"
-    delete all
-    alterparam settle_hold = 0
-    alterparam settle_lhold = 1
-    alterparam settle_ru = $fs_ru
-    alterparam settle_pu = $fs_pu
-    alterparam settle_mu = $fs_mu
-    reset
-    op
-  else
-    alterparam fs_dc = 0
-    * begin settle top
-    * settled servo state, typed out by benches/settle.py
-    * The settled end state is held through the inductors by Newton's method alone, so where Newton
-    * fails on the held state (at ss_cold, doc/failures.rst) no settled state can be given, and the
-    * bench stops before the search and the release. The held op runs with no transient fallback;
-    * where it fails, ngspice reports an error and the op leaves no vectors.
-    alterparam settle_hold = 1
-    alterparam settle_lhold = 1e30
-    alterparam settle_ru = 0
-    alterparam settle_pu = -30000
-    alterparam settle_mu = -30000
-    reset
-    optran 1 1 1 0 0 0
-    op
-    let settle_len = length(v(out))
-    set settle_solved = "1$&settle_len"
-    if $settle_solved < 10
-      echo "Error: Newton finds no solution of the held state, so no settled state can be held"
-      quit
-    end
+    let settle_last = length(v(ref)) - 1
+    let settle_start = (v(ref)[settle_last] - settle_target) * 1e6
+    set settle_start = "$&settle_start"
+    alterparam settle_fs = 0
 
-    if settle_fast > 0
-      * the release begins with settle_fs seconds of fast settle from the fs pin
-      let settle_base = settle_target
-      set settle_base = "$&settle_base"
-    else
-      * held search, typed out by benches/settle.py
-      * optran is given again after each reset, so that the fallback never depends on what reset keeps
-      alterparam settle_hold = 1
-      alterparam settle_lhold = 1e30
-      alterparam settle_ru = 0
-      alterparam settle_pu = -30000
-      alterparam settle_mu = -30000
-
-      * 10 ms of the chain's own fast settle from the held state gives the search its first trial
-      save out ref
-      alterparam settle_fs = 10m
+    * search the held ref, in uV from the guess, until the output sits at vref: secant
+    * steps once the output is off the rails, halving the bracket while it is on them
+    set settle_lo = -150000
+    set settle_hi = 150000
+    set settle_trial = $settle_start
+    set settle_have = 0
+    foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+      alterparam settle_ru = $settle_trial
       reset
       optran 1 1 1 10u 10m 0
-      tran 10u 15m 0 100u
-      let settle_last = length(v(ref)) - 1
-      let settle_start = (v(ref)[settle_last] - settle_target) * 1e6
-      set settle_start = "$&settle_start"
-      alterparam settle_fs = 0
-
-      * search the held ref, in uV from the guess, until the output sits at vref: secant
-      * steps once the output is off the rails, halving the bracket while it is on them
-      set settle_lo = -150000
-      set settle_hi = 150000
-      set settle_trial = $settle_start
-      set settle_have = 0
-      foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-        alterparam settle_ru = $settle_trial
-        reset
-        optran 1 1 1 10u 10m 0
-        op
-        let settle_err = v(out) - v(vref)
-        let settle_base = v(ref) - $settle_trial * 1u
-        set settle_base = "$&settle_base"
-        if abs(settle_err) < 1m
-          break
-        end
-        if settle_err > 0
-          set settle_lo = $settle_trial
+      op
+      let settle_err = v(out) - v(vref)
+      let settle_base = v(ref) - $settle_trial * 1u
+      set settle_base = "$&settle_base"
+      if abs(settle_err) < 1m
+        break
+      end
+      if settle_err > 0
+        set settle_lo = $settle_trial
+      else
+        set settle_hi = $settle_trial
+      end
+      let settle_next = ($settle_lo + $settle_hi) / 2
+      if abs(settle_err) < 0.3
+        if $settle_have = 1
+          let settle_next = $settle_trial - settle_err * ($settle_trial - $settle_tp) / (settle_err - $settle_ep)
         else
-          set settle_hi = $settle_trial
+          let settle_next = $settle_trial + settle_err * 1e4
         end
+        set settle_tp = $settle_trial
+        set settle_ep = "$&settle_err"
+        set settle_have = 1
+      end
+      if settle_next <= $settle_lo
         let settle_next = ($settle_lo + $settle_hi) / 2
-        if abs(settle_err) < 0.3
-          if $settle_have = 1
-            let settle_next = $settle_trial - settle_err * ($settle_trial - $settle_tp) / (settle_err - $settle_ep)
-          else
-            let settle_next = $settle_trial + settle_err * 1e4
-          end
-          set settle_tp = $settle_trial
-          set settle_ep = "$&settle_err"
-          set settle_have = 1
-        end
-        if settle_next <= $settle_lo
-          let settle_next = ($settle_lo + $settle_hi) / 2
-        end
-        if settle_next >= $settle_hi
-          let settle_next = ($settle_lo + $settle_hi) / 2
-        end
-        set settle_trial = "$&settle_next"
       end
-      if abs(settle_err) > 5m
-        echo "Error: no held state with the output at vref, $&settle_err V off"
-        quit
+      if settle_next >= $settle_hi
+        let settle_next = ($settle_lo + $settle_hi) / 2
       end
-
-      * move m until the servo op-amp's output carries no hold current, so that nothing kicks ref
-      * when the holds are released
-      set settle_mb = -30000
-      * The hold current falls as m rises and saturates at the op-amp's output limits, where a plain
-      * secant stalls. m is stepped the way the current points, by 200 uV and then doubling, until
-      * the current changes sign (at most eight steps), then false-position steps follow, halving the
-      * current of the end that stays when the other end has moved twice running (Illinois).
-      let settle_hold_i = 100 * (v(ref) - settle_target - $settle_trial * 1u)
-      set settle_ilo = 0
-      set settle_ihi = 0
-      set settle_side = 0
-      set settle_step = 200
-      foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-        if abs(settle_hold_i) < 20n
-          break
-        end
-        if settle_hold_i > 0
-          set settle_mlo = "$settle_mb"
-          set settle_ilo = "$&settle_hold_i"
-          if $settle_side = 1
-            let settle_ihi = ($settle_ihi) / 2
-            set settle_ihi = "$&settle_ihi"
-          end
-          set settle_side = 1
-        else
-          set settle_mhi = "$settle_mb"
-          set settle_ihi = "$&settle_hold_i"
-          if $settle_side = -1
-            let settle_ilo = ($settle_ilo) / 2
-            set settle_ilo = "$&settle_ilo"
-          end
-          set settle_side = -1
-        end
-        let settle_mc = ($settle_mb) + ($settle_side) * ($settle_step)
-        let settle_bracket = 0
-        if ($settle_ilo) > 0
-          if ($settle_ihi) < 0
-            let settle_bracket = 1
-            let settle_mc = ($settle_mhi) - ($settle_ihi) * (($settle_mhi) - ($settle_mlo)) / (($settle_ihi) - ($settle_ilo))
-          end
-        end
-        if settle_bracket = 0
-          if $settle_k > 8
-            break
-          end
-          let settle_step = 2 * ($settle_step)
-          set settle_step = "$&settle_step"
-        end
-        * $& prints six digits, which stalls the search a few tenths of a microvolt from the root
-        * (3 uA per uV at tt), so m is written as whole microvolts plus a fraction
-        let settle_whole = floor(settle_mc)
-        let settle_part = settle_mc - settle_whole
-        set settle_mb = "$&settle_whole+$&settle_part"
-        alterparam settle_mu = $settle_mb
-        reset
-        optran 1 1 1 10u 10m 0
-        op
-        let settle_hold_i = 100 * (v(ref) - settle_target - $settle_trial * 1u)
-      end
-      echo "settle: held state carries $&settle_hold_i A of hold current at ref"
+      set settle_trial = "$&settle_next"
     end
-
-    * release the holds and let the servo settle
-    save out ref xservo.p xservo.m vref
-    let settle_w0 = settle_time - 2000
-    let settle_w1 = settle_time - 1000
-    set settle_w0 = "$&settle_w0"
-    set settle_w1 = "$&settle_w1"
-    set settle_w2 = "$&settle_time"
-    tran 1u $settle_w2 0 2
-    * The servo's capacitors sum the transient's current errors, so ref wanders by a few
-    * microvolts and the output by a fraction of a millivolt. With steps of at most 2 s the
-    * 1000 s means of the output moved by at most 0.42 mV over forty mismatch runs at tt, where
-    * 10 s steps let one wander by 1.16 mV; the last two windows are compared against 1 mV.
-    meas tran settle_out1 avg v(out) from=$settle_w0 to=$settle_w1
-    meas tran settle_out2 avg v(out) from=$settle_w1 to=$settle_w2
-    meas tran settle_ref1 avg v(ref) from=$settle_w0 to=$settle_w1
-    meas tran settle_ref2 avg v(ref) from=$settle_w1 to=$settle_w2
-    meas tran settle_p1 avg v(xservo.p) from=$settle_w0 to=$settle_w1
-    meas tran settle_p2 avg v(xservo.p) from=$settle_w1 to=$settle_w2
-    meas tran settle_m1 avg v(xservo.m) from=$settle_w0 to=$settle_w1
-    meas tran settle_m2 avg v(xservo.m) from=$settle_w1 to=$settle_w2
-    meas tran settle_vref2 avg v(vref) from=$settle_w1 to=$settle_w2
-    let settle_drift = abs(settle_out2 - settle_out1)
-    if abs(settle_ref2 - settle_ref1) > settle_drift
-      let settle_drift = abs(settle_ref2 - settle_ref1)
-    end
-    echo "settle: out and ref means move by $&settle_drift V between the last two 1000 s windows"
-    if settle_drift > 1m
-      echo "Error: servo not settled after $settle_w2 s, out or ref means move by $&settle_drift V"
+    if abs(settle_err) > 5m
+      echo "Error: no held state with the output at vref, $&settle_err V off"
       quit
     end
 
-    * where the stacks are too slow to settle in the run, p and m are still creeping; 0.1 mV
-    * in 1000 s leaves at most 10 mV of common mode to go at a 1e5 s time constant, which
-    * moves no figure
-    let settle_creep = abs(settle_p2 - settle_p1)
-    if abs(settle_m2 - settle_m1) > settle_creep
-      let settle_creep = abs(settle_m2 - settle_m1)
-    end
-    echo "settle: p and m means move by $&settle_creep V between the last two 1000 s windows"
-    if settle_creep > 100u
-      echo "Error: servo inputs not settled after $settle_w2 s, p or m means move by $&settle_creep V"
-      quit
-    end
-    let settle_out = settle_out2
-    let settle_ru = (settle_ref2 - $settle_base) * 1e6
-    let settle_pu = (settle_p2 - settle_vref2) * 1e6
-    let settle_mu = (settle_m2 - settle_vref2) * 1e6
-    set settle_out = "$&settle_out"
-    set settle_ru = "$&settle_ru"
-    set settle_pu = "$&settle_pu"
-    set settle_mu = "$&settle_mu"
-    delete all
-
-    * hold the end state through the inductors, and move m until the servo op-amp's output
-    * carries no hold current, so that its inputs balance as in the free circuit
-    alterparam settle_hold = 0
-    alterparam settle_lhold = 1
-    alterparam settle_ru = $settle_ru
-    alterparam settle_pu = $settle_pu
-    alterparam settle_mu = $settle_mu
-    reset
-    optran 1 1 1 10u 10m 0
-    op
-    set settle_mb = $settle_mu
+    * move m until the servo op-amp's output carries no hold current, so that nothing kicks ref
+    * when the holds are released
+    set settle_mb = -30000
     * The hold current falls as m rises and saturates at the op-amp's output limits, where a plain
-    * secant stalls. m is stepped the way the current points, by 10 uV and then doubling, until
+    * secant stalls. m is stepped the way the current points, by 200 uV and then doubling, until
     * the current changes sign (at most eight steps), then false-position steps follow, halving the
     * current of the end that stays when the other end has moved twice running (Illinois).
-    let settle_hold_i = i(vsettle_ref)
+    let settle_hold_i = 100 * (v(ref) - settle_target - $settle_trial * 1u)
     set settle_ilo = 0
     set settle_ihi = 0
     set settle_side = 0
-    set settle_step = 10
+    set settle_step = 200
     foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
       if abs(settle_hold_i) < 20n
         break
@@ -454,27 +285,149 @@ foreach setting 0 1000 10 50 100 500
       reset
       optran 1 1 1 10u 10m 0
       op
-      let settle_hold_i = i(vsettle_ref)
+      let settle_hold_i = 100 * (v(ref) - settle_target - $settle_trial * 1u)
     end
-    let settle_iref = abs(settle_hold_i)
-    let settle_shift = abs(v(out) - $settle_out)
-    let settle_balance = abs(v(xservo.p) - v(xservo.m))
-    echo "settle: held state $&settle_shift V from the transient's end, hold current $&settle_iref A"
-    if settle_iref > 0.5u
-      echo "Error: the servo op-amp carries $&settle_iref A of hold current"
-      quit
-    end
-    * the transient resolves ref to about 10 uV, which the gain stage makes 1 mV at the output
-    if settle_shift > 2m
-      echo "Error: held state $&settle_shift V from the settled transient"
-      quit
-    end
-    if settle_balance > 10m
-      echo "Error: servo inputs $&settle_balance V apart"
-      quit
-    end
-    * end settle
+    echo "settle: held state carries $&settle_hold_i A of hold current at ref"
   end
+
+  * release the holds and let the servo settle
+  save out ref xservo.p xservo.m vref
+  let settle_w0 = settle_time - 2000
+  let settle_w1 = settle_time - 1000
+  set settle_w0 = "$&settle_w0"
+  set settle_w1 = "$&settle_w1"
+  set settle_w2 = "$&settle_time"
+  tran 1u $settle_w2 0 2
+  * The servo's capacitors sum the transient's current errors, so ref wanders by a few
+  * microvolts and the output by a fraction of a millivolt. With steps of at most 2 s the
+  * 1000 s means of the output moved by at most 0.42 mV over forty mismatch runs at tt, where
+  * 10 s steps let one wander by 1.16 mV; the last two windows are compared against 1 mV.
+  meas tran settle_out1 avg v(out) from=$settle_w0 to=$settle_w1
+  meas tran settle_out2 avg v(out) from=$settle_w1 to=$settle_w2
+  meas tran settle_ref1 avg v(ref) from=$settle_w0 to=$settle_w1
+  meas tran settle_ref2 avg v(ref) from=$settle_w1 to=$settle_w2
+  meas tran settle_p1 avg v(xservo.p) from=$settle_w0 to=$settle_w1
+  meas tran settle_p2 avg v(xservo.p) from=$settle_w1 to=$settle_w2
+  meas tran settle_m1 avg v(xservo.m) from=$settle_w0 to=$settle_w1
+  meas tran settle_m2 avg v(xservo.m) from=$settle_w1 to=$settle_w2
+  meas tran settle_vref2 avg v(vref) from=$settle_w1 to=$settle_w2
+  let settle_drift = abs(settle_out2 - settle_out1)
+  if abs(settle_ref2 - settle_ref1) > settle_drift
+    let settle_drift = abs(settle_ref2 - settle_ref1)
+  end
+  echo "settle: out and ref means move by $&settle_drift V between the last two 1000 s windows"
+  if settle_drift > 1m
+    echo "Error: servo not settled after $settle_w2 s, out or ref means move by $&settle_drift V"
+    quit
+  end
+
+  * where the stacks are too slow to settle in the run, p and m are still creeping; 0.1 mV
+  * in 1000 s leaves at most 10 mV of common mode to go at a 1e5 s time constant, which
+  * moves no figure
+  let settle_creep = abs(settle_p2 - settle_p1)
+  if abs(settle_m2 - settle_m1) > settle_creep
+    let settle_creep = abs(settle_m2 - settle_m1)
+  end
+  echo "settle: p and m means move by $&settle_creep V between the last two 1000 s windows"
+  if settle_creep > 100u
+    echo "Error: servo inputs not settled after $settle_w2 s, p or m means move by $&settle_creep V"
+    quit
+  end
+  let settle_out = settle_out2
+  let settle_ru = (settle_ref2 - $settle_base) * 1e6
+  let settle_pu = (settle_p2 - settle_vref2) * 1e6
+  let settle_mu = (settle_m2 - settle_vref2) * 1e6
+  set settle_out = "$&settle_out"
+  set settle_ru = "$&settle_ru"
+  set settle_pu = "$&settle_pu"
+  set settle_mu = "$&settle_mu"
+  delete all
+
+  * hold the end state through the inductors, and move m until the servo op-amp's output
+  * carries no hold current, so that its inputs balance as in the free circuit
+  alterparam settle_hold = 0
+  alterparam settle_lhold = 1
+  alterparam settle_ru = $settle_ru
+  alterparam settle_pu = $settle_pu
+  alterparam settle_mu = $settle_mu
+  reset
+  optran 1 1 1 10u 10m 0
+  op
+  set settle_mb = $settle_mu
+  * The hold current falls as m rises and saturates at the op-amp's output limits, where a plain
+  * secant stalls. m is stepped the way the current points, by 10 uV and then doubling, until
+  * the current changes sign (at most eight steps), then false-position steps follow, halving the
+  * current of the end that stays when the other end has moved twice running (Illinois).
+  let settle_hold_i = i(vsettle_ref)
+  set settle_ilo = 0
+  set settle_ihi = 0
+  set settle_side = 0
+  set settle_step = 10
+  foreach settle_k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+    if abs(settle_hold_i) < 20n
+      break
+    end
+    if settle_hold_i > 0
+      set settle_mlo = "$settle_mb"
+      set settle_ilo = "$&settle_hold_i"
+      if $settle_side = 1
+        let settle_ihi = ($settle_ihi) / 2
+        set settle_ihi = "$&settle_ihi"
+      end
+      set settle_side = 1
+    else
+      set settle_mhi = "$settle_mb"
+      set settle_ihi = "$&settle_hold_i"
+      if $settle_side = -1
+        let settle_ilo = ($settle_ilo) / 2
+        set settle_ilo = "$&settle_ilo"
+      end
+      set settle_side = -1
+    end
+    let settle_mc = ($settle_mb) + ($settle_side) * ($settle_step)
+    let settle_bracket = 0
+    if ($settle_ilo) > 0
+      if ($settle_ihi) < 0
+        let settle_bracket = 1
+        let settle_mc = ($settle_mhi) - ($settle_ihi) * (($settle_mhi) - ($settle_mlo)) / (($settle_ihi) - ($settle_ilo))
+      end
+    end
+    if settle_bracket = 0
+      if $settle_k > 8
+        break
+      end
+      let settle_step = 2 * ($settle_step)
+      set settle_step = "$&settle_step"
+    end
+    * $& prints six digits, which stalls the search a few tenths of a microvolt from the root
+    * (3 uA per uV at tt), so m is written as whole microvolts plus a fraction
+    let settle_whole = floor(settle_mc)
+    let settle_part = settle_mc - settle_whole
+    set settle_mb = "$&settle_whole+$&settle_part"
+    alterparam settle_mu = $settle_mb
+    reset
+    optran 1 1 1 10u 10m 0
+    op
+    let settle_hold_i = i(vsettle_ref)
+  end
+  let settle_iref = abs(settle_hold_i)
+  let settle_shift = abs(v(out) - $settle_out)
+  let settle_balance = abs(v(xservo.p) - v(xservo.m))
+  echo "settle: held state $&settle_shift V from the transient's end, hold current $&settle_iref A"
+  if settle_iref > 0.5u
+    echo "Error: the servo op-amp carries $&settle_iref A of hold current"
+    quit
+  end
+  * the transient resolves ref to about 10 uV, which the gain stage makes 1 mV at the output
+  if settle_shift > 2m
+    echo "Error: held state $&settle_shift V from the settled transient"
+    quit
+  end
+  if settle_balance > 10m
+    echo "Error: servo inputs $&settle_balance V apart"
+    quit
+  end
+  * end settle
 
   * INA loops from its ports, at setting 1000 only
   * A loop gain is recovered from a closed-loop response h over its ideal gain as
@@ -538,15 +491,11 @@ foreach setting 0 1000 10 50 100 500
     end
   end
 
-  * the other loops at setting 1000, the gain stage alone at the others, and the servo loop
-  * alone in fast settle
+  * the other loops at setting 1000, the gain stage alone at the others
   if $setting = 1000
     set loops = ( 1 2 3 4 )
   else
     set loops = ( 1 )
-  end
-  if $setting = 0
-    set loops = ( 4 )
   end
   foreach k $loops
     if $k = 1
@@ -576,9 +525,6 @@ foreach setting 0 1000 10 50 100 500
       set drive = ref_s
       set load = ref
       set name = servo_loop
-      if $setting = 0
-        set name = fs
-      end
     end
 
     * voltage injection, then current injection

@@ -103,7 +103,7 @@ The pins are static. Any edge on g0, g1 or g2 starts a fast-settle pulse (see Fa
 Fast settle
 -----------
 
-The servo's pseudo-resistor stacks set a high-pass corner below 1 Hz, so on its own the servo takes half an hour at tt, and days at ss_cold, to bring the output back from a rail. While the internal signal fsi is high, switches in the servo send the INA output to the integrator's reference side (m) through about 0.8 Mohm and tie its sense side (p) to vref, so the integrator inverts and holds the INA output at vref through the difference amplifier's reference. This loop leaves the low-pass out, crosses over at 2 to 7 kHz with about 89 degrees of margin, and settles in about 1 ms. The stacks stay connected. When fsi falls every switch opens, each through a T whose middle node is then held at vref, and the normal loop takes over.
+The servo's pseudo-resistor stacks set a high-pass corner below 1 Hz, so on its own the servo takes half an hour at tt, and days at ss_cold, to bring the output back from a rail. While the internal signal fsi is high, switches in the servo send the INA output to the integrator's reference side (m) through about 0.8 Mohm and tie its sense side (p) to vref, so the integrator inverts and holds the INA output at vref through the difference amplifier's reference. This loop leaves the low-pass out, crosses over at 2.3 to 7.9 kHz with 87.8 to 89.2 degrees of margin at the three corners (fs_loop bench), and settles in about 1 ms. The stacks stay connected. When fsi falls every switch opens, each through a T whose middle node is then held at vref, and the normal loop takes over.
 
 fsi is high while the fs pin is high, and for one pulse from settle_ctl's timer after power-up, after the supply dips, and after any edge on a gain pin. An edge within a pulse restarts it. The timer is a MIM capacitor charged by a current copied from the ibias pin, so the pulse follows the system's reference.
 

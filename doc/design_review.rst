@@ -155,7 +155,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - Sensing ina_out in fast settle with the servo's non-inverting integrator is positive feedback, because the normal loop is negative only through the inverting low-pass: 1 mV of error grows to 0.5 V in 1.3 ms.
      - serious
      - In fast settle ina_out goes to the m side and vref to the p side, so the integrator inverts. A planted fault with the sense on the p side rails the output at power-up.
-     - fs_margin by Tian's method at every corner (88.5 degrees at tt, 89.2 at ss_cold in `signoff sim` runs of commit b533de7) and the fault on settle_powerup_ms (signoff run); make anystate from p and m at either rail.
+     - fs_margin by Tian's method at every corner in the fs_loop bench (88.5, 89.2 and 87.8 degrees at tt, ss_cold and ff_hot in `signoff sim` runs) and the fault on settle_powerup_ms (signoff run); make anystate from p and m at either rail.
    * - 29
      - A PMOS switch with its well at vdd reverse-biases its junctions on p and m by about 1 V. Generation current falls only about 130 times from 70 C to 0 C while a stack's current falls to 17 aA, so 16 aA of difference between the sides would put 0.48 V on the output at ss_cold. The lvt card has no GIDL, so no bench would show it.
      - serious

@@ -117,8 +117,12 @@ The settle_ctl bench with the default trapezoidal integration and 50 us steps ga
 
 A first retrigger check measured the last gain-edge pulse with the retriggering edge inside it and read 20.2 ms, so the retrigger check moved to the other copy of the bench. With one timing unit planted, the bench first stopped on its ramp check, whose window ran to 5 ms, so a short pulse gave an error in place of a figure. The windows now end 0.5 ms after each ramp, and a short pulse is printed and fails its row.
 
-In the settled benches the held search on ref was replaced by fast settle from the fs pin at the start of the release. The release's end state was then held at a ref computed from the search's last trial, which no longer existed, and ngspice stopped on "Wrong format in line 'alterparam settle_ru='"; the held state's check then found it 2.36 mV from the transient (dc bench at tt, nominal). ref is now held relative to its guess.
+In a first form every settled bench dropped the held search on ref and began its 5000 s release with 50 ms of fast settle from the fs pin. The release's end state was then held at a ref computed from the search's last trial, which no longer existed, and ngspice stopped on "Wrong format in line 'alterparam settle_ru='"; the held state's check found it 2.36 mV from the transient (dc bench at tt, nominal), and ref is now held relative to its guess. In the CI-form run of commit b533de7 this form failed twice. The ac bench at tt gave no figure, because at setting 10, where the servo's time constant is near 4750 s, the fast-settled output still moved 1.01 mV between the last two 1000 s windows. In mismatch sample 3 of the dc bench at ff_hot, at the negative offset, the hold on m after the release converged 1.5 V from the transient's end with 16.6 uA of hold current. The benches at setting 1000 alone (dc, cmrr, noise, psrr) now release from fast settle with p and m held 30 mV under vref at the start, and those samples at ff_hot all settled in a later run (`signoff sim signoff/bodia.toml dc --corner ff_hot --samples 3` on the tree of commit ee076b7). The ac and stability benches, which also settle at the low settings, keep the held search, whose first trial now comes from 10 ms of fast settle. A release from fast settle over 3000 s in place of 5000 s left p and m creeping 0.9 mV between its last windows at tt, since fast settle leaves p at vref and the stacks take about 430 s to draw it down to its settled level 25 mV lower, so the release stays at 5000 s.
 
-Fast settle at the start of the settled benches did not make them cheaper. The search's fourteen or so operating points went, but the 5000 s release and the hold on m remain, and the new cells raise the cost of each Newton iteration: in the thd bench at ff_hot the transient's iterations and time points were the same as before (24,400 and 12,150), while its time rose from 13.4 s to 24.8 s. settle_ctl alone adds 101 transistors to a chain of about 270.
+In the same run the stability bench at ss_cold took 10 CPU-minutes to give the fast loop's margin, nearly all of it in ngspice's 20 ms transient fallback for an operating point with fs high and no holds. Taken instead at the state that 15 ms of fast settle from the held start leaves, held through the inductors alone, the margin took 87 s and read 89.19 degrees against 89.20 before. It still came out of the stability bench, whose own settled state stops with an error at ss_cold (pending row stability), and that error voided the margin at ss_cold in the CI-form runs of commits b533de7 and ee076b7, so fs_margin had no figure there. The fast loop now has its own bench, fs_loop, which gave 88.47, 89.19 and 87.84 degrees at tt, ss_cold and ff_hot, the ss_cold run taking 80 s (`signoff sim signoff/bodia.toml fs_loop --corner tt`, and likewise at ss_cold and ff_hot, working tree of commit ee076b7 with the bench).
+
+settle_ctl makes every operating point and time step of the chain dearer. Its 101 transistors join a chain of about 270, and in the thd bench at ff_hot a transient took 38.5 s of CPU with settle_ctl against 29.4 s with two inverters in its place, at the same count of iterations (24,400) and time points (12,150). A held operating point at tt took 1.8 s against 1.0 s.
+
+The CI-form run of commit b533de7 took 27.2 minutes on 8 cores and 163.7 CPU-minutes, against 32.9 minutes and 216 CPU-minutes for commit 854b301. Most of the saving is the pinned_cmrr bench at ss_cold, whose twenty samples each ran the held search there, every one of its operating points falling back on ngspice's transient, and which now run one fast-settle transient and two operating points each.
 
 Behavioural model: at ss_cold the fast-settle block run of the model bench (servo_fs.sp) failed its operating point at gmin 1e-18 S, as every run with the stacks does there. In fast settle the switches hold p and m through R_on, so that deck sets gmin to 1e-12 S. At tt, tau_fs_s was the same at both values. The 30 s record's output trace repeated a time up to 24 times near breakpoints, because wrdata prints nine digits, and the first reader refused it; the last sample at each time is now kept. The first recovery measure refused an output that never left the 0.25 V band after the pop, which is the real result with fs rising together with the pop. It now reports zero with the peak excursion beside it. An SNR window that started at the pop read 20.01 dB against the source's 20.78 dB, because the pop's transient and the fs pulse fell inside it, so the window now starts at the later of recovery and the end of the pulse.

@@ -80,7 +80,7 @@ In every start the p and m levels of the first time point were within 65 mV of t
 Fast-settle switches
 --------------------
 
-Each side of the servo has a T of an outer transmission gate, an inner lvt PMOS on p or m in its own well at vref, and a hold device that keeps the middle node at vref while the T is open. The inner gates open to a follower's level clamped near vref + 0.37 V, not to vdd. In block runs one side measured 0.79 Mohm at tt, 1.51 Mohm at ss_cold and 0.56 Mohm at ff_hot with ina_out at vref, which with 40.8 pF puts the fast loop's crossover at 2.6 to 7 kHz. The stability bench measures the loop itself (fs_margin).
+Each side of the servo has a T of an outer transmission gate, an inner lvt PMOS on p or m in its own well at vref, and a hold device that keeps the middle node at vref while the T is open. The inner gates open to a follower's level clamped near vref + 0.37 V, not to vdd. In block runs one side measured 0.79 Mohm at tt, 1.51 Mohm at ss_cold and 0.56 Mohm at ff_hot with ina_out at vref, which with 40.8 pF puts the fast loop's crossover at 2.6 to 7 kHz. The fs_loop bench measures the loop itself (fs_margin): 88.47, 89.19 and 87.84 degrees at crossovers of 4.89, 2.30 and 7.90 kHz at tt, ss_cold and ff_hot (`signoff sim signoff/bodia.toml fs_loop`, one run at each corner, working tree of commit ee076b7 with the bench).
 
 `make leakage` runs benches/switch_leak.sp: servo_net with fs low, p and m 25 mV below vref, every stack node held at the level of its open end so that the ammeters on p and m read the open switches alone, and ina_out at vref and at vref plus and minus 0.5 V.
 

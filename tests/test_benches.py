@@ -12,15 +12,16 @@ settle = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(settle)
 
 SETTLED = ("ac", "noise", "psrr", "cmrr", "dc", "stability")
+FAST_LOOP = ("fs_loop",)
 HELD = ("tran", "tran_settings", "thd", "supply", "range", "model/chain")
 PINNED = ("pinned", "pinned_cmrr")
 
 
-@pytest.mark.parametrize("bench", SETTLED + HELD + PINNED)
+@pytest.mark.parametrize("bench", SETTLED + HELD + PINNED + FAST_LOOP)
 def test_deck_carries_current_servo_blocks(bench):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert text.count("* begin settle") == (2 if bench in SETTLED else 1)
-    assert text.count("* begin held") == (1 if bench in HELD + ("stability",) else 0)
+    assert text.count("* begin held") == (1 if bench in HELD + FAST_LOOP else 0)
     assert text.count("* begin pinned") == (1 if bench in PINNED else 0)
     assert settle.fill(text) == text
 
