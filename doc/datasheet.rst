@@ -432,6 +432,11 @@ models/bodia.va is a Verilog-A model of the whole front end with the same ports,
      - 1.23e6 s (by parts)
      - 22.24 s
      - servo
+   * - tau_fs_s, fast-settle integrator, fs high
+     - 32.5 us
+     - 69.4 us
+     - 20.2 us
+     - servo in fast settle (benches/model/servo_fs.sp)
    * - servo_kp, feed-through to ref at 10 Hz
      - 7.27e-5
      - 7.58e-5 (by parts)
@@ -482,7 +487,7 @@ The low-pass inverts, so the output stage's swing reaches the chain's output thr
 
 The model's own figures differ from the chain's in these ways. The common-mode gain is that of nominal devices and carries no phase, so the model's CMRR (about 106 dB at tt) is far above the chain's worst mismatch sample (81.7 dB), and the offset is the nominal devices' systematic offset only. The noise covers the INA and the PGA at setting 1000, without the electrodes, the servo or the low-pass. The servo senses a copy of the low-pass ahead of every clipping, so the model does not reproduce recovery from a clipped output. The follower input range of the PGA at setting 10 is not modelled. Supply current is not modelled, and only out (through 10 ohm) and ibias carry current.
 
-On the 30 s synthetic record at tt, setting 1000 (5 uV of alpha at 10 Hz, delta below 4 Hz, 100 mVpp of 60 Hz interference, 30 mV of electrode offset and input-referred noise drawn from the fitted density with a fixed seed), the recovered alpha SNR is 20.21 dB in the 8 to 13 Hz band (`make record` on commit 7243fef; Recorded runs, section Synthetic record, states how it is measured).
+On the 30 s synthetic record at tt, setting 1000 (5 uV of alpha at 10 Hz, delta below 4 Hz, 100 mVpp of 60 Hz interference, 30 mV of electrode offset, input-referred noise drawn from the fitted density with a fixed seed, and a 30 mV electrode pop at 15 s with 5 ms of fs), the recovered alpha SNR in the 8 to 13 Hz band is 19.43 dB before the pop and 20.78 dB after it, each the source's own within 0.01 dB. The output stays within 0.25 V of vref through the pop (largest excursion 78 mV). `make record` on the tree of commit c102bd6; Recorded runs, section Synthetic record, states how it is measured.
 
 Gain decoder
 ------------
@@ -623,7 +628,7 @@ Limits of use
 Plots
 -----
 
-The plots are made by `make plots` (bodia/plots.py) on commit ba0300d, and the layout plot by `make layout`.
+The plots are made by `make plots` (bodia/plots.py) on the tree of commit c102bd6, after `make record`, and the layout plot by `make layout`.
 
 .. figure:: plots/ac.png
 
@@ -635,11 +640,11 @@ The plots are made by `make plots` (bodia/plots.py) on commit ba0300d, and the l
 
 .. figure:: plots/fast_settle.png
 
-   Fast settle at tt, setting 1000, transistor chain with the INA extracted (the fast bench): power-up from a dead circuit with the power-on pulse alone, and a 30 mV electrode pop with 5 ms of fs from the pin, at both offset signs.
+   Fast settle at tt, setting 1000, transistor chain with the INA extracted (the fast bench): power-up from a dead circuit with the power-on pulse alone, and a 30 mV electrode pop with 5 ms of fs from the pin, at both offset signs. After the 1 ms supply ramp the output runs to 0.78 V and 0.90 V from vref and is within 0.25 V of it 2.4 and 2.8 ms after the ramp, while the pulse lasts 14.9 ms. The pop moves the output by 65 and 75 mV, so it never leaves the band.
 
 .. figure:: plots/record.png
 
-   The last 3 s of the 30 s synthetic record at tt, setting 1000, on the fitted model (`make record`), and the spectrum of the recovered output around 10 Hz.
+   The 3 s before the electrode pop of the 30 s synthetic record at tt, setting 1000, on the fitted model (`make record`), and the spectrum of the recovered output around 10 Hz over the 7 to 15 s window.
 
 .. figure:: ina_layout.png
 

@@ -328,10 +328,12 @@ Synthetic record
      - 100 mVpp at 60 Hz
    * - electrode offset
      - 30 mV
+   * - electrode pop, at 15 s
+     - the inp half-cell's offset steps by 30 mV, with fs driven high for 5 ms from the same instant
 
 The noise is a seeded PWL source because the model's own noise sources are silent in a transient. It leaves out the electrodes' thermal noise, since the model's density covers the INA and the gain stage only.
 
-The SNR is measured over the window from 6 s to 30 s. The output, out - vref, is divided by the model's gain at 10 Hz and setting 1000, taken from an ac run of the same deck, which refers it to the input. An offset, a slope and a 10 Hz sine are fitted to it by least squares, and the sine's peak is the recovered alpha amplitude. The noise is the power of the residual, summed over the bins of its discrete Fourier transform from 8 Hz up to 13 Hz with no taper, and every input tone falls on a bin of the 24 s window. The SNR is the tone's power (half its squared amplitude) over that noise power. The source itself is measured the same way, which shows what the chain adds.
+The SNR is measured over two windows, 7 s to 15 s before the pop and 15.005 s to 29.005 s after it, each the longest even number of seconds there, so that every input tone falls on a bin. The second starts at the later of the output's recovery and the end of the fs pulse, since the chain passes no signal below a few kilohertz while fsi is high. In each window the output, out - vref, is divided by the model's gain at 10 Hz and setting 1000, taken from an ac run of the same deck, which refers it to the input. An offset, a slope and a 10 Hz sine are fitted to it by least squares, and the sine's peak is the recovered alpha amplitude. The noise is the power of the residual, summed over the bins of its discrete Fourier transform from 8 Hz up to 13 Hz with no taper. The SNR is the tone's power (half its squared amplitude) over that noise power. The source itself is measured the same way over the same window, which shows what the chain adds. Recovery is the time from the pop to the output staying within 0.25 V of vref; 0 ms means that it never left that band.
 
 .. list-table::
    :header-rows: 1
@@ -340,23 +342,33 @@ The SNR is measured over the window from 6 s to 30 s. The output, out - vref, is
      - Value
    * - model gain at 10 Hz
      - 992.63
-   * - recovered alpha amplitude
-     - 4.958 uV
-   * - noise, 8 to 13 Hz
-     - 342.0 nVrms
-   * - alpha SNR
-     - 20.21 dB
-   * - alpha SNR of the source alone
-     - 20.21 dB
+   * - recovered alpha amplitude, before the pop
+     - 4.931 uV
+   * - noise, 8 to 13 Hz, before the pop
+     - 372.5 nVrms
+   * - alpha SNR before the pop, and of the source alone
+     - 19.43 dB, 19.43 dB
+   * - largest excursion after the pop (out - vref)
+     - -77.7 mV, 1.09 ms after the pop
+   * - recovery to within 0.25 V of vref
+     - 0 ms
+   * - recovered alpha amplitude, after the pop
+     - 4.979 uV
+   * - noise, 8 to 13 Hz, after the pop
+     - 321.8 nVrms
+   * - alpha SNR after the pop, and of the source alone
+     - 20.78 dB, 20.78 dB
 
-The output's SNR is the source's within 0.01 dB. The 60 Hz interference comes through at 0.25 uV peak referred to the input, outside the band, and the servo holds the offset out. The fitted density itself gives 369 nVrms from 8 to 13 Hz, or 19.6 dB, so this noise sequence falls 0.6 dB on the quiet side, and the noise power of one 24 s sequence scatters by about 9 percent over its 120 bins. The chain's own density with the electrodes and the INA extracted (noise.png below) gives 403 nVrms in that band, which would make the SNR 18.8 dB. In the plot the recovered trace sits below the source (12 uV at the start, 7 uV at the end), because the model's operating point is the servo's settled state and takes the source's value at 0 s as offset, which the servo then releases with its 47 s time constant at setting 1000.
+In both windows the output's SNR is the source's within 0.01 dB. The two windows' SNRs differ by 1.35 dB because each holds a different stretch of one seeded noise sequence; an 8 s or 14 s window scatters more than the 24 s window of earlier runs, which read 20.21 dB. The fitted density itself gives 369 nVrms from 8 to 13 Hz, or 19.6 dB. The 60 Hz interference comes through at about 0.25 uV peak referred to the input, outside the band, and the servo holds the offset out. In the model the fs input switches the servo to its fast-settle time constant tau_fs_s (32.5 us at tt), so the pop moves the output by 78 mV at most, and 4 ms after the pop it is back within 5 mV of vref, where the signal and the interference ride (build/record/trace.txt, read around the pop). The chain's own density with the electrodes and the INA extracted (noise.png below) gives 403 nVrms in that band, which would make the SNR 18.8 dB. In the plot the recovered trace sits below the source, because the model's operating point is the servo's settled state and takes the source's value at 0 s as offset, which the servo then releases with its 47 s time constant at setting 1000.
 
 .. figure:: plots/record.png
 
-Run: `make record` on commit 7243fef, in 37 s.
+Run: `make record` on the tree of commit c102bd6, in 45 s.
 
-`make plots` writes doc/plots/ac.png, noise.png and record.png with bodia/plots.py, and record.png is drawn from build/record, so `make record` must run first. It runs the ac and noise benches of signoff/bodia.toml at tt, with the INA extracted, and plots the curves that they write: the response at the five settings from 1 uHz to 2 kHz and the input-referred density at setting 1000 from 0.4 to 125 Hz. Their figures were those of the sign-off run (gains at 10 Hz of 9.998, 49.97, 99.91, 498.1 and 992.6, and 1.360 uVrms from 0.5 to 100 Hz). Run: `make plots` on commit ba0300d, after `make record`, in about 5 minutes.
+`make plots` writes doc/plots/ac.png, noise.png, fast_settle.png and record.png with bodia/plots.py, and record.png is drawn from build/record, so `make record` must run first. It runs the ac, noise and fast benches of signoff/bodia.toml at tt, with the INA extracted, and plots the curves that they write: the response at the five settings from 1 uHz to 2 kHz, the input-referred density at setting 1000 from 0.4 to 125 Hz, and the output through power-up and an electrode pop at both offset signs. Their figures were those of the sign-off run (gains at 10 Hz of 9.998, 49.97, 99.91, 498.1 and 992.6, 1.360 uVrms from 0.5 to 100 Hz, and settle_powerup_ms 2.78 ms, settle_pop_ms 0 ms). Run: `make plots` on the tree of commit c102bd6, after `make record`, in 7 minutes.
 
 .. figure:: plots/ac.png
 
 .. figure:: plots/noise.png
+
+.. figure:: plots/fast_settle.png
