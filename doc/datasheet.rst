@@ -619,7 +619,7 @@ Limits of use
 - A supply dip that stays above about 1.0 V does not re-arm the power-on pulse; one to 0.4 V for 10 us or to 0.7 V for 1 ms does at every corner run.
 - At setting 10 the output range is 0 to 0.90 V at ss_cold with +30 mV of electrode offset. Use setting 10 only where the signal stays within 0.15 V above vref, or with the offset of the other sign.
 - The high-pass corner at setting 1000 spreads from 0.727 Hz at ff_hot to millihertz at tt and below at ss_cold. The band below 0.5 Hz is therefore not defined.
-- The small-signal figures at ss_cold are stand-ins with the servo held at its operating point, because ngspice finds no settled servo state at that corner. The servo corner, CMRR, output DC and phase margin have no transistor figure there.
+- The small-signal figures at ss_cold are stand-ins with the servo held at its operating point, because ngspice finds no settled servo state at that corner. The servo corner, CMRR, output DC and the normal loops' phase margins have no transistor figure there; the fast-settle loop's margin has (fs_loop bench).
 - CMRR is set by resistor mismatch in the difference amplifier and is untrimmed. The 70 dB limit holds over 20 mismatch samples, which is a short run, not a yield figure.
 - The electrode impedances are taken as equal. An imbalance between the two electrodes converts common-mode interference to a differential signal ahead of the INA, and no figure here includes it.
 - The op-amp's top mirror runs 9.9 mV short of saturation at ss_cold (Recorded runs, section Op-amp common-mode sweep). Every row holds at ss_cold, but the margin there is thin.

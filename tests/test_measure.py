@@ -511,20 +511,13 @@ def test_gidl_bound_from_the_regular_card():
     assert post.gidl_bound(0.05) == 0.0
 
 
-def test_post_dc_bound_missing_switch_run_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["switches.raw", "wells.raw"])
+def test_post_dc_bound_missing_file_fails(tmp_path, missing):
     _dc_bound_case(tmp_path)
-    (tmp_path / "switches.raw").unlink()
+    (tmp_path / missing).unlink()
     result = _post("dc_bound", tmp_path)
     assert result.returncode == 1
-    assert "switches.raw" in result.stderr
-
-
-def test_post_dc_bound_missing_file_fails(tmp_path):
-    _dc_bound_case(tmp_path)
-    (tmp_path / "wells.raw").unlink()
-    result = _post("dc_bound", tmp_path)
-    assert result.returncode == 1
-    assert "wells.raw" in result.stderr
+    assert missing in result.stderr
 
 
 def test_post_dc_bound_well_gaining_current_fails(tmp_path):
