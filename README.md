@@ -94,7 +94,7 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 | `make test` | Python tests, then the layout and its extraction, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make layout` | draws the INA, and the op-amp and bias block of its testbench, into build/layout/*.gds, and doc/ina_layout.png |
 | `make extract` | the INA as Magic extracts it (build/extracted/ina.spice), which the whole chain's benches simulate |
-| `make sim` | the layout and its extraction, then the main transient at tt with its figures (about 2 minutes on a fresh clone) |
+| `make sim` | the layout and its extraction, then the main transient at tt with its figures (71 s on a fresh clone on 8 cores, of which about 10 s is the layout and its extraction) |
 | `signoff sim signoff/bodia.toml BENCH --corner tt` | one bench at one corner (`model` fits and runs the Verilog-A model) |
 | `make logic`, `make flow` | the decoder's RTL testbenches, and its stock OpenROAD flow, into build/ |
 | `make record` | the fitted model at tt on the 30 s synthetic record, with its alpha SNR (build/record) |
