@@ -18,8 +18,9 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 
 NODES = {
     "x1": {"ref": "x1.xdut.ref", "p": "x1.xdut.xservo.p", "m": "x1.xdut.xservo.m",
-           "out": "out", "vref": "x1.vref"},
-    "top": {"ref": "ref", "p": "xservo.p", "m": "xservo.m", "out": "out", "vref": "vref"},
+           "out": "out", "vref": "x1.vref", "net": "x1.xdut.xservo.xnet"},
+    "top": {"ref": "ref", "p": "xservo.p", "m": "xservo.m", "out": "out", "vref": "vref",
+            "net": "xservo.xnet"},
 }
 
 
@@ -113,6 +114,36 @@ lsettle_m {m} settle_m1 1e24
 rsettle_m settle_m1 settle_m2 {{settle_lhold}}
 vsettle_m settle_m2 0 {{vref + settle_mu*1e-6}}
 """
+
+# servo_net's two stacks of 16 back-to-back pairs: s1 to s15 run from tap to p, r1 to r15 from
+# vref to m, with a well node s_midK or r_midK inside each pair
+STACK_PAIRS = 16
+
+
+def stack_pins():
+    """Holds on every inner node of the stacks, for the pinned decks only."""
+    lines = [
+        "* Pinned decks alone also hold every inner node of the servo's two stacks, at even steps",
+        "* from vref to the held p or m, while settle_pin is 1 and only at the operating point.",
+        "* Each stack carries femtoamperes at most, so these holds move no node that the pinned",
+        "* analyses see, and they let Newton solve the held state at ss_cold, where the stacks",
+        "* alone defeat it (doc/failures.rst).",
+    ]
+    for side, well, offset in (("s", "s_mid", "settle_pu"), ("r", "r_mid", "settle_mu")):
+        for k in range(1, STACK_PAIRS + 1):
+            nodes = [(well + str(k), f"{2 * k - 1}/{2 * STACK_PAIRS}")]
+            if k < STACK_PAIRS:
+                nodes.append((side + str(k), f"{k}/{STACK_PAIRS}"))
+            for node, share in nodes:
+                lines.append(
+                    f"bpin_{node} {{net}}.{node} 0 i={{{{settle_pin}}}} * (time <= 0) * 100 * "
+                    f"(v({{net}}.{node}) - ({{{{vref + {offset}*1e-6*{share}}}}}))")
+    return "\n".join(lines) + "\n"
+
+
+PINS = """\
+.param settle_pin=0
+""" + stack_pins()
 
 # the holds of the operating point: ref at its guess, p and m near their settled level
 HOLDS = """\
@@ -220,7 +251,7 @@ reset
 optran 1 1 1 10u 10m 0
 """
 
-PINNED = HELD + """\
+PINNED = HELD.replace("reset\n", "alterparam settle_pin = 1\nreset\n", 1) + """\
 
 * run the fast settle, then hold ref, p and m where it left them for the analyses that follow
 save {out} {ref} {p} {m}
@@ -369,7 +400,7 @@ def fill(deck):
             raise ValueError(f"'* begin {kind}' without '* end {kind}'")
         inside_control = any(l.strip().lower() == ".control" for l in lines[:index])
         if not inside_control:
-            template = NETLIST
+            template = NETLIST + (PINS if "* begin pinned" in deck else "")
         elif kind == "settle":
             template = PROBE + "\n" + CHOOSE + "\n" + RELEASE
         elif kind == "held":

@@ -149,7 +149,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 27
      - A clean-clone CI run of commit 854b301 took 32.9 minutes on 8 cores and 216 CPU-minutes, over both bounds.
      - moderate
-     - The tone benches and the pinned stand-ins start from the chain's own fast settle in place of the held search, which removed the held search's twenty operating points per run, each falling back on ngspice's transient at ss_cold. Every corner and sample is kept.
+     - The tone benches and the pinned stand-ins start from the chain's own fast settle in place of the held search, which removed the held search's twenty operating points per run, each falling back on ngspice's transient at ss_cold. The pinned decks also hold the stacks' inner nodes at the operating point, so that Newton solves their held state at ss_cold without the fallback. Every corner and sample is kept.
      - The CI run's time and CPU time (README, section Results).
    * - 28
      - Sensing ina_out in fast settle with the servo's non-inverting integrator is positive feedback, because the normal loop is negative only through the inverting low-pass: 1 mV of error grows to 0.5 V in 1.3 ms.

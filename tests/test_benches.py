@@ -54,6 +54,24 @@ def test_pinned_block_holds_the_fast_settled_state():
     assert "let settle_pu = (v(x1.xdut.xservo.p)[settle_last] - settle_vref) * 1e6" in filled
 
 
+@pytest.mark.parametrize("bench", SETTLED + HELD + PINNED + FAST_LOOP)
+def test_only_pinned_decks_hold_the_stacks_inner_nodes(bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    pins = [line for line in text.splitlines() if line.startswith("bpin_")]
+    # 16 well nodes and 15 joins in each of the two stacks
+    assert len(pins) == (62 if bench in PINNED else 0)
+    assert ("alterparam settle_pin = 1" in text) == (bench in PINNED)
+
+
+def test_stack_pins_step_evenly_from_vref_to_p_and_m():
+    pins = settle.stack_pins()
+    assert "bpin_s15 {net}.s15 0" in pins
+    assert "({{vref + settle_pu*1e-6*15/16}})" in pins
+    assert "bpin_r_mid1 {net}.r_mid1 0" in pins
+    assert "({{vref + settle_mu*1e-6*1/32}})" in pins
+    assert "bpin_s16" not in pins and "bpin_r16" not in pins
+
+
 def test_settle_block_without_end_fails():
     with pytest.raises(ValueError):
         settle.fill("title\n* begin settle x1\n.end\n")
