@@ -207,7 +207,7 @@ The high-pass corner scales with the PGA gain, so at setting 10 it is a hundred 
 Electrical characteristics
 --------------------------
 
-The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 39baa57, which took 23 minutes on 8 cores. "ext." marks a figure from the whole chain with the INA as Magic extracts it from its layout (parallel fingers merged, as in LVS) and every other block from its SPICE netlist. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
+The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 70f24fc, which took 18.8 minutes on 8 cores and 118.4 CPU-minutes. "ext." marks a figure from the whole chain with the INA as Magic extracts it from its layout (parallel fingers merged, as in LVS) and every other block from its SPICE netlist. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - 10 Hz transient with interference and offset, worse sign
      - 992.6
      - 992.2
-     - 1013.8
+     - 1014.0
      - 980 to 1020
      - ext.
    * - Tone gain error, worst setting
@@ -273,7 +273,7 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - 2 to 70 Hz from the 10 Hz gain, worst setting
      - 0.114 dB
      - -
-     - 0.405 dB
+     - 0.406 dB
      - 1 dB
      - ext.
    * - Stopband attenuation
@@ -306,21 +306,21 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - ext.
    * - Output DC from VREF
      - setting 1000, 30 mV offset of either sign, worst of 20 samples
-     - 0.014 V
+     - 0.0145 V
      - -
-     - 0.025 V
+     - 0.0251 V
      - 0.25 V
      - ext.
    * - THD
      - 1 Vpp at 10 Hz, setting 100, worse offset sign
-     - -100.5 dB
-     - -101.4 dB
-     - -82.5 dB
+     - -101.0 dB
+     - -101.5 dB
+     - -86.8 dB
      - -50 dB
      - ext.
    * - Least phase margin
      - every op-amp loop in place, and the servo loop
-     - 65.1 deg
+     - 65.0 deg
      - -
      - 65.5 deg
      - 45 deg
@@ -334,9 +334,9 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - ext.
    * - Bias start-up
      - supply ramp end to reference within 5 percent
-     - 32.0 us
-     - 39.2 us
-     - 28.4 us
+     - 36.2 us
+     - 41.0 us
+     - 29.3 us
      - 100 us
      - ext.
    * - Input-referred PSRR
@@ -349,7 +349,7 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
    * - Gain, servo held, settings 10 to 1000
      - 10 Hz
      - 9.999 / 49.99 / 99.98 / 499.8 / 999.5
-     - 9.999 / 49.95 / 99.99 / 500.2 / 999.0
+     - 9.998 / 49.99 / 99.98 / 499.8 / 999.4
      - 9.996 / 49.98 / 99.96 / 499.7 / 999.2
      - 2 %
      - ext., stand-in
@@ -370,24 +370,75 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
    * - CMRR, servo held
      - as above, worst of 20 samples
      -
-     - 82.3 dB
+     - 82.2 dB
      -
      - at least 70 dB
      - ext., stand-in
    * - Output DC from VREF, by parts
-     - ten times the servo op-amp's offset and the stacks' leakage difference, worst of 20 samples
+     - ten times the servo op-amp's offset, the stacks' and switches' leakage difference and the GIDL bound, worst of 20 samples
      -
-     - 0.024 V
+     - 0.0217 V
      -
      - 0.25 V
      - stand-in
    * - Model against transistors
      - 10 Hz gain at setting 1000
-     - 0.0001 dB
+     - 0.0003 dB
      - 0.0004 dB
-     - 0.0024 dB
+     - 0.0042 dB
      - 0.2 dB
      - model and ext.
+   * - Settling after power-up
+     - output within 0.25 V of vref after a 1 ms supply ramp, setting 1000, worse offset sign
+     - 2.78 ms
+     - 3.64 ms
+     - 2.03 ms
+     - 50 ms (own)
+     - ext.
+   * - Settling after a gain change
+     - setting 10 to 1000, time outside the 0.25 V band
+     - 0 ms
+     - 0 ms
+     - 0 ms
+     - 50 ms (own)
+     - ext.
+   * - Settling after an electrode pop
+     - 30 mV step with 5 ms of fs, time outside the 0.25 V band
+     - 0 ms
+     - 0 ms
+     - 0 ms
+     - 50 ms (own)
+     - ext.
+   * - Output after fast settle
+     - setting 1000, worst of 20 samples, from vref
+     -
+     - 0.146 V
+     -
+     - 0.25 V (own)
+     - ext.
+   * - Fast-settle loop phase margin
+     - setting 1000, fs high, Tian's method
+     - 88.5 deg
+     - 89.2 deg
+     - 87.8 deg
+     - 45 deg (own)
+     - ext.
+   * - fsi pulse after power-up
+     - settle_ctl with the bias block
+     - 14.87 ms
+     - 13.58 ms
+     - 15.73 ms
+     - 5 to 50 ms (own)
+     - schematic
+   * - fsi pulse after a gain-pin edge
+     - each of a rising and a falling edge
+     - 15.11 to 15.15 ms
+     - 13.74 to 13.80 ms
+     - 16.04 to 16.08 ms
+     - 5 to 50 ms (own)
+     - schematic
+
+A limit marked (own) is the project's own, beyond the specification (signoff/bodia.toml); the fast-settle figures are those of Fast settle above, and a settling time of 0 ms means that the output never left the band.
 
 The held and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the held rows stand in where no settled state exists and are not a substitute.
 
@@ -468,19 +519,19 @@ models/bodia.va is a Verilog-A model of the whole front end with the same ports,
      - 0.000 to 1.889 V
      - low-pass, DC sweep
    * - Chain gain at 10 Hz, setting 1000, transistors
-     - 992.62
-     - 992.17
-     - 1013.8
+     - 992.60
+     - 992.18
+     - 1014.0
      - the whole chain (main_tone's transient, +30 mV offset)
    * - Model gain, same transient
      - 992.63
      - 992.22
-     - 1013.5
+     - 1013.6
      - model
    * - Agreement (model_agreement, limit 0.2 dB)
-     - 0.0001 dB
+     - 0.0003 dB
      - 0.0004 dB
-     - 0.0024 dB
+     - 0.0042 dB
      -
 
 The low-pass inverts, so the output stage's swing reaches the chain's output through the PGA's: with the PGA's output at 0 V, the output is 2 VREF, 1.5 V, which is where the chain stops in the recorded output-range run.

@@ -125,7 +125,7 @@ settle_ctl makes every operating point and time step of the chain dearer. Its 10
 
 The CI-form run of commit b533de7 took 27.2 minutes on 8 cores and 163.7 CPU-minutes, against 32.9 minutes and 216 CPU-minutes for commit 854b301. Most of the saving is the pinned_cmrr bench at ss_cold, whose twenty samples each ran the held search there, every one of its operating points falling back on ngspice's transient, and which now run one fast-settle transient and two operating points each.
 
-The CI-form run of commit 9697c1e then took 33.5 minutes on 8 cores and 195.4 CPU-minutes (193.5 user, 1.9 system), over the 30-minute bound, for nearly the same benches that had taken 26.2 minutes and 172.9 CPU-minutes on commit ee076b7; each run of the same decks took longer in this one. Summed over their runs, pinned_cmrr still took 2925 s and the pinned bench's run at ss_cold 575 s. Each of their operating points at ss_cold failed Newton, dynamic and true gmin stepping and source stepping before ngspice's transient fallback found it: three times in each pinned_cmrr sample, 76 s of one sample's 76 s run alone. Skipping the stepping made it slower (146 s, and with both steppings skipped the transient fallback itself failed). The cause is the stacks' numerical floor at ss_cold (section Operating point of the whole chain). The pinned decks now also hold every inner node of both stacks, at even steps from vref to the held p or m, at the operating point only: dynamic gmin stepping then solves it, one sample ran in 9.5 s, and its 60 Hz responses moved by 2e-6 (differential) and 7e-6 (common mode). Over the twenty samples the CMRR moved by at most 0.0002 dB and every pinned gain, band and noise figure at the three corners was the same to the digits printed (`signoff sim signoff/bodia.toml pinned_cmrr --corner ss_cold` and `pinned --corner tt,ss_cold,ff_hot`, working tree of commit 9697c1e with the change, against that commit's CI-form run). The stacks carry femtoamperes, so holding their inner nodes moves nothing that the pinned analyses see; the settled and held benches do not carry these holds.
+The CI-form run of commit 9697c1e then took 33.5 minutes on 8 cores and 195.4 CPU-minutes (193.5 user, 1.9 system), over the 30-minute bound, for nearly the same benches that had taken 26.2 minutes and 172.9 CPU-minutes on commit ee076b7; each run of the same decks took longer in this one. Summed over their runs, pinned_cmrr still took 2925 s and the pinned bench's run at ss_cold 575 s. Each of their operating points at ss_cold failed Newton, dynamic and true gmin stepping and source stepping before ngspice's transient fallback found it: three times in each pinned_cmrr sample, 76 s of one sample's 76 s run alone. Skipping the stepping made it slower (146 s, and with both steppings skipped the transient fallback itself failed). The cause is the stacks' numerical floor at ss_cold (section Operating point of the whole chain). The pinned decks now also hold every inner node of both stacks, at even steps from vref to the held p or m, at the operating point only: dynamic gmin stepping then solves it, one sample ran in 9.5 s, and its 60 Hz responses moved by 2e-6 (differential) and 7e-6 (common mode). Over the twenty samples the CMRR moved by at most 0.0002 dB and every pinned gain, band and noise figure at the three corners was the same to the digits printed (`signoff sim signoff/bodia.toml pinned_cmrr --corner ss_cold` and `pinned --corner tt,ss_cold,ff_hot`, working tree of commit 9697c1e with the change, against that commit's CI-form run). The stacks carry femtoamperes, so holding their inner nodes moves nothing that the pinned analyses see; the settled and held benches do not carry these holds. The CI-form run of commit 70f24fc, with this change, took 18.8 minutes on 8 cores and 118.4 CPU-minutes; in it the pinned_cmrr runs summed to 161 s and the pinned run at ss_cold took 30 s, and the spec group took 878 s against 1719 s in the run of commit 9697c1e. The unchanged settled benches also ran faster in it (dc 2030 s against 2684 s summed over their runs, cmrr 1311 s against 1966 s, ac 498 s against 675 s, stability 569 s against 1046 s), so part of the difference is the machine's load and not the change.
 
 Two other ways were tried first and dropped. In the ac and stability benches, releasing from fast settle at settings 100 to 1000 in place of the held search was no cheaper (ac at tt 291 s of CPU against 251 s), because the 5000 s release dominates: 2675 time points, 2500 of them at its 2 s step limit, in 25 s of a dc run's 85 s. The KLU solver in place of ngspice's default was no faster on a dc run (90 s against 86 s) and moved its out_dc from 14.5 mV to 20.8 mV, so the settled DC state is sensitive to the solver's rounding at the level of a few millivolts.
 
