@@ -241,17 +241,22 @@ set settle_mb = -30000
 echo "settle: held state carries $&settle_hold_i A of hold current at ref"
 """
 
-HELD = """\
+HELD_NOTE = """\
 * held start, typed out by benches/settle.py
 * The operating point holds ref at its guess and p and m 30 mV under vref, with the transient
 * fallback where Newton fails (ss_cold). The deck's transient releases the holds at its first
 * step and begins with settle_fs seconds of fast settle from the fs pin.
-""" + HOLDS + """\
+"""
+
+HELD_START = """\
 reset
 optran 1 1 1 10u 10m 0
 """
 
-PINNED = HELD.replace("reset\n", "alterparam settle_pin = 1\nreset\n", 1) + """\
+HELD = HELD_NOTE + HOLDS + HELD_START
+
+# the pinned decks also hold the stacks' inner nodes at every operating point (PINS)
+PINNED = HELD_NOTE + HOLDS + "alterparam settle_pin = 1\n" + HELD_START + """\
 
 * run the fast settle, then hold ref, p and m where it left them for the analyses that follow
 save {out} {ref} {p} {m}

@@ -276,21 +276,22 @@ def _bias_for(delta, current, target):
     return float(np.interp(target, current, delta))
 
 
-def stack_drop(delta, upstream, downstream, wells):
+def stack_drop(delta, upstream, downstream, wells, open_current=0.0):
     """Drop along a pseudo-resistor stack from its driven end to its open end.
 
     Pair k (0 at the driven end) has its upstream device's drain towards the driven end and its
     downstream device's drain towards the open end, each with its source, gate and well at the
     pair's middle. upstream[k] and downstream[k] are the currents into those drains at the drain's
     bias delta above the middle, and wells[k] the current that pair k's well takes to the
-    substrate. No current leaves the open end, so each device carries the wells beyond it.
+    substrate. open_current leaves the open end (an open switch's leakage, say), so each device
+    carries it and the wells beyond it.
     """
     delta = np.asarray(delta, dtype=float)
     order = np.argsort(delta)
     delta = delta[order]
     if not len(upstream) == len(downstream) == len(wells) or not len(wells):
         raise MeasureError("a stack needs as many upstream and downstream devices as wells")
-    flow = 0.0
+    flow = float(open_current)
     drop = 0.0
     for k in reversed(range(len(wells))):
         drop -= _bias_for(delta, np.asarray(downstream[k], dtype=float)[order], -flow)

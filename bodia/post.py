@@ -174,12 +174,6 @@ def gidl_bound(gate_drain):
     return GIDL_MARGIN * GIDL_AGIDL * GIDL_WEFF * field * np.exp(-GIDL_BGIDL / field)
 
 
-def _stack_drop(delta, upstream, downstream, wells, open_current):
-    """measure.stack_drop with open_current leaving the open end, entered as the well of a shorted pair beyond it."""
-    short = np.asarray(delta, dtype=float)
-    return measure.stack_drop(delta, upstream + [short], downstream + [short], wells + [open_current])
-
-
 def _one_value(name):
     _, value = measure.read_columns(_path(name), 2)
     if value.size != 1:
@@ -250,10 +244,10 @@ def dc_bound():
         if min(wells) < 0:
             raise measure.MeasureError(f"a well of the {stack} stack gains current from the substrate")
         # current into p or m from the switch flows back through the stack, against the wells'
-        drops[stack] = _stack_drop(delta, upstream, downstream, wells, -leaks[stack])
+        drops[stack] = measure.stack_drop(delta, upstream, downstream, wells, -leaks[stack])
         figures[f"drop_{stack}_v"] = drops[stack]
         for sign in (1, -1):
-            shifted = _stack_drop(delta, upstream, downstream, wells, -leaks[stack] + sign * gidl)
+            shifted = measure.stack_drop(delta, upstream, downstream, wells, -leaks[stack] + sign * gidl)
             gidl_shift = max(gidl_shift, abs(shifted - drops[stack]))
         figures[f"well_{stack}_fa"] = 1e15 * float(np.mean(wells))
     # tap sits a tenth of the way from vref to out

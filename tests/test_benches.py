@@ -72,6 +72,14 @@ def test_stack_pins_step_evenly_from_vref_to_p_and_m():
     assert "bpin_s16" not in pins and "bpin_r16" not in pins
 
 
+def test_stack_pins_name_nodes_of_the_servo_cell():
+    cell = (ROOT / "cells" / "servo_net.spice").read_text().split()
+    pinned = re.findall(r"^bpin_(\w+) ", settle.stack_pins(), re.M)
+    assert pinned and all(node in cell for node in pinned)
+    # the stacks' ends are p, m, tap and vref, which the pins leave alone
+    assert f"s{settle.STACK_PAIRS}" not in cell and f"r{settle.STACK_PAIRS}" not in cell
+
+
 def test_settle_block_without_end_fails():
     with pytest.raises(ValueError):
         settle.fill("title\n* begin settle x1\n.end\n")

@@ -415,6 +415,18 @@ def test_stack_drop_of_linear_devices():
     assert drop == pytest.approx((2e-17 + 1e-17 + 1e-17) / 1e-14)
 
 
+def test_stack_drop_carries_the_open_end_current_through_every_device():
+    # one pair of 1e-14 S devices with no well current and 1e-17 A leaving the open end
+    delta = np.linspace(-0.03, 0.03, 61)
+    device = _linear(delta, 1e-14)
+    drop = measure.stack_drop(delta, [device], [device], [0.0], open_current=1e-17)
+    assert drop == pytest.approx(2 * 1e-17 / 1e-14)
+    # with 1e-17 A into the well as well, the upstream device carries both and the downstream one
+    # the open end's current alone
+    drop = measure.stack_drop(delta, [device], [device], [1e-17], open_current=1e-17)
+    assert drop == pytest.approx((2e-17 + 1e-17) / 1e-14)
+
+
 def test_stack_drop_with_descending_sweep():
     delta = np.linspace(0.03, -0.03, 61)
     device = _linear(delta, 2e-14)
