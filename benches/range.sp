@@ -1,10 +1,11 @@
-bodia output range at the five settings, both offset signs, output driven to 1.6 Vpp
+bodia output range at the five settings, or at range_only alone, both offset signs, output driven to 1.6 Vpp
 .include include/blocks.spice
 
 .param vdd=1.8 vref=0.75 ibias=1u rel_s=1k rel_p=51k cel_p=47n vcm_pk=0.05 vos_el=0.03 cload=10p
 
 * gain pins, tone and offset sign follow the run; the interference is off
-.param code0=0 code1=0 code2=0 amp=80m vsign=1
+.param code0=0 code1=0 code2=0 amp=80m vsign=1 range_only=0
+.csparam range_only={range_only}
 vsel0 gsel0 0 {code0*vdd}
 vsel1 gsel1 0 {code1*vdd}
 vsel2 gsel2 0 {code2*vdd}
@@ -67,6 +68,12 @@ foreach sign 1 -1
       alterparam code1 = 0
       alterparam code2 = 1
     end
+    * the codes above follow from the setting before, so a skipped setting still sets them
+    if range_only > 0
+      if range_only <> $setting
+        continue
+      end
+    end
     let amp = 0.8 / $setting
     alterparam amp = $&amp
     * begin held x1
@@ -84,7 +91,8 @@ foreach sign 1 -1
     * end held
 
     save out sig body
-    tran 100u 1.2 0 100u
+    * the last three cycles are read, 0.3 s after the fast-settle pulse ends
+    tran 100u 0.65 0 100u
     let source = v(sig) - v(body)
     if $sign > 0
       wrdata range_pos_g{$setting}.txt source v(out)

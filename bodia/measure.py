@@ -133,13 +133,16 @@ def farthest(values, nominal):
     return max(values, key=lambda v: abs(v / nominal - 1))
 
 
-def linear_range(time, source, output, f0, gain, fit_span, tolerance):
+def linear_range(time, source, output, f0, gain, centre, fit_span, tolerance):
     """Output levels between which the output follows a sine at f0 within tolerance.
 
     The sine (with its offset and phase) is fitted to the output where it stays within
-    fit_span of its median, away from any clipping; the range is the lowest and highest
-    fitted output at which the output is still within tolerance of it. Its amplitude must be
-    near gain times the source's, or the output is not following its source.
+    fit_span of centre, the output's rest level. Each side of the range is the first fitted
+    level, moving outward from centre, at which the output leaves the fit while the sine
+    moves away from centre. The return from a clip is left out, since it shows the chain's
+    recovery from overload and not how far it reaches, and so is an output that meets the
+    sine again beyond its first departure (at a rail). The fit's amplitude must be near gain
+    times the source's, or the output is not following its source.
     """
     time = np.asarray(time, dtype=float)
     source = np.asarray(source, dtype=float)
@@ -149,18 +152,25 @@ def linear_range(time, source, output, f0, gain, fit_span, tolerance):
     phase = 2 * np.pi * f0 * time
     basis = np.column_stack([np.ones_like(time), np.sin(phase), np.cos(phase)])
     source_fit = np.linalg.lstsq(basis, source, rcond=None)[0]
-    middle = np.abs(output - np.median(output)) <= fit_span
+    middle = np.abs(output - centre) <= fit_span
     if np.count_nonzero(middle) < 8:
-        raise MeasureError("too few points near the middle of the swing to fit the sine")
+        raise MeasureError("too few points near the rest level to fit the sine")
     fit = np.linalg.lstsq(basis[middle], output[middle], rcond=None)[0]
     ratio = np.hypot(fit[1], fit[2]) / (gain * np.hypot(source_fit[1], source_fit[2]))
     if not 0.5 < ratio < 1.5:
         raise MeasureError(f"the output follows its source at {ratio:g} times the nominal gain")
     line = basis @ fit
+    outward = (line - centre) * np.gradient(line, time) >= 0
     good = np.abs(output - line) <= tolerance
-    if not np.any(good & middle):
-        raise MeasureError("the output does not follow its source even near the middle")
-    return float(np.min(line[good])), float(np.max(line[good]))
+    above = outward & (line >= centre)
+    below = outward & (line <= centre)
+    first_high = np.min(line[~good & above], initial=np.inf)
+    first_low = np.max(line[~good & below], initial=-np.inf)
+    upper = good & above & (line < first_high)
+    lower = good & below & (line > first_low)
+    if not np.any(upper) or not np.any(lower):
+        raise MeasureError("the output does not follow its source at its rest level")
+    return float(np.min(line[lower])), float(np.max(line[upper]))
 
 
 def read_raw(path):

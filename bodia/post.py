@@ -75,19 +75,22 @@ def tran_settings():
 
 def range_():
     figures = {}
-    for setting in SETTINGS:
+    vref = _vref()
+    only = int(float(os.environ.get("SIGNOFF_RANGE_ONLY", "0")))
+    for setting in (only,) if only else SETTINGS:
         lows, highs = [], []
         for sign in SIGNS:
             time, source, _, output = measure.read_columns(_path(f"range_{sign}_g{setting}.txt"), 4)
-            # the last three cycles, after the servo's release
+            # the last three cycles, after the fast-settle pulse
             late = time >= time[-1] - 0.3
-            low, high = measure.linear_range(time[late], source[late], output[late], 10.0, setting, 0.25, 0.01)
+            low, high = measure.linear_range(time[late], source[late], output[late], 10.0, setting, vref, 0.25, 0.01)
             figures[f"low_{sign}_g{setting}"] = low
             figures[f"high_{sign}_g{setting}"] = high
             lows.append(low)
             highs.append(high)
         figures[f"low_g{setting}"] = measure.worst(lows, "max")
         figures[f"high_g{setting}"] = measure.worst(highs, "min")
+        figures[f"excursion_g{setting}_v"] = min(vref - figures[f"low_g{setting}"], figures[f"high_g{setting}"] - vref)
     return figures
 
 

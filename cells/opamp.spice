@@ -20,8 +20,8 @@ XMpcas2 gatep pcas top2 vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16
 * top mirror, degenerated for flicker
 XMload1 top1 mirror src1 vdd sky130_fd_pr__pfet_01v8 L=10 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ big area puts the mirror pole far below unity gain
 XMload2 top2 mirror src2 vdd sky130_fd_pr__pfet_01v8 L=10 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ big area puts the mirror pole far below unity gain
-XRload1 vdd src1 vss sky130_fd_pr__res_high_po W=0.69 L=423.5 $ 200k, 0.1 v drop
-XRload2 vdd src2 vss sky130_fd_pr__res_high_po W=0.69 L=423.5 $ 200k, 0.1 v drop
+XRload1 vdd src1 vss sky130_fd_pr__res_high_po W=0.69 L=275.3 $ 130k, its 65 mv drop keeps the mirror saturated at ss_cold
+XRload2 vdd src2 vss sky130_fd_pr__res_high_po W=0.69 L=275.3 $ 130k, its 65 mv drop keeps the mirror saturated at ss_cold
 
 * class-ab control
 XMabp gaten abp gatep gatep sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of 0.5 ua

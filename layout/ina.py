@@ -7,6 +7,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
 from tech import LAYERS, box, cut_array, label, rect  # noqa: E402
+from devices import snap  # noqa: E402
 from ina_rnet import draw_ina_rnet  # noqa: E402
 from bias import draw_bias  # noqa: E402
 import opamp  # noqa: E402
@@ -85,10 +86,11 @@ def draw_ina(layout):
     # A1, A2 and A3 stacked from the top, mirrored so that their ports face the channel
     bottom = round(DROP_TOP - BAND_PITCH * (len(DROPS) - 1) - BAND / 2, 3)
     ceiling = rnet.dbbox().top
-    gap = round((ceiling - bottom - 3 * height) / 2, 3)
+    # the gap and the op-amps' rows stay on the 5 nm grid whatever the op-amp's height
+    gap = snap((ceiling - bottom - 3 * height) / 2)
     placed = {}
     for index, name in enumerate(("A1", "A2", "A3")):
-        y = round(ceiling - height - index * (height + gap), 3)
+        y = snap(ceiling - height - index * (height + gap))
         placed[name] = place(top, amplifier, ports, amplifier_right, y)
 
     # op-amp ports onto the trunks
@@ -114,7 +116,7 @@ def draw_ina(layout):
 
     # the row's guard ring to vss, between A2 and A3 where no port crosses
     ring = row["vss"]
-    tie_y = round(bottom + height + gap / 2, 3)
+    tie_y = snap(bottom + height + gap / 2)
     rect(top, "met2", channel.x["vss"] - TRUNK / 2, tie_y - 1.0, ring.right, tie_y + 1.0)
     cut_array(top, "via", box(ring.left, tie_y - 1.0, ring.right, tie_y + 1.0))
     channel.land("vss", tie_y - 1.0, tie_y + 1.0)

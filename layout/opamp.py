@@ -43,10 +43,10 @@ SUBSTRATE = [
 # name, W, total L, units in series, first net, last net (both ends at the top)
 RESISTORS = [
     ("XRsink1", 0.69, 126.8, 4, "vss", "deg1"),
-    ("XRload1", 0.69, 423.5, 10, "vdd", "src1"),
+    ("XRload1", 0.69, 275.3, 10, "vdd", "src1"),
     ("XRzp", 1.0, 120.0, 4, "out", "zp"),
     ("XRzn", 1.0, 120.0, 4, "zn", "out"),
-    ("XRload2", 0.69, 423.5, 10, "src2", "vdd"),
+    ("XRload2", 0.69, 275.3, 10, "src2", "vdd"),
     ("XRsink2", 0.69, 126.8, 4, "deg2", "vss"),
 ]
 

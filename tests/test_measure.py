@@ -201,7 +201,7 @@ def _clipped_tone(gain, low, high, offset=0.75, lag=0.0):
 
 def test_linear_range_finds_clip_levels():
     time, source, output = _clipped_tone(100, 0.3, 1.2)
-    low, high = measure.linear_range(time, source, output, 10.0, 100, 0.25, 0.01)
+    low, high = measure.linear_range(time, source, output, 10.0, 100, 0.75, 0.25, 0.01)
     assert low == pytest.approx(0.29, abs=0.005)
     assert high == pytest.approx(1.21, abs=0.005)
 
@@ -209,21 +209,42 @@ def test_linear_range_finds_clip_levels():
 def test_linear_range_fits_gain_error_offset_and_lag():
     time, source, output = _clipped_tone(1000, 0.1, 1.4, offset=0.76, lag=0.1)
     output = 0.76 + 0.99 * (output - 0.76)
-    low, high = measure.linear_range(time, source, output, 10.0, 1000, 0.25, 0.01)
+    low, high = measure.linear_range(time, source, output, 10.0, 1000, 0.76, 0.25, 0.01)
     assert low == pytest.approx(0.76 + 0.99 * (0.1 - 0.76) - 0.01, abs=0.005)
     assert high == pytest.approx(0.76 + 0.99 * (1.4 - 0.76) + 0.01, abs=0.005)
+
+
+def test_linear_range_ends_where_the_output_first_leaves_the_sine():
+    # beyond 0.45 V the output falls to the rail, where the sine meets it again
+    time, source, output = _clipped_tone(10, 0.45, 1.5)
+    line = 0.75 + 0.8 * np.sin(2 * np.pi * 10 * time)
+    output = np.where(line < 0.45, 0.0, output)
+    low, high = measure.linear_range(time, source, output, 10.0, 10, 0.75, 0.25, 0.01)
+    assert low == pytest.approx(0.45, abs=0.005)
+    assert high == pytest.approx(1.5, abs=0.015)
+
+
+def test_linear_range_leaves_out_the_return_from_a_clip():
+    # after each clip the output returns to the sine 30 mV off, decaying over 5 ms
+    time, source, output = _clipped_tone(10, 0.45, 1.5)
+    phase = np.mod(10 * time, 1.0)
+    returning = (phase > 0.75) & (phase < 0.95)
+    output = output - np.where(returning, 0.03 * np.exp(-(phase - 0.75) / 0.05), 0.0)
+    low, high = measure.linear_range(time, source, output, 10.0, 10, 0.75, 0.25, 0.01)
+    assert low == pytest.approx(0.44, abs=0.005)
+    assert high == pytest.approx(1.5, abs=0.015)
 
 
 def test_linear_range_without_a_linear_middle_fails():
     time, source, output = _clipped_tone(1000, 0.1, 1.4)
     with pytest.raises(measure.MeasureError):
-        measure.linear_range(time, source, np.full_like(source, 1.5), 10.0, 1000, 0.25, 0.01)
+        measure.linear_range(time, source, np.full_like(source, 1.5), 10.0, 1000, 0.75, 0.25, 0.01)
 
 
 def test_linear_range_catches_a_factor_of_two_in_gain():
     time, source, output = _clipped_tone(100, 0.1, 1.4)
     with pytest.raises(measure.MeasureError):
-        measure.linear_range(time, source, output, 10.0, 200, 0.25, 0.01)
+        measure.linear_range(time, source, output, 10.0, 200, 0.75, 0.25, 0.01)
 
 
 @pytest.mark.parametrize("narrow", ["pos", "neg"])
@@ -239,6 +260,18 @@ def test_post_range_takes_the_narrower_sign(tmp_path, narrow):
     assert figures["high_g100"] == pytest.approx(1.11, abs=0.005)
     assert figures[f"high_{narrow}_g10"] == pytest.approx(1.11, abs=0.005)
     assert figures["low_g1000"] == pytest.approx(0.19, abs=0.005)
+
+
+def test_post_range_at_one_setting_gives_its_excursion(tmp_path):
+    for sign, low in (("pos", 0.4), ("neg", 0.3)):
+        time, source, output = _clipped_tone(10, low, 1.3)
+        np.savetxt(tmp_path / f"range_{sign}_g10.txt", np.column_stack([time, source, time, output]))
+    result = subprocess.run([sys.executable, "-m", "bodia.post", "range"], cwd=ROOT, capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RANGE_ONLY": "10", "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0, result.stderr
+    figures = _figures(result.stdout)
+    assert "low_g50" not in figures
+    assert figures["excursion_g10_v"] == pytest.approx(0.75 - 0.39, abs=0.005)
 
 
 def test_post_range_missing_setting_fails(tmp_path):
