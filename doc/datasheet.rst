@@ -653,13 +653,13 @@ Before fast settle was built, power-up took 1912 s at tt and had not recovered a
      - Low
      - High
    * - 10
-     - 0 V
-     - 0.90 V
+     - 0.39 V
+     - 1.50 V
    * - 50 to 1000
      - 0 V
      - 1.51 V
 
-The range is where the output follows its source within 10 mV (tree of commit 8d21c40). At setting 10 the PGA is a follower, so its input, the INA output, must follow the output, and with +30 mV of offset the range ends at 0.90 V, 0.15 V above vref. At every other setting the output reaches the 0 V rail and about 0.2 V under the 1.71 V supply.
+The range is where the output follows its source within 10 mV on its way out from vref (make range, tree of commit b755753). At setting 10 the PGA is a follower whose PMOS input pair tracks only to about 1.15 V at ss_cold and 1.71 V, so the INA output, and with it the output's low side, stops there: the output reaches 0.39 V, 0.36 V below vref. The row range_10 holds this excursion to at least 0.35 V at every corner. At every other setting the output reaches the 0 V rail and about 0.2 V under the 1.71 V supply. After a clip the low-pass takes a few milliseconds to rejoin the signal within 10 mV.
 
 Limits of use
 -------------
@@ -668,12 +668,11 @@ Limits of use
 - After fast settle the output is left up to about 0.15 V from vref at setting 1000 by the op-amps' offsets, and at ss_cold the normal loop takes hours to remove it. Headroom for the signal is reduced by that much.
 - While fsi is high, for 10.6 to 20.4 ms after power-up, a supply dip or a gain change, the output carries no signal below a few kilohertz.
 - A supply dip that stays above about 1.0 V does not re-arm the power-on pulse; one to 0.4 V for 10 us or to 0.7 V for 1 ms does at every corner run.
-- At setting 10 the output range is 0 to 0.90 V at ss_cold with +30 mV of electrode offset. Use setting 10 only where the signal stays within 0.15 V above vref, or with the offset of the other sign.
+- At setting 10 the output's low side ends about 0.36 V below vref at ss_cold, where the PGA's follower input stops at about 1.15 V.
 - The high-pass corner at setting 1000 spreads from 0.727 Hz at ff_hot to millihertz at tt and below at ss_cold. The band below 0.5 Hz is therefore not defined.
 - The small-signal figures at ss_cold are stand-ins with the servo held at its operating point, because ngspice finds no settled servo state at that corner. The servo corner, CMRR, output DC and the normal loops' phase margins have no transistor figure there; the fast-settle loop's margin has (fs_loop bench).
 - CMRR is set by resistor mismatch in the difference amplifier and is untrimmed. The 70 dB limit holds over 20 mismatch samples, which is a short run, not a yield figure.
 - The electrode impedances are taken as equal. An imbalance between the two electrodes converts common-mode interference to a differential signal ahead of the INA, and no figure here includes it.
-- The op-amp's top mirror runs 9.9 mV short of saturation at ss_cold (Recorded runs, section Op-amp common-mode sweep). Every row holds at ss_cold, but the margin there is thin.
 - The areas of the gain stage, the low-pass, the servo and settle_ctl are estimates until they are drawn.
 
 Plots

@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases by hand from the kit's model cards and ran no simulation. Every case below was checked against the plan and the model cards, and the plan was changed as shown. No limit was eased.
 
-Cases 1 to 12 come from that reading. Cases 13 to 19 come from a review of the first transistor cut by a reviewer who had no part in it, and cases 20 to 24 were found while the circuit and its model were built and are kept here in the same form. Cases 25 to 31 come from a review of the built specification and of the fast-settle plan: 25 to 27 and 31 from reading the landed project and running its CI on a clean clone, 28 to 30 from a reviewer of the plan, each checked by its arithmetic before the plan was changed.
+Cases 1 to 12 come from that reading. Cases 13 to 19 come from a review of the first transistor cut by a reviewer who had no part in it, and cases 20 to 24 were found while the circuit and its model were built and are kept here in the same form. Cases 25 to 31 come from a review of the built specification and of the fast-settle plan: 25 to 27 and 31 from reading the landed project and running its CI on a clean clone, 28 to 30 from a reviewer of the plan, each checked by its arithmetic before the plan was changed. Cases from 32 on were found while the gain stage, the low-pass and the decoder were drawn.
 
 The last column names the test or run that covers each case. Figures in rows 20 and 21 come from block runs, scratch ngspice decks of the block alone at the named corners that were not kept in the project. Figures named "CI-form run" come from `.ci/run` on a fresh clone of the named commit.
 
@@ -75,7 +75,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - At setting 10 the gain stage is a follower, and a 1 Vpp output needs 1.25 V at a PMOS input, out of range at 1.71 V. No row covers it.
      - moderate
      - The datasheet states the output range at each setting from a recorded run (section Recovery and output range).
-     - make range at ss_cold (doc/records.rst): the output follows from 0 V to about 1.51 V at every setting, except at setting 10 with +30 mV of offset, where it stops at 0.90 V.
+     - range_10 at every corner (signoff run); make range at ss_cold (doc/records.rst): the output follows from 0 V to about 1.51 V at every setting, and from 0.39 to 1.50 V at setting 10.
    * - 13
      - ngspice finds no operating point of the whole chain at tt and ss_cold, so the small-signal benches gave no figure there, and a 1e5 s pseudo-transient at ss_cold is still far from the servo's settled state.
      - serious
@@ -171,3 +171,13 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - moderate
      - `make sim` builds the layout and its extraction first.
      - `make sim` on a fresh clone (README, section Tools and running, with its run time).
+   * - 32
+     - The recorded output range stopped at 0.90 V at setting 10 at ss_cold with +30 mV of offset, and a range of 0.25 to 1.25 V can't be met at setting 10 at ss_cold, where the follower's PMOS input pair tops out near 1.1 to 1.15 V at 1.71 V.
+     - moderate
+     - No stage stopped at 0.90 V: the range was fitted around the median of an output clipped for 40 percent of each cycle (doc/failures.rst). The range is fitted around vref and ends at the output's first outward departure from the tone. The row range_10 holds the least excursion from vref at setting 10, either direction and either sign, to 0.35 V at every corner, and the datasheet states the follower's input limit.
+     - range_10 at every corner (signoff run); make range at ss_cold (doc/records.rst); the range tests in tests/test_measure.py.
+   * - 33
+     - The op-amp's top mirror ran 9.9 mV short of saturation at ss_cold, and raising the PTAT pcas bias would take margin from the cascodes under the output stage's gate at ff_hot.
+     - moderate
+     - The mirror's degeneration is 130 kohm (65 mV) in place of 200 kohm, which leaves it 41 mV above saturation at ss_cold with the cascodes' margins at ff_hot unchanged. The op-amp is redrawn with it, in the INA and in every drawn block.
+     - `signoff sim runs/records.toml opamp_sweeps` at ss_cold, tt and ff_hot (doc/records.rst); the INA's LVS and DRC (signoff run of signoff/ina.toml).

@@ -200,7 +200,7 @@ A dip of the supply re-arms the one-shot once its live node falls under its inve
 Output range
 ------------
 
-`make range` drives the output towards 1.6 Vpp at 10 Hz at each setting and both offset signs at ss_cold, starting from the held servo state, and fits the output to its source over the middle of the swing. The range is where the output stays within 10 mV of that line, over the last three cycles, and the narrower sign is given.
+`make range` drives the output towards 1.6 Vpp at 10 Hz at each setting and both offset signs at ss_cold, starting from the held servo state and the chain's own 50 ms of fast settle, and reads the last three of its 6.5 cycles. A sine is fitted to the output where it lies within 0.25 V of vref, and each end of the range is the first level, moving outward from vref, at which the output leaves the fit by more than 10 mV on its outward stroke. The return from a clip is left out, because it shows the recovery from overload and not the reach (doc/failures.rst, Output range at setting 10).
 
 .. list-table::
    :header-rows: 1
@@ -209,22 +209,22 @@ Output range
      - Low, V (+30 mV / -30 mV)
      - High, V (+30 mV / -30 mV)
    * - 10
-     - -0.010 / -0.010
-     - 0.901 / 1.494
+     - 0.392 / 0.392
+     - 1.505 / 1.504
    * - 50
-     - -0.010 / -0.009
-     - 1.507 / 1.507
-   * - 100
-     - -0.010 / -0.009
-     - 1.506 / 1.506
-   * - 500
      - -0.010 / -0.010
+     - 1.508 / 1.508
+   * - 100
+     - -0.010 / -0.010
+     - 1.508 / 1.508
+   * - 500
+     - -0.009 / -0.010
      - 1.507 / 1.507
    * - 1000
      - -0.010 / -0.009
-     - 1.509 / 1.508
+     - 1.508 / 1.507
 
-A low end below 0 V means that the output followed the fitted sine to within 10 mV all the way down to the 0 V rail, and the high ends near 1.51 V are where it meets its upper limit, about 0.2 V under the 1.71 V supply. At setting 10 with the positive offset the output stops following at 0.90 V. There the gain stage is a follower, so an output of 0.90 V puts its input, the INA output, at 0.60 V with ref at 0.45 V. Which stage limits there has not been looked at yet. At setting 10 the usable output range at ss_cold is therefore 0 to 0.90 V, 0.15 V above vref on the high side. Run: `signoff sim runs/records.toml range --corner ss_cold` on the tree of commit 8d21c40, with the post script of the next commit, which fits a sine in place of a straight line, because the low-pass lags the source by about 5 degrees at 10 Hz.
+A low end below 0 V means that the output followed the fitted sine to within 10 mV down to the 0 V rail. The high ends near 1.51 V are where the gain stage's output reaches 0 V, and the inverting low-pass then gives 2 vref. At setting 10 the gain stage is a follower, and its input pair stops tracking near 1.1 V at ss_cold, which puts the output's low end at 0.39 V, 0.36 V below vref. Run: `make range` on the tree of commit b755753, schematic. The row range_10 takes the same measure at setting 10 at every corner, on the extracted INA.
 
 Tenfold gmin
 ------------
@@ -286,9 +286,9 @@ The pinned_cmrr bench stands in for cmrr_60hz at ss_cold, where no settled servo
 Op-amp common-mode sweep and noise list
 ---------------------------------------
 
-`signoff sim runs/records.toml opamp_sweeps --corner ss_cold` sweeps the input of the op-amp as an unloaded follower from 0 V to the supply and lists the noise of A1 in its place, device by device, on the schematic (working tree of commit 774f069). Every device pair except the top mirror stays saturated from 0 V up to 1.090 V. The NMOS cascodes leave saturation first, at 1.090 V, then the tail at 1.100 V and the sinks at 1.105 V. The follower tracks its input within 1 mV from 0 to 1.105 V, 0.26 V above A3's highest input of 0.845 V. The top mirror (xmload1 and xmload2) is short of BSIM4's saturation voltage over the whole sweep, by 9.9 mV at 0.75 V: its source-drain voltage is 57 mV, 2.4 thermal voltages in weak inversion. At tt it keeps 34 mV of margin, and the whole range there is 0.035 to 1.31 V. The bench's post script therefore exits with an error at ss_cold, since no range holds every device, and opamp_sweeps stays listed in signoff/pending.
+`signoff sim runs/records.toml opamp_sweeps --corner ss_cold` sweeps the input of the op-amp as an unloaded follower from 0 V to the supply and lists the noise of A1 in its place, device by device, on the schematic. With the top mirror's degeneration at 130 kohm (tree of commit b755753), every device stays saturated from 0 V up to 1.100 V at ss_cold, where the tail leaves saturation first, and the follower tracks its input within 1 mV from 0 to 1.150 V. The top mirror keeps 41 mV above saturation at vref there, 79 mV at tt and 133 mV at ff_hot, and the cascodes keep 0.19 V (PMOS) and 77 mV (NMOS) at ff_hot, as before the change. With the former 200 kohm (working tree of commit 774f069) the top mirror ran 9.9 mV short of saturation over the whole sweep at ss_cold, with 57 mV across it, and the follower tracked only to 1.105 V.
 
-A1's noise at o1, referred to inp, is 1.185 uVrms over 0.5 to 100 Hz, and A1's own devices carry 68.4 percent of its noise power in that band:
+With the former top mirror, A1's noise at o1, referred to inp, was 1.185 uVrms over 0.5 to 100 Hz at ss_cold, and A1's own devices carried 68.4 percent of its noise power in that band:
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +306,7 @@ A1's noise at o1, referred to inp, is 1.185 uVrms over 0.5 to 100 Hz, and A1's o
    * - xmpcas2, PMOS cascode
      - 6.9 %
 
-At ss_cold the PMOS cascodes (6.9 and 6.6 percent) make noise, where at tt each is below 1.6 percent.
+At ss_cold the PMOS cascodes (6.9 and 6.6 percent) made noise, because the mirror under them was in triode, where at tt each is below 1.6 percent. With the mirror saturated A1's noise is 1.083 uVrms at ss_cold, 1.112 at tt and 1.206 at ff_hot, and no cascode carries more than 3.7 percent of it (tree of commit b755753).
 
 Synthetic record
 ----------------
