@@ -10,14 +10,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn INA with the op-amp and bias block of its testbench, and doc/ina_layout.png
+# the drawn INA with the op-amp and bias block of its testbench, the drawn low-pass, and their PNGs in doc
 layout:
 	$(PYTHON_EXE) layout/ina.py
+	$(PYTHON_EXE) layout/lpf.py
 
-# the INA as Magic extracts it, and with its fingers merged, as the whole chain's benches simulate it
+# the INA and the low-pass as Magic extracts them, and with their fingers merged, as the whole
+# chain's benches simulate them
 extract: layout
 	$(SIGNOFF) extract signoff/ina.toml ina
 	$(PYTHON) layout/merge_fingers.py build/extracted/ina.spice build/extracted/ina_merged.spice
+	$(SIGNOFF) extract signoff/lpf.toml lpf
+	$(PYTHON) layout/merge_fingers.py build/extracted/lpf.spice build/extracted/lpf_merged.spice
 
 PENDING = echo "signoff/pending:"; grep -Ev '^[[:space:]]*(\#|$$)' signoff/pending || true
 

@@ -24,7 +24,7 @@ SIZE = re.compile(r"\b([wWlL])=([0-9.eE+-]+)")
 BLOCKS = {
     "ina": ({"ina": 1}, []),
     "pga": ({"opamp": 1}, ["pga_net", "gain_decode"]),
-    "lpf": ({"opamp": 1}, ["lpf_net"]),
+    "lpf": ({"lpf": 1}, []),
     "servo": ({"opamp": 1}, ["servo_net"]),
     "bias": ({"bias": 1}, []),
     "settle_ctl": ({}, ["settle_ctl"]),

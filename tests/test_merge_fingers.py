@@ -43,3 +43,15 @@ def test_missing_input_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_resistor_segments_and_mim_units_pass_unchanged():
+    lines = [
+        "X3 net_a in vss sky130_fd_pr__res_high_po_0p35 l=254.125",
+        "X4 net_a net_b vss sky130_fd_pr__res_high_po_0p35 l=254.125",
+        "X5 xnet_x vss sky130_fd_pr__cap_mim_m3_1 l=29 w=29",
+        "X6 xnet_x vss sky130_fd_pr__cap_mim_m3_1 l=29 w=29",
+    ]
+    merged, removed = merge_fingers.merge(lines)
+    assert removed == 0
+    assert merged == lines

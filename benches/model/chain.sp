@@ -2,7 +2,6 @@ bodia model fit: the chain's 10 Hz tone at setting 1000, as the main transient m
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/pga.spice
-.include @ROOT@/cells/lpf.spice
 .include @ROOT@/cells/servo.spice
 .include @ROOT@/cells/bodia.spice
 .include @ROOT@/benches/include/channel.spice

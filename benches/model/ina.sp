@@ -2,7 +2,6 @@ bodia model fit: instrumentation amplifier loaded by the gain stage at setting 1
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/pga.spice
-.include @ROOT@/cells/lpf.spice
 
 vdd vdd 0 {vdd}
 vvref vref 0 {vref}

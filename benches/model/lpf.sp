@@ -1,7 +1,6 @@
 bodia model fit: low-pass with the servo's sense divider and the converter as its load
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/lpf.spice
 
 vdd vdd 0 {vdd}
 vvref vref 0 {vref}

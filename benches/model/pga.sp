@@ -2,7 +2,6 @@ bodia model fit: gain stage with its decoder at every setting, loaded by the low
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/pga.spice
-.include @ROOT@/cells/lpf.spice
 
 vdd vdd 0 {vdd}
 vvref vref 0 {vref}
