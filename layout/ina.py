@@ -131,7 +131,7 @@ def draw_ina(layout):
     return top
 
 
-def render(gds, path):
+def render(gds, path, height=900):
     """Writes a PNG of the GDS through KLayout's view, without a display."""
     import klayout.lay as lay
 
@@ -155,7 +155,7 @@ def render(gds, path):
     view.max_hier()
     view.zoom_fit()
     bounds = view.cellview(index).cell.dbbox()
-    view.save_image(path, round(900 * bounds.width() / bounds.height()), 900)
+    view.save_image(path, round(height * bounds.width() / bounds.height()), height)
 
 
 def main():

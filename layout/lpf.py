@@ -113,7 +113,7 @@ def main():
     layout.write(path)
     bounds = cell.dbbox()
     print(f"lpf {bounds.width():.1f} x {bounds.height():.1f} um, {bounds.width() * bounds.height():.0f} um2, {os.path.relpath(path, ROOT)}")
-    render(path, PNG)
+    render(path, PNG, 450)
 
 
 if __name__ == "__main__":
