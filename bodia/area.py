@@ -81,7 +81,7 @@ def drawn_sizes(cells, python):
 
 
 def table(python):
-    drawn = drawn_sizes(["ina", "opamp", "bias"], python)
+    drawn = drawn_sizes(sorted({"opamp"} | {cell for measured, _ in BLOCKS.values() for cell in measured}), python)
     drawn_area = {cell: width * height for cell, (width, height) in drawn.items()}
 
     # the INA's resistor array, as drawn, against its devices' own area
