@@ -24,7 +24,7 @@ SIZE = re.compile(r"\b([wWlL])=([0-9.eE+-]+)")
 BLOCKS = {
     "ina": ({"ina": 1}, []),
     "pga": ({"opamp": 1}, ["pga_net", "gain_decode"]),
-    "lpf": ({"opamp": 1}, ["lpf_net"]),
+    "lpf": ({"lpf": 1}, []),
     "servo": ({"opamp": 1}, ["servo_net"]),
     "bias": ({"bias": 1}, []),
     "settle_ctl": ({}, ["settle_ctl"]),
@@ -81,7 +81,7 @@ def drawn_sizes(cells, python):
 
 
 def table(python):
-    drawn = drawn_sizes(["ina", "opamp", "bias"], python)
+    drawn = drawn_sizes(sorted({"opamp"} | {cell for measured, _ in BLOCKS.values() for cell in measured}), python)
     drawn_area = {cell: width * height for cell, (width, height) in drawn.items()}
 
     # the INA's resistor array, as drawn, against its devices' own area
