@@ -2,91 +2,21 @@ bodia phase margin of every op-amp in its place and of the servo loop
 .include include/blocks.spice
 
 .param vdd=1.8 vref=0.75 ibias=1u rel_s=1k rel_p=51k cel_p=47n vcm_pk=0.05 vos_el=0.03 cload=10p
-
-* The gain stage, the low-pass and the servo are repeated here from their block files with a
-* probe in each loop (vinj in series from the driver, node ty, to the load, and iinj into the
-* load), so these copies must follow any change to pga, lpf and servo. An idle probe is a short
-* and an open, so the loops are measured one at a time with Tian's method. The INA is taken by
-* name, because once drawn it is one extracted cell with no place for a probe, and its loops
-* are read from its ports.
-
-.subckt pga_t vdd vss in vref out g0 g1 g2 pbias nbias pcas ncas
-xamp vdd vss in fb ty pbias nbias pcas ncas opamp
-vinj ty out dc 0 ac 0
-iinj 0 out dc 0 ac 0
-xnet vdd vss out vref fb sel_1 sel_5 sel_10 sel_50 sel_100 sel_1_b sel_5_b sel_10_b sel_50_b sel_100_b pga_net
-xdecode vdd vss g0 g1 g2 sel_1 sel_5 sel_10 sel_50 sel_100 sel_1_b sel_5_b sel_10_b sel_50_b sel_100_b gain_decode
-cw_fb fb vss 20f
-cw_out out vss 50f
-.ends
-
-.subckt lpf_t vdd vss in vref out pbias nbias pcas ncas
-xamp vdd vss vref m ty pbias nbias pcas ncas opamp
-vinj ty out dc 0 ac 0
-iinj 0 out dc 0 ac 0
-xnet in m out vss lpf_net
-cwire_in in vss 20f
-cwire_m m vss 10f
-cwire_out out vss 30f
-.ends
-
-.subckt servo_t vdd vss sense ina_out vref out fsi fsi_b pbias nbias pcas ncas
-xamp vdd vss p m ty pbias nbias pcas ncas opamp
-vinj ty out dc 0 ac 0
-iinj 0 out dc 0 ac 0
-xnet vdd vss sense ina_out vref p m out fsi fsi_b servo_net
-cwire_sense sense vss 30f
-cwire_p p vss 5f
-cwire_m m vss 5f
-cwire_out out vss 20f
-.ends
-
-* system around the chain, as in the channel fixture
-vref_src vref_buf 0 dc {vref}
-rvref_src vref_buf vref 10
-rbias_s vref bias_a {rel_s}
-rbias_p bias_a body {rel_p}
-cbias_p bias_a body {cel_p}
-vhalf body halfcell dc {vos_el}
-rp_p halfcell p_a {rel_p}
-cp_p halfcell p_a {cel_p}
-rp_s p_a inp {rel_s}
-rn_p body n_a {rel_p}
-cn_p body n_a {cel_p}
-rn_s n_a inn_s {rel_s}
-vinn inn_s inn dc 0 ac 0
-iibias vdd ibias {ibias}
-ribias vdd ibias 100meg
 .param code0=0 code1=0 code2=1
-vsel0 gsel0 0 {code0*vdd}
-vsel1 gsel1 0 {code1*vdd}
-vsel2 gsel2 0 {code2*vdd}
-rg0 gsel0 g0 10k
-rg1 gsel1 g1 10k
-rg2 gsel2 g2 10k
-cconv out 0 {cload}
 
-vdd vdd 0 {vdd}
+* the chain in its system, shared with the fast-settle loop's bench
+.include include/loop_system.spice
 
-* the chain as in bodia, with probed blocks and a probe in the servo loop between ref_s and ref
-xbias vdd 0 ibias pbias nbias pcas ncas bias
-xina vdd 0 inp inn ref ina_out pbias nbias pcas ncas ina
-xpga vdd 0 ina_out vref pga_out g0 g1 g2 pbias nbias pcas ncas pga_t
-xlpf vdd 0 pga_out vref out pbias nbias pcas ncas lpf_t
-xservo vdd 0 out ina_out vref ref_s fsi fsi_b pbias nbias pcas ncas servo_t
-xsettle vdd 0 fs g0 g1 g2 pbias nbias fsi fsi_b settle_ctl
-vinjs ref_s ref dc 0 ac 0
-iinjs 0 ref dc 0 ac 0
-cw_ina_out ina_out 0 20f
-cw_pga_out pga_out 0 20f
-cw_ref ref 0 30f
-cw_out out 0 30f
-cw_fsi fsi 0 30f
-cw_fsi_b fsi_b 0 30f
+* instruments on the op-amp loops, idle until a run drives one
+iamp_pga_p 0 ina_out dc 0 ac 0
+iamp_pga_o 0 pga_out dc 0 ac 0
+iamp_lpf_p 0 vref dc 0 ac 0
+iamp_lpf_o 0 out dc 0 ac 0
+iamp_servo_p 0 xservo.p dc 0 ac 0
+iamp_servo_o 0 ref_s dc 0 ac 0
 
 * fs pin through 10 kohm, with a pulse of settle_fs at the start of a transient
 vfs fs_drive 0 pwl(0 0 10u 0 11u {settle_fs > 0 ? vdd : 0} {11u + max(settle_fs, 1u)} {settle_fs > 0 ? vdd : 0} {12u + max(settle_fs, 1u)} 0)
-rfs fs_drive fs 10k
 
 .param settle_guess={-10*vos_el} settle_time=5000 settle_fs=0 settle_fast=0
 * begin settle top
@@ -492,6 +422,17 @@ foreach setting 1000 10 50 100 500
   end
 
   * the other loops at setting 1000, the gain stage alone at the others
+  * An op-amp loop is read from its non-inverting input p, inverting input n and output o, each
+  * a port or a named net of its block, in two runs with a current into p and then into o. The
+  * network at n is taken as n = b o + k p, k being the coupling through the op-amp's input
+  * capacitance, so the two runs give b and k at every frequency, and the loop gain is
+  * b o / (p - n) in the first run. This assumes no number of poles, but it counts the network's
+  * own path from n to o as op-amp gain. A closed-loop peak or overshoot is not used, because its
+  * conversion assumes a second-order loop and these loops keep up to 100 deg, where the closed
+  * loop shows neither. Against Tian's method on probed copies of the schematic (this bench at tt
+  * and ff_hot, commit e805f4d against the copies' removal) the reading was 0.0 to 0.6 deg high,
+  * except the servo op-amp at 2.0 and 1.7 deg high and the gain stage at setting 10, where a
+  * closed switch joins n to o, at 2.7 and 3.6 deg high.
   if $setting = 1000
     set loops = ( 1 2 3 4 )
   else
@@ -499,47 +440,60 @@ foreach setting 1000 10 50 100 500
   end
   foreach k $loops
     if $k = 1
-      set src = v.xpga.vinj
-      set isrc = i.xpga.iinj
-      set drive = xpga.ty
-      set load = pga_out
+      set p = ina_out
+      set n = xpga.fb
+      set o = pga_out
+      set block = pga
       set name = pga_g$setting
     end
     if $k = 2
-      set src = v.xlpf.vinj
-      set isrc = i.xlpf.iinj
-      set drive = xlpf.ty
-      set load = out
+      set p = vref
+      set n = xlpf.m
+      set o = out
+      set block = lpf
       set name = lpf
     end
     if $k = 3
-      set src = v.xservo.vinj
-      set isrc = i.xservo.iinj
-      set drive = xservo.ty
-      set load = ref_s
+      set p = xservo.p
+      set n = xservo.m
+      set o = ref_s
+      set block = servo
       set name = servo_amp
     end
-    if $k = 4
-      set src = vinjs
-      set isrc = iinjs
-      set drive = ref_s
-      set load = ref
+
+    if $k < 4
+      alter @iamp_{$block}_p[acmag]=1
+      ac dec 20 1u 100meg
+      alter @iamp_{$block}_p[acmag]=0
+      let p1 = v({$p})
+      let n1 = v({$n})
+      let o1 = v({$o})
+      set first = $curplot
+      alter @iamp_{$block}_o[acmag]=1
+      ac dec 20 1u 100meg
+      alter @iamp_{$block}_o[acmag]=0
+      let p1 = {$first}.p1
+      let n1 = {$first}.n1
+      let o1 = {$first}.o1
+      let b = (n1 * v({$p}) - v({$n}) * p1) / (o1 * v({$p}) - v({$o}) * p1)
+      let loop = b * o1 / (p1 - n1)
+    else
+      * the servo loop by Tian's method, voltage injection, then current injection
       set name = servo_loop
+      alter @vinjs[acmag]=1
+      ac dec 20 1u 100meg
+      let tv = -v(ref_s) / v(ref)
+      set first = $curplot
+      alter @vinjs[acmag]=0
+      alter @iinjs[acmag]=1
+      ac dec 20 1u 100meg
+      alter @iinjs[acmag]=0
+      let iy = i(vinjs)
+      let ti = -iy / (iy + 1)
+      let tv = {$first}.tv
+      let loop = (tv * ti - 1) / (tv + ti + 2)
     end
 
-    * voltage injection, then current injection
-    alter @{$src}[acmag]=1
-    ac dec 20 1u 100meg
-    let tv = -v({$drive}) / v({$load})
-    set first = $curplot
-    alter @{$src}[acmag]=0
-    alter @{$isrc}[acmag]=1
-    ac dec 20 1u 100meg
-    alter @{$isrc}[acmag]=0
-    let iy = i({$src})
-    let ti = -iy / (iy + 1)
-    let tv = {$first}.tv
-    let loop = (tv * ti - 1) / (tv + ti + 2)
     let loop_db = db(loop)
     let loop_ph = 180 / pi * cph(loop)
     let fc = 0

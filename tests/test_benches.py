@@ -148,3 +148,71 @@ def test_ina_port_measure_refuses_a_wrong_gain(tmp_path):
     figures, log = _ina_margins(tmp_path, r4="25k")
     assert "Error: INA response for a3" in log
     assert "pm_min_deg" not in figures
+
+
+def _opamp_margin(tmp_path, gain="1e5"):
+    """Runs the stability bench's op-amp loop section on a two-pole follower with input capacitance."""
+    text = (ROOT / "benches" / "stability.sp").read_text()
+    start = text.index("  * the other loops at setting 1000")
+    end = text.index('echo "pm_min_deg = $pm_min"')
+    deck = f"""two-pole follower through the stability bench's op-amp loop measure
+.subckt pga in vref out
+g1 0 n1 in fb 1m
+r1 n1 0 {{{gain} / 1m}}
+c1 n1 0 {{1m / {gain} / (6.283185307179586 * 10)}}
+e2 n2a 0 n1 0 1
+r2 n2a n2 1k
+c2 n2 0 {{1 / (6.283185307179586 * 2e6 * 1e3)}}
+e3 n3 0 n2 0 1
+rout n3 out 10
+cin in fb 4p
+rf out fb 10k
+cfb fb 0 2p
+.ends
+vref vref 0 0
+rin ina_out 0 1
+xpga ina_out vref pga_out pga
+iamp_pga_p 0 ina_out dc 0 ac 0
+iamp_pga_o 0 pga_out dc 0 ac 0
+.control
+set pm_min = 1000
+set setting = 10
+foreach once 1
+{text[start:end]}echo "pm_min_deg = $pm_min"
+.endc
+.end
+"""
+    (tmp_path / "amp.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "amp.sp"], cwd=tmp_path, capture_output=True, text=True)
+    figures = dict(re.findall(r"^(\w+_deg) = (\S+)$", result.stdout, re.MULTILINE))
+    return {name: float(value) for name, value in figures.items()}, result.stdout
+
+
+def test_opamp_loop_measure_gives_two_pole_margin(tmp_path):
+    figures, log = _opamp_margin(tmp_path)
+    freq = np.logspace(3, 8, 500001)
+    s = 2j * np.pi * freq
+    amp = 1e5 / ((1 + 1j * freq / 10) * (1 + 1j * freq / 2e6))
+    # the output resistance and the feedback resistor into fb's own and input capacitance, the
+    # input being held
+    beta = 1 / (1 + s * 6e-12 * 10.01e3)
+    loop = amp * beta
+    crossing = np.argmin(abs(abs(loop) - 1))
+    expected = 180 + np.degrees(np.angle(loop[crossing]))
+    assert figures["pm_pga_g10_deg"] == pytest.approx(expected, abs=0.3), log
+    assert figures["pm_min_deg"] == figures["pm_pga_g10_deg"]
+
+
+def test_opamp_loop_measure_fails_without_a_crossing(tmp_path):
+    figures, log = _opamp_margin(tmp_path, gain="0.5")
+    assert "Error: no unity-gain crossing for pga_g10" in log
+    assert "pm_min_deg" not in figures
+
+
+def test_stability_bench_reads_only_named_nets_of_its_blocks():
+    text = (ROOT / "benches" / "stability.sp").read_text()
+    assert ".subckt" not in text.lower()
+    cells = {"xpga": "pga", "xlpf": "lpf", "xservo": "servo"}
+    for instance, node in set(re.findall(r"\b(xpga|xlpf|xservo)\.(\w+)\b", text)):
+        cell = (ROOT / "cells" / f"{cells[instance]}.spice").read_text().split()
+        assert node in cell, f"{instance}.{node}"
