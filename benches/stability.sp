@@ -430,9 +430,9 @@ foreach setting 1000 10 50 100 500
   * own path from n to o as op-amp gain. A closed-loop peak or overshoot is not used, because its
   * conversion assumes a second-order loop and these loops keep up to 100 deg, where the closed
   * loop shows neither. Against Tian's method on probed copies of the schematic (this bench at tt
-  * and ff_hot, commit e805f4d against the copies' removal) the reading was 0.0 to 0.6 deg high,
-  * except the servo op-amp at 2.0 and 1.7 deg high and the gain stage at setting 10, where a
-  * closed switch joins n to o, at 2.7 and 3.6 deg high.
+  * and ff_hot, with the copies at commit e805f4d and without them at commit 4dde7ca) the reading
+  * was 0.0 to 0.6 deg high, except the servo op-amp at 2.0 and 1.7 deg high and the gain stage
+  * at setting 10, where a closed switch joins n to o, at 2.7 and 3.6 deg high.
   if $setting = 1000
     set loops = ( 1 2 3 4 )
   else
