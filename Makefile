@@ -10,14 +10,19 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn INA with the op-amp and bias block of its testbench, and doc/ina_layout.png
+# the drawn INA with the op-amp and bias block of its testbench, the drawn gain stage, and
+# doc/ina_layout.png and doc/pga_layout.png
 layout:
 	$(PYTHON_EXE) layout/ina.py
+	$(PYTHON_EXE) layout/pga.py
 
-# the INA as Magic extracts it, and with its fingers merged, as the whole chain's benches simulate it
+# the INA and the gain stage as Magic extracts them, and with their fingers merged, as the whole
+# chain's benches simulate them
 extract: layout
 	$(SIGNOFF) extract signoff/ina.toml ina
 	$(PYTHON) layout/merge_fingers.py build/extracted/ina.spice build/extracted/ina_merged.spice
+	$(SIGNOFF) extract signoff/pga.toml pga
+	$(PYTHON) layout/merge_fingers.py build/extracted/pga.spice build/extracted/pga_merged.spice
 
 PENDING = echo "signoff/pending:"; grep -Ev '^[[:space:]]*(\#|$$)' signoff/pending || true
 

@@ -85,6 +85,6 @@ Xsw_100_p fb sel_100_b tap_100 vdd sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.5
 * phase lead
 * 1.5 pF from top to fb balances the tap resistance against the op-amp input capacitance (about 6 pF).
 * Without it the gain 5 loop, 320 kohm at the tap, keeps only about 23 degrees. Bottom plate on top.
-Xlead top fb sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+Xlead fb top sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 .ends pga_net

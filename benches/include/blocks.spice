@@ -1,5 +1,4 @@
 * block files above the cells that the sign-off tool supplies
-.include ../../cells/pga.spice
 .include ../../cells/lpf.spice
 .include ../../cells/servo.spice
 .include ../../cells/bodia.spice

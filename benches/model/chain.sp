@@ -1,7 +1,6 @@
 bodia model fit: the chain's 10 Hz tone at setting 1000, as the main transient measures it, positive offset only
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/pga.spice
 .include @ROOT@/cells/lpf.spice
 .include @ROOT@/cells/servo.spice
 .include @ROOT@/cells/bodia.spice

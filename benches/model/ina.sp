@@ -1,7 +1,6 @@
 bodia model fit: instrumentation amplifier loaded by the gain stage at setting 1000
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/pga.spice
 .include @ROOT@/cells/lpf.spice
 
 vdd vdd 0 {vdd}

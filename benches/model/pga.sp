@@ -1,7 +1,6 @@
 bodia model fit: gain stage with its decoder at every setting, loaded by the low-pass
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/pga.spice
 .include @ROOT@/cells/lpf.spice
 
 vdd vdd 0 {vdd}

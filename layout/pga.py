@@ -1,0 +1,107 @@
+import os
+import sys
+
+import klayout.db as db
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+
+from tech import label, rect  # noqa: E402
+from pga_net import draw_pga_net  # noqa: E402
+from gain_decode import draw_gain_decode  # noqa: E402
+from ina import TRUNK, Channel, render  # noqa: E402
+import opamp  # noqa: E402
+
+ROOT = os.path.dirname(HERE)
+OUT = os.path.join(ROOT, "build", "layout")
+PNG = os.path.join(ROOT, "doc", "pga_layout.png")
+
+PORTS = ["vdd", "vss", "in", "vref", "out", "g0", "g1", "g2", "pbias", "nbias", "pcas", "ncas"]
+SELECTS = ["sel_1", "sel_5", "sel_10", "sel_50", "sel_100"]
+
+# trunk order, the op-amp's own nets nearest to it
+NETS = (["in", "pbias", "nbias", "pcas", "ncas", "vdd", "vss", "out", "fb", "vref", "g0", "g1", "g2"]
+        + SELECTS + [net + "_b" for net in SELECTS])
+
+AMPLIFIER = {"inp": "in", "inn": "fb"}
+NET = {"top": "out", "bot": "vref"}
+
+TRUNK_PITCH = 1.4
+CLEAR = 2.0
+STACK_GAP = 6.0
+
+
+def band(ports, dy):
+    return min(p.bottom for p in ports.values()) + dy, max(p.top for p in ports.values()) + dy
+
+
+def draw_pga(layout):
+    top = layout.create_cell("pga")
+    amplifier, amplifier_ports = opamp.draw_opamp(layout, labels=False)
+    net, net_ports = draw_pga_net(layout, labels=False)
+    decode, decode_ports = draw_gain_decode(layout, labels=False)
+
+    # op-amp mirrored on the left so that its ports face the channel
+    amplifier_right = amplifier.dbbox().width()
+    first = round(amplifier_right + CLEAR + TRUNK / 2, 3)
+    channel = Channel(top, NETS, first, TRUNK_PITCH)
+    children_left = round(channel.x[NETS[-1]] + TRUNK / 2 + CLEAR, 3)
+
+    # string and switches at the bottom, the decoder above them
+    net_y = 0.0
+    decode_y = round(net.dbbox().height() + STACK_GAP, 3)
+    taken = [band(net_ports, net_y), band(decode_ports, decode_y)]
+
+    # the op-amp's port band kept clear of the others, so that no two stubs meet
+    amplifier_y = 0.0
+    while any(low - 1.0 < band(amplifier_ports, amplifier_y)[1] and band(amplifier_ports, amplifier_y)[0] < high + 1.0
+              for low, high in taken):
+        amplifier_y -= 1.0
+
+    placed = []
+    trans = db.DTrans(db.DTrans.M90, db.DVector(amplifier_right, amplifier_y))
+    top.insert(db.DCellInstArray(amplifier.cell_index(), trans))
+    placed.append(({AMPLIFIER.get(pin, pin): trans * port for pin, port in amplifier_ports.items()}, "right"))
+    for cell, ports, y, names in ((net, net_ports, net_y, NET), (decode, decode_ports, decode_y, {})):
+        trans = db.DTrans(db.DVector(children_left, y))
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        placed.append(({names.get(pin, pin): trans * port for pin, port in ports.items()}, "left"))
+
+    # ports onto the trunks
+    for ports, facing in placed:
+        for name, port in ports.items():
+            x = channel.x[name]
+            if facing == "right":
+                rect(top, "met2", port.left, port.bottom, x + TRUNK / 2, port.top)
+            else:
+                rect(top, "met2", x - TRUNK / 2, port.bottom, port.right, port.top)
+            channel.land(name, port.bottom, port.top)
+
+    # block ports at the lower ends of their trunks
+    bottom = top.dbbox().bottom
+    for name in PORTS:
+        channel.reach(name, bottom)
+        label(top, "met3", name, channel.x[name], bottom + 0.5)
+
+    channel.draw()
+    return top
+
+
+def main():
+    cells = {"pga": draw_pga}
+    os.makedirs(OUT, exist_ok=True)
+    for name, draw in cells.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw(layout)
+        cell = layout.top_cell()
+        path = os.path.join(OUT, name + ".gds")
+        layout.write(path)
+        bounds = cell.dbbox()
+        area = bounds.width() * bounds.height()
+        print(f"{name} {bounds.width():.1f} x {bounds.height():.1f} um ({area:.0f} um2), {os.path.relpath(path, ROOT)}")
+    render(os.path.join(OUT, "pga.gds"), PNG)
+
+
+if __name__ == "__main__":
+    main()
