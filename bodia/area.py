@@ -23,7 +23,7 @@ SIZE = re.compile(r"\b([wWlL])=([0-9.eE+-]+)")
 # block: drawn cells in it (by count), then cells that are not drawn
 BLOCKS = {
     "ina": ({"ina": 1}, []),
-    "pga": ({"opamp": 1}, ["pga_net", "gain_decode"]),
+    "pga": ({"pga": 1}, []),
     "lpf": ({"opamp": 1}, ["lpf_net"]),
     "servo": ({"opamp": 1}, ["servo_net"]),
     "bias": ({"bias": 1}, []),
