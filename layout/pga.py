@@ -28,7 +28,7 @@ NET = {"top": "out", "bot": "vref"}
 
 TRUNK_PITCH = 1.4
 CLEAR = 2.0
-STACK_GAP = 6.0
+STACK_GAP = 3.0
 
 
 def band(ports, dy):
@@ -41,31 +41,30 @@ def draw_pga(layout):
     net, net_ports = draw_pga_net(layout, labels=False)
     decode, decode_ports = draw_gain_decode(layout, labels=False)
 
-    # op-amp mirrored on the left so that its ports face the channel
     amplifier_right = amplifier.dbbox().width()
     first = round(amplifier_right + CLEAR + TRUNK / 2, 3)
     channel = Channel(top, NETS, first, TRUNK_PITCH)
     children_left = round(channel.x[NETS[-1]] + TRUNK / 2 + CLEAR, 3)
 
-    # string and switches at the bottom, the decoder above them
-    net_y = 0.0
-    decode_y = round(net.dbbox().height() + STACK_GAP, 3)
-    taken = [band(net_ports, net_y), band(decode_ports, decode_y)]
+    # op-amp and decoder mirrored on the left so that their ports face the channel, the string
+    # and switches on the right
+    decode_y = round(amplifier.dbbox().height() + STACK_GAP, 3)
+    left = [band(amplifier_ports, 0.0), band(decode_ports, decode_y)]
 
-    # the op-amp's port band kept clear of the others, so that no two stubs meet
-    amplifier_y = 0.0
-    while any(low - 1.0 < band(amplifier_ports, amplifier_y)[1] and band(amplifier_ports, amplifier_y)[0] < high + 1.0
-              for low, high in taken):
-        amplifier_y -= 1.0
+    # the net's port band kept clear of the others, so that no two stubs meet
+    net_y = 0.0
+    while any(low - 1.0 < band(net_ports, net_y)[1] and band(net_ports, net_y)[0] < high + 1.0
+              for low, high in left):
+        net_y += 1.0
 
     placed = []
-    trans = db.DTrans(db.DTrans.M90, db.DVector(amplifier_right, amplifier_y))
-    top.insert(db.DCellInstArray(amplifier.cell_index(), trans))
-    placed.append(({AMPLIFIER.get(pin, pin): trans * port for pin, port in amplifier_ports.items()}, "right"))
-    for cell, ports, y, names in ((net, net_ports, net_y, NET), (decode, decode_ports, decode_y, {})):
-        trans = db.DTrans(db.DVector(children_left, y))
+    for cell, ports, y, names in ((amplifier, amplifier_ports, 0.0, AMPLIFIER), (decode, decode_ports, decode_y, {})):
+        trans = db.DTrans(db.DTrans.M90, db.DVector(amplifier_right, y))
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        placed.append(({names.get(pin, pin): trans * port for pin, port in ports.items()}, "left"))
+        placed.append(({names.get(pin, pin): trans * port for pin, port in ports.items()}, "right"))
+    trans = db.DTrans(db.DVector(children_left, net_y))
+    top.insert(db.DCellInstArray(net.cell_index(), trans))
+    placed.append(({NET.get(pin, pin): trans * port for pin, port in net_ports.items()}, "left"))
 
     # ports onto the trunks
     for ports, facing in placed:
