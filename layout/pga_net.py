@@ -69,8 +69,9 @@ def row():
     oriented = []
     for index, (name, entry, leave) in enumerate(nets):
         oriented.append((name, entry, leave) if index % 2 == 0 else (name, leave, entry))
-    left = oriented[1:25]
-    right = oriented[25:]
+    half = (len(oriented) - 1) // 2
+    left = oriented[1:1 + half]
+    right = oriented[1 + half:]
     centre = [("unit_50_a", "tap_50", "tap_100"), ("unit_100_a", "bot", "tap_100"), oriented[0],
               ("unit_100_b", "bot", "tap_100"), ("unit_50_b", "tap_50", "tap_100")]
     return ([("dummy_left", "vss", "vss")] + left[::-1] + centre + right
@@ -198,7 +199,7 @@ def draw_pga_net(layout, labels=True):
     x = min(p[1] for p in placed if p[0] == "tap_5") - 4.0
     child, child_pins = lead
     bounds = child.dbbox()
-    pins += [p + ("low",) for p in place(top, child, child_pins, x_right(top) + 2.0 - bounds.left, lower_top - bounds.top)]
+    pins += [p + ("low",) for p in place(top, child, child_pins, top.dbbox().right + 2.0 - bounds.left, lower_top - bounds.top)]
     for child, child_pins in upper:
         bounds = child.dbbox()
         pins += [p + ("up",) for p in place(top, child, child_pins, x - bounds.left, -bounds.bottom)]
@@ -206,10 +207,6 @@ def draw_pga_net(layout, labels=True):
 
     route(top, pins, track_y, PORTS)
     return top, finish(top, track_y, PORTS, labels)
-
-
-def x_right(cell):
-    return cell.dbbox().right
 
 
 def main(path):
