@@ -117,7 +117,7 @@ def draw_string(layout):
         if members == list(range(members[0], members[-1] + 1)):
             continue
         level = 1
-        while any(l == level and not (members[-1] < a - 1 or members[0] > b + 1) for l, a, b in taken[side]):
+        while any(used == level and not (members[-1] < a - 1 or members[0] > b + 1) for used, a, b in taken[side]):
             level += 1
         taken[side].append((level, members[0], members[-1]))
         levels[(side, net)] = level
