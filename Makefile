@@ -10,16 +10,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn INA with the op-amp and bias block of its testbench, the drawn low-pass, and their PNGs in doc
+# the drawn INA with the op-amp and bias block of its testbench, the drawn gain stage and low-pass,
+# and their PNGs in doc
 layout:
 	$(PYTHON_EXE) layout/ina.py
+	$(PYTHON_EXE) layout/pga.py
 	$(PYTHON_EXE) layout/lpf.py
 
-# the INA and the low-pass as Magic extracts them, and with their fingers merged, as the whole
+# the INA, the gain stage and the low-pass as Magic extracts them, and with their fingers merged, as the whole
 # chain's benches simulate them
 extract: layout
 	$(SIGNOFF) extract signoff/ina.toml ina
 	$(PYTHON) layout/merge_fingers.py build/extracted/ina.spice build/extracted/ina_merged.spice
+	$(SIGNOFF) extract signoff/pga.toml pga
+	$(PYTHON) layout/merge_fingers.py build/extracted/pga.spice build/extracted/pga_merged.spice
 	$(SIGNOFF) extract signoff/lpf.toml lpf
 	$(PYTHON) layout/merge_fingers.py build/extracted/lpf.spice build/extracted/lpf_merged.spice
 
