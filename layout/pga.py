@@ -99,7 +99,7 @@ def main():
         bounds = cell.dbbox()
         area = bounds.width() * bounds.height()
         print(f"{name} {bounds.width():.1f} x {bounds.height():.1f} um ({area:.0f} um2), {os.path.relpath(path, ROOT)}")
-    render(os.path.join(OUT, "pga.gds"), PNG)
+    render(os.path.join(OUT, "pga.gds"), PNG, 600)
 
 
 if __name__ == "__main__":
