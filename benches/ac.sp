@@ -225,43 +225,56 @@ foreach setting 10 50 100 500 1000
 
   * release the holds and let the servo settle
   save out x1.xdut.ref x1.xdut.xservo.p x1.xdut.xservo.m x1.vref
-  let settle_w0 = settle_time - 2000
-  let settle_w1 = settle_time - 1000
-  set settle_w0 = "$&settle_w0"
-  set settle_w1 = "$&settle_w1"
+
+  * a release that is still moving at its end is run once more at twice the length, and the
+  * checks below judge the longer one
   set settle_w2 = "$&settle_time"
-  tran 1u $settle_w2 0 2
-  * The servo's capacitors sum the transient's current errors, so ref wanders by a few
-  * microvolts and the output by a fraction of a millivolt. With steps of at most 2 s the
-  * 1000 s means of the output moved by at most 0.42 mV over forty mismatch runs at tt, where
-  * 10 s steps let one wander by 1.16 mV; the last two windows are compared against 1 mV.
-  meas tran settle_out1 avg v(out) from=$settle_w0 to=$settle_w1
-  meas tran settle_out2 avg v(out) from=$settle_w1 to=$settle_w2
-  meas tran settle_ref1 avg v(x1.xdut.ref) from=$settle_w0 to=$settle_w1
-  meas tran settle_ref2 avg v(x1.xdut.ref) from=$settle_w1 to=$settle_w2
-  meas tran settle_p1 avg v(x1.xdut.xservo.p) from=$settle_w0 to=$settle_w1
-  meas tran settle_p2 avg v(x1.xdut.xservo.p) from=$settle_w1 to=$settle_w2
-  meas tran settle_m1 avg v(x1.xdut.xservo.m) from=$settle_w0 to=$settle_w1
-  meas tran settle_m2 avg v(x1.xdut.xservo.m) from=$settle_w1 to=$settle_w2
-  meas tran settle_vref2 avg v(x1.vref) from=$settle_w1 to=$settle_w2
-  let settle_drift = abs(settle_out2 - settle_out1)
-  if abs(settle_ref2 - settle_ref1) > settle_drift
-    let settle_drift = abs(settle_ref2 - settle_ref1)
+  foreach settle_try 1 2
+    let settle_w0 = $settle_w2 - 2000
+    let settle_w1 = $settle_w2 - 1000
+    set settle_w0 = "$&settle_w0"
+    set settle_w1 = "$&settle_w1"
+    tran 1u $settle_w2 0 2
+    * The servo's capacitors sum the transient's current errors, so ref wanders by a few
+    * microvolts and the output by a fraction of a millivolt. With steps of at most 2 s the
+    * 1000 s means of the output moved by at most 0.42 mV over forty mismatch runs at tt, where
+    * 10 s steps let one wander by 1.16 mV; the last two windows are compared against 1 mV.
+    meas tran settle_out1 avg v(out) from=$settle_w0 to=$settle_w1
+    meas tran settle_out2 avg v(out) from=$settle_w1 to=$settle_w2
+    meas tran settle_ref1 avg v(x1.xdut.ref) from=$settle_w0 to=$settle_w1
+    meas tran settle_ref2 avg v(x1.xdut.ref) from=$settle_w1 to=$settle_w2
+    meas tran settle_p1 avg v(x1.xdut.xservo.p) from=$settle_w0 to=$settle_w1
+    meas tran settle_p2 avg v(x1.xdut.xservo.p) from=$settle_w1 to=$settle_w2
+    meas tran settle_m1 avg v(x1.xdut.xservo.m) from=$settle_w0 to=$settle_w1
+    meas tran settle_m2 avg v(x1.xdut.xservo.m) from=$settle_w1 to=$settle_w2
+    meas tran settle_vref2 avg v(x1.vref) from=$settle_w1 to=$settle_w2
+    let settle_drift = abs(settle_out2 - settle_out1)
+    if abs(settle_ref2 - settle_ref1) > settle_drift
+      let settle_drift = abs(settle_ref2 - settle_ref1)
+    end
+    echo "settle: out and ref means move by $&settle_drift V between the last two 1000 s windows"
+
+    * where the stacks are too slow to settle in the run, p and m are still creeping; 0.1 mV
+    * in 1000 s leaves at most 10 mV of common mode to go at a 1e5 s time constant, which
+    * moves no figure
+    let settle_creep = abs(settle_p2 - settle_p1)
+    if abs(settle_m2 - settle_m1) > settle_creep
+      let settle_creep = abs(settle_m2 - settle_m1)
+    end
+    echo "settle: p and m means move by $&settle_creep V between the last two 1000 s windows"
+    let settle_moving = (settle_drift gt 1m) + (settle_creep gt 100u)
+    if settle_moving = 0
+      break
+    end
+    if $settle_try = 1
+      let settle_next = 2 * $settle_w2
+      set settle_w2 = "$&settle_next"
+    end
   end
-  echo "settle: out and ref means move by $&settle_drift V between the last two 1000 s windows"
   if settle_drift > 1m
     echo "Error: servo not settled after $settle_w2 s, out or ref means move by $&settle_drift V"
     quit
   end
-
-  * where the stacks are too slow to settle in the run, p and m are still creeping; 0.1 mV
-  * in 1000 s leaves at most 10 mV of common mode to go at a 1e5 s time constant, which
-  * moves no figure
-  let settle_creep = abs(settle_p2 - settle_p1)
-  if abs(settle_m2 - settle_m1) > settle_creep
-    let settle_creep = abs(settle_m2 - settle_m1)
-  end
-  echo "settle: p and m means move by $&settle_creep V between the last two 1000 s windows"
   if settle_creep > 100u
     echo "Error: servo inputs not settled after $settle_w2 s, p or m means move by $&settle_creep V"
     quit
