@@ -109,8 +109,8 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 19
      - The stability bench simulates a hand copy of the INA, which would go on simulating the schematic once the INA is drawn.
      - minor
-     - Every bench instantiates cells by name, so the chain's benches reach the extracted INA. The stability bench reads A3's margin and A1 and A2's differential-mode margin from the INA's closed-loop response at its ports (loop gain h / (1 - h)), and keeps Tian probes only in the gain stage, low-pass and servo. A1 and A2's common-mode loop is not visible at the ports; the last Tian figures for it were 71.9 and 70.2 degrees at tt on the schematic.
-     - stability at tt and ff_hot (signoff run), 65.1 degrees least at tt with the INA extracted (A3).
+     - Every bench instantiates cells by name, so the chain's benches reach the extracted INA. The stability bench reads A3's margin and A1 and A2's differential-mode margin from the INA's closed-loop response at its ports (loop gain h / (1 - h)), and keeps a Tian probe only in the servo loop, at the top level. The gain stage's, the low-pass's and the servo op-amp's loops are read from their op-amps' inputs and outputs, which are ports or named nets of the drawn and extracted blocks: two ac runs with a current into the + input and into the output give the feedback factor and the input coupling, and the loop gain follows with no assumed order. The network's own path from the - input to the output counts as op-amp gain, which reads at most 3.6 degrees above Tian's method on the same state (gain stage at setting 10, ff_hot) and never below it. A1 and A2's common-mode loop is not visible at the ports; the last Tian figures for it were 71.9 and 70.2 degrees at tt on the schematic.
+     - stability at tt and ff_hot (signoff run), 65.1 degrees least at tt with the INA extracted (A3); the bench holds no copy of a cell, which a test in tests/test_benches.py checks. The comparison with Tian's method on the hand copies, loop by loop at tt and ff_hot, is in doc/records.rst (section Op-amp loops read at the ports).
    * - 20
      - The n-well of every pseudo-resistor pair sits about 0.75 V above the substrate, a reverse-biased junction that the kit's four-terminal PFET model leaves out. At ff_hot a stack of 2 Tohm would drop about 1 V for 1 pA of total leakage, and the well capacitance loads the first pairs at 10 Hz.
      - serious
@@ -181,3 +181,13 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - moderate
      - The mirror's degeneration is 130 kohm (65 mV) in place of 200 kohm, which leaves it 41 mV above saturation at ss_cold with the cascodes' margins at ff_hot unchanged. The op-amp is redrawn with it, in the INA and in every drawn block.
      - `signoff sim runs/records.toml opamp_sweeps` at ss_cold, tt and ff_hot (doc/records.rst); the INA's LVS and DRC (signoff run of signoff/ina.toml).
+   * - 34
+     - Only the INA was drawn, so the gain stage's, the low-pass's and the decoder's figures carried estimated wire loads and said nothing of their drawn matching and parasitics, and a stability bench with probed copies of their schematics would have gone on simulating the schematics once they were drawn.
+     - moderate
+     - The gain stage (op-amp, string with a dummy at each end, tap switches in one row above their taps, lead capacitor, static CMOS decoder) and the low-pass (op-amp, resistor units of one size, 90 MIM units in one common-centroid array over the resistors) are drawn by klayout.db scripts, checked by Magic and netgen, and simulated extracted by every chain bench. The stability bench reads their loops at their ports and named nets and holds no copy of a cell.
+     - signoff run of signoff/pga.toml and signoff/lpf.toml (DRC, LVS, pex, the block rows and the planted layout faults); every chain row on the extracted blocks (signoff run of signoff/bodia.toml).
+   * - 35
+     - A low-pass pole held to 150 Hz within 10 percent can't be met: the kit's resistor and MIM corners move the RC product by about 20 percent either way, a ratio of 1.51 between ss_cold and ff_hot against the window's 1.22.
+     - moderate
+     - Not fixed: it needs a trim, which the specification's ports do not provide. The row lpf_pole stays pending with its figures, and the specification's passband and stopband rows, which allow about 118 to 200 Hz, hold at every corner.
+     - lpf_pole and lpf_stopband at every corner (signoff run of signoff/lpf.toml); passband and stopband of the chain (signoff run).

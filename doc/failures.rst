@@ -99,6 +99,25 @@ Magic writes every finger of a transistor as its own device, so the extracted IN
 
 The planted layout fault was first meant to pass LVS and be caught by the gain alone, since a resistor's body is not compared. Netgen does compare res_high_po sizes within 1 percent, and reports the slip ("W=11.1 L=542 in the schematic and W=11.1 L=452 in the layout"), while a 1 percent error in Rg moves the gain by about 0.8 percent, well inside its 2 percent. The fault therefore has two entries on one patch, one caught by lvs and one by ina_gain (11.58 at every corner with the slip, in the run of signoff/ina.toml on the working tree of commit 774f069).
 
+Drawn gain stage and low-pass
+-----------------------------
+
+The op-amp's redraw with the 130 kohm top-mirror degeneration made its cell's height a number off the 5 nm grid, and the INA, which stacks three op-amps with the gap between them computed to 1 nm, then failed KLayout's x.1b (four off-grid met2 vertices). The gap and the rows are now snapped to the grid.
+
+The gain stage's lead capacitor was written `Xlead top fb` in the schematic, which with signoff's and Magic's top-plate-first order put the bottom plate on fb, against the cell's own comment. The drawing has the bottom plate on the string's top, and the schematic line is now `Xlead fb top`. The kit's MIM model is symmetric, so no schematic figure moved.
+
+The faults that slip the gain string (one strip with both ends on tap_100, the gain-100 switch pair on tap_50) patched the schematic, which the chain's benches no longer simulate once the gain stage is extracted. As patches of the drawing alone they made `make extract` fail, because `signoff extract` writes no netlist for a layout that fails LVS, and signoff counts a failed build as a crash and not as a catch. Each now carries the same slip in the drawing script and in the schematic, and the drawing-only slip (one strip drawn 43 um long) is a fault of signoff/pga.toml, caught by LVS and by the gain row.
+
+The extracted wiring on the gain stage's inverting input is 278 fF against the 20 fF estimated before, and the output's 193 fF against 50 fF, mostly in the op-amp's own inverting-input wiring, as in the INA (180 to 211 fF on f1, f2 and m).
+
+The low-pass's pole row, 150 Hz within 10 percent, can't hold at ss_cold and ff_hot. The pole follows the product of res_high_po and MIM, which the kit's corners move by about 20 percent either way: 124.5, 151.9 and 190.1 Hz at ss_cold, tt and ff_hot on the schematic and 118.7, 144.1 and 179.2 Hz extracted (`signoff run signoff/lpf.toml`). The ratio of the extremes, 1.51, exceeds the window's 1.22, so no nominal value centres it, and the product needs a trim that the specification's ports don't provide. The passband and stopband rows of the specification, which allow roughly 118 to 200 Hz, hold at every corner. Magic's extraction also adds met4-to-met3 overlap capacitance inside every MIM unit (84.03 aF/um2, about 76 fF on a 1.7 pF unit, 4.5 percent), which with the MIM plate between the two metals looks counted twice, and lowers the extracted pole by most of its 5 percent.
+
+The dc bench at tt with the extracted low-pass stopped in mismatch sample 20 with "servo inputs not settled after 5000 s" (p and m creeping 0.12 mV per 1000 s against the 0.1 mV allowed), where the same sample index had settled on the schematic (`signoff sim signoff/bodia.toml dc --corner tt`, tree of commit 4045640). Whether the extracted netlist's other device order gives that sample index other mismatch values was not checked.
+
+In the dc bench at tt with the extracted low-pass and the schematic gain stage, sample 20 stopped instead on "servo not settled after 5000 s, out or ref means move by 0.0010496 V": ref still moved 10 uV and p and m 0.12 mV between the last two 1000 s windows, so the servo was still settling and not wandering. The same deck with the release run again at 10000 s gave 23 uV and 2.4 uV and an out_dev of 5.1 mV (scratch copy of that sample's deck, tree of commit 2fd898e). A release that fails either stationarity check is now run once more at twice its length, and the same checks judge the longer run; a sample that still moves fails as before.
+
+With the gain stage extracted, the stability bench read the gain stage at setting 10 as 171.3 degrees at 97.6 MHz (`signoff sim signoff/bodia.toml stability --corner tt`, tree of commit 2fd898e). The port reading falls through 0 dB at 398 kHz, the loop's crossover, then climbs back to 2 dB between 16 and 89 MHz, where the network's own path from the inverting input to the output outweighs the op-amp, and the bench took the last fall. The op-amp loops now take the first fall; the servo loop, read by Tian's method, keeps the last.
+
 Behavioural model
 -----------------
 

@@ -278,6 +278,74 @@ Crossings
 
 Every figure is within the specification's limits where one was measured. The ac bench gave no figure at sf and ss_cold_rc_low, and both stay listed in signoff/pending under crossing_runs. The lowest stopband, 15.19 dB with the servo pinned at ss_cold_rc_low, is where the low-pass pole is highest. Runs: `signoff sim runs/records.toml startup decode tran ac` at the five crossing corners on the tree of commit f45a614, and the pinned bench at the same corners on the tree of commit 04eda05.
 
+Op-amp loops read at the ports
+------------------------------
+
+The stability bench reads the gain stage's, the low-pass's and the servo op-amp's loops from their op-amps' inputs and outputs, which are ports or named nets of the blocks, so that it needs no copy of a cell and runs unchanged on the extracted blocks. Before the hand copies with Tian probes were removed, both readings were taken at tt and ff_hot (`signoff sim signoff/bodia.toml stability` with the copies on commit e805f4d, and with the port reading on commit 4dde7ca, both on the schematic gain stage and low-pass), in degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Tian, tt
+     - Ports, tt
+     - Tian, ff_hot
+     - Ports, ff_hot
+   * - INA, A3
+     - 65.03
+     - 65.03
+     - 65.46
+     - 65.46
+   * - INA, A1 and A2 differential
+     - 69.08
+     - 69.08
+     - 71.04
+     - 71.04
+   * - gain stage, setting 10
+     - 84.12
+     - 86.81
+     - 85.09
+     - 88.66
+   * - gain stage, setting 50
+     - 79.61
+     - 80.18
+     - 80.68
+     - 81.30
+   * - gain stage, setting 100
+     - 99.58
+     - 99.91
+     - 100.13
+     - 100.39
+   * - gain stage, setting 500
+     - 102.44
+     - 102.45
+     - 100.05
+     - 100.06
+   * - gain stage, setting 1000
+     - 98.45
+     - 98.46
+     - 96.65
+     - 96.65
+   * - low-pass
+     - 74.98
+     - 75.56
+     - 75.62
+     - 76.08
+   * - servo op-amp
+     - 92.95
+     - 94.90
+     - 93.89
+     - 95.53
+   * - servo loop (Tian in both)
+     - 89.45
+     - 89.45
+     - 88.98
+     - 88.98
+
+The port reading is never below Tian's. It counts the network's own path from the - input to the output as op-amp gain, which is largest at setting 10, where a closed switch joins them, and in the servo, whose 40.8 pF integrating capacitor does. The closed-loop peaking and a small step's overshoot were not used, because the second-order conversion behind them finds no peak above 65.5 degrees and no overshoot above 76 degrees, so these healthy loops would have given no figure, and the closed loops showed 0.4 to 1 dB of peaking at 84 to 100 degrees, so they are not second order.
+
+The figures move by 1 to 3 degrees with the way ngspice reaches the operating point: with one more op before the ac runs, A3 read 65.99, the low-pass 72.88 and the gain stage at setting 10 84.34 degrees at tt, against 65.03, 75.56 and 86.81, and a further op at reltol 1e-6 gave the same state as the extra op. The least margin is therefore nearer 66 degrees than 65. The settled benches do not take the extra op yet.
+
 Pinned CMRR
 -----------
 

@@ -103,8 +103,8 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 | Command | What it does |
 |---|---|
 | `make test` | Python tests, then the layout and its extraction, then `signoff run` on every configuration in signoff/, then the pending list |
-| `make layout` | draws the INA, and the op-amp and bias block of its testbench, into build/layout/*.gds, and doc/ina_layout.png |
-| `make extract` | the INA as Magic extracts it (build/extracted/ina.spice), which the whole chain's benches simulate |
+| `make layout` | draws the INA, the gain stage and the low-pass, and the op-amp and bias block of their testbenches, into build/layout/*.gds, and their PNGs in doc/ |
+| `make extract` | the INA, the gain stage and the low-pass as Magic extracts them (build/extracted/*.spice), and with their fingers merged (*_merged.spice), which the whole chain's benches simulate |
 | `make sim` | the layout and its extraction, then the main transient at tt with its figures (71 s on a fresh clone on 8 cores, of which about 10 s is the layout and its extraction) |
 | `signoff sim signoff/bodia.toml BENCH --corner tt` | one bench at one corner (`model` fits and runs the Verilog-A model) |
 | `make logic`, `make flow` | the decoder's RTL testbenches, and its stock OpenROAD flow, into build/ |
@@ -124,9 +124,9 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 | models/ | bodia.va, the Verilog-A model of the whole front end |
 | rtl/ | gain_decode.sv, the decoder's logic view, and its Icarus testbenches with their runner |
 | flow/ | the decoder's stock OpenROAD flow on sky130hd: configuration, constraints, timing report and runner |
-| layout/ | the klayout.db script that draws the INA (A1, A2, A3 and ina_rnet), with its device, op-amp, resistor and bias pieces, and merge_fingers.py, which merges the extraction's parallel fingers for the chain's benches |
+| layout/ | the klayout.db scripts that draw the INA (A1, A2, A3 and ina_rnet), the gain stage (op-amp, pga_net and gain_decode) and the low-pass (op-amp and lpf_net), with their device, op-amp, resistor and bias pieces, and merge_fingers.py, which merges the extraction's parallel fingers for the chain's benches |
 | bodia/ | Python measurements that the benches call (noise, CMRR, PSRR, tone gain, THD, the servo's DC errors by parts), the model bench, the synthetic record, the plots and the area table |
-| signoff/ | the locked limits, the whole chain's configuration (bodia.toml), the drawn INA's (ina.toml) and the pending list |
+| signoff/ | the locked limits, the whole chain's configuration (bodia.toml), the drawn blocks' (ina.toml, pga.toml, lpf.toml) and the pending list |
 | runs/ | the configuration of the runs outside CI, with the crossing corners |
 | tests/ | tests of the measurements, the model's fits, the record, the decoder's table and runners, and the planted faults (tests/faults/: a gain-string unit left open, the setting-1000 tap on the wrong unit, two decoder terms with their pins swapped, the fast-settle sense on the servo's p side, the fast-settle timer's capacitor drawn as one unit of eight, and an Rg unit drawn short in the layout script) |
 | doc/ | the datasheet and its plots, the design review table, the design failures and the recorded runs |
