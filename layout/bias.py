@@ -3,10 +3,9 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from tech import write_cell  # noqa: E402
 from opamp import PITCH, capacitors, finish, mos_group, place, resistors, route  # noqa: E402
 
 PORTS = ["vdd", "vss", "ibias", "pbias", "nbias", "pcas", "ncas"]
@@ -70,15 +69,5 @@ def draw_bias(layout, labels=True):
     return top, finish(top, track_y, PORTS, labels)
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, _ = draw_bias(layout)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    bounds = cell.dbbox()
-    print(f"bias {bounds.width():.1f} x {bounds.height():.1f} um, {path}")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout_bias/bias.gds")
+    write_cell(draw_bias, sys.argv[1] if len(sys.argv) > 1 else "build/layout_bias/bias.gds")

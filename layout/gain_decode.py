@@ -3,10 +3,9 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from tech import write_cell  # noqa: E402
 from opamp import PITCH, finish, mos_group, place, route  # noqa: E402
 
 PORTS = ["vdd", "vss", "g0", "g1", "g2",
@@ -83,15 +82,5 @@ def draw_gain_decode(layout, labels=True):
     return top, finish(top, track_y, PORTS, labels)
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, _ = draw_gain_decode(layout)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    bounds = cell.dbbox()
-    print(f"gain_decode {bounds.width():.1f} x {bounds.height():.1f} um, {path}")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout_decode/gain_decode.gds")
+    write_cell(draw_gain_decode, sys.argv[1] if len(sys.argv) > 1 else "build/layout_decode/gain_decode.gds")

@@ -6,7 +6,7 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
-from tech import LAYERS, box, cut_array, label, rect  # noqa: E402
+from tech import LAYERS, box, cut_array, label, rect, write_cell  # noqa: E402
 from devices import snap  # noqa: E402
 from ina_rnet import draw_ina_rnet  # noqa: E402
 from bias import draw_bias  # noqa: E402
@@ -163,16 +163,8 @@ def render(gds, path, height=900):
 def main():
     # the op-amp and the bias block on their own, for the testbench's load and bias
     cells = {"ina": draw_ina, "opamp": opamp.draw_opamp, "bias": draw_bias}
-    os.makedirs(OUT, exist_ok=True)
     for name, draw in cells.items():
-        layout = db.Layout()
-        layout.dbu = 0.001
-        draw(layout)
-        cell = layout.top_cell()
-        path = os.path.join(OUT, name + ".gds")
-        layout.write(path)
-        bounds = cell.dbbox()
-        print(f"{name} {bounds.width():.1f} x {bounds.height():.1f} um, {os.path.relpath(path, ROOT)}")
+        write_cell(draw, os.path.join(OUT, name + ".gds"))
     render(os.path.join(OUT, "ina.gds"), PNG)
 
 

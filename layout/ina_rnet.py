@@ -1,11 +1,9 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from tech import box, cut_array, label, rect, stack  # noqa: E402
+from tech import box, cut_array, label, rect, stack, write_cell  # noqa: E402
 from resistor import HEAD, res_high_po, res_implants  # noqa: E402
 
 WIDTH = 11.1
@@ -152,13 +150,5 @@ def draw_ina_rnet(layout, labels=True):
     return cell, ports
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_ina_rnet(layout)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout_rnet/ina_rnet.gds")
+    write_cell(draw_ina_rnet, sys.argv[1] if len(sys.argv) > 1 else "build/layout_rnet/ina_rnet.gds")

@@ -6,7 +6,7 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
-from tech import box, cut_array, label, rect  # noqa: E402
+from tech import box, cut_array, label, rect, write_cell  # noqa: E402
 from lpf_net import draw_lpf_net  # noqa: E402
 from ina import render  # noqa: E402
 import opamp  # noqa: E402
@@ -105,14 +105,8 @@ def draw_lpf(layout):
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw_lpf(layout)
     path = os.path.join(OUT, "lpf.gds")
-    layout.write(path)
-    bounds = cell.dbbox()
-    print(f"lpf {bounds.width():.1f} x {bounds.height():.1f} um, {bounds.width() * bounds.height():.0f} um2, {os.path.relpath(path, ROOT)}")
+    write_cell(draw_lpf, path)
     render(path, PNG, 450)
 
 

@@ -1,11 +1,9 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from tech import box, cut_array, rect, stack  # noqa: E402
+from tech import box, cut_array, rect, stack, write_cell  # noqa: E402
 from resistor import HEAD, res_high_po, res_implants  # noqa: E402
 from devices import mim  # noqa: E402
 
@@ -227,11 +225,5 @@ def c2_centroid_offset():
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, _ = draw_lpf_net(layout)
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout_lpf_net/lpf_net.gds"
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    bounds = cell.dbbox()
-    print(f"lpf_net {bounds.width():.1f} x {bounds.height():.1f} um, C2 units {len(c2_units())}, centroid offset {c2_centroid_offset():.3g}")
+    write_cell(draw_lpf_net, sys.argv[1] if len(sys.argv) > 1 else "build/layout_lpf_net/lpf_net.gds")
+    print(f"C2 units {len(c2_units())}, centroid offset {c2_centroid_offset():.3g}")

@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from tech import box, cut_array, label, layer, stack  # noqa: E402
+from tech import box, cut_array, label, layer, stack, write_cell  # noqa: E402
 from resistor import HEAD, res_high_po, res_implants  # noqa: E402
 from devices import SD, STRAP, Pen, mim, mos, ring, ring_tie, snap  # noqa: E402
 
@@ -366,11 +366,4 @@ def draw_opamp(layout, labels=True):
 
 
 if __name__ == "__main__":
-    out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout_opamp")
-    os.makedirs(out, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, _ = draw_opamp(layout)
-    layout.write(os.path.join(out, "opamp.gds"))
-    bounds = cell.dbbox()
-    print(f"opamp {bounds.width():.1f} x {bounds.height():.1f} um")
+    write_cell(draw_opamp, sys.argv[1] if len(sys.argv) > 1 else "build/layout_opamp/opamp.gds")

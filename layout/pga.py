@@ -6,7 +6,7 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
-from tech import label, rect  # noqa: E402
+from tech import label, rect, write_cell  # noqa: E402
 from pga_net import draw_pga_net  # noqa: E402
 from gain_decode import draw_gain_decode  # noqa: E402
 from ina import TRUNK, Channel, render  # noqa: E402
@@ -87,18 +87,7 @@ def draw_pga(layout):
 
 
 def main():
-    cells = {"pga": draw_pga}
-    os.makedirs(OUT, exist_ok=True)
-    for name, draw in cells.items():
-        layout = db.Layout()
-        layout.dbu = 0.001
-        draw(layout)
-        cell = layout.top_cell()
-        path = os.path.join(OUT, name + ".gds")
-        layout.write(path)
-        bounds = cell.dbbox()
-        area = bounds.width() * bounds.height()
-        print(f"{name} {bounds.width():.1f} x {bounds.height():.1f} um ({area:.0f} um2), {os.path.relpath(path, ROOT)}")
+    write_cell(draw_pga, os.path.join(OUT, "pga.gds"))
     render(os.path.join(OUT, "pga.gds"), PNG, 600)
 
 

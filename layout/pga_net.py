@@ -3,11 +3,9 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from tech import box, rect, stack  # noqa: E402
+from tech import box, rect, stack, write_cell  # noqa: E402
 from resistor import HEAD, INTO_BODY, res_high_po, res_implants  # noqa: E402
 from devices import Pen, ring, ring_tie  # noqa: E402
 from opamp import PITCH, TRACK, capacitors, finish, mos_group, place, route  # noqa: E402
@@ -209,15 +207,5 @@ def draw_pga_net(layout, labels=True):
     return top, finish(top, track_y, PORTS, labels)
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, _ = draw_pga_net(layout)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    bounds = cell.dbbox()
-    print(f"pga_net {bounds.width():.1f} x {bounds.height():.1f} um, {path}")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout_pga_net/pga_net.gds")
+    write_cell(draw_pga_net, sys.argv[1] if len(sys.argv) > 1 else "build/layout_pga_net/pga_net.gds")

@@ -1,5 +1,7 @@
 """sky130 layers and contact rules used by the drawing scripts (um)."""
 
+import os
+
 import klayout.db as db
 
 DBU = 0.001
@@ -103,3 +105,16 @@ def label(cell, name, text, x, y):
     cell.shapes(layout.layer(*LAYERS[name + "_label"])).insert(db.DText(text, x, y))
     if name + "_pin" in LAYERS:
         cell.shapes(layout.layer(*LAYERS[name + "_pin"])).insert(box(x - 0.07, y - 0.07, x + 0.07, y + 0.07))
+
+
+def write_cell(draw, path):
+    """Draws one cell with draw(layout) into a layout of its own and writes it to path."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    drawn = draw(layout)
+    cell = drawn[0] if isinstance(drawn, tuple) else drawn
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    bounds = cell.dbbox()
+    print(f"{cell.name} {bounds.width():.1f} x {bounds.height():.1f} um ({bounds.width() * bounds.height():.0f} um2), {path}")
+    return cell
