@@ -106,7 +106,7 @@ The op-amp's redraw with the 130 kohm top-mirror degeneration made its cell's he
 
 The gain stage's lead capacitor was written `Xlead top fb` in the schematic, which with signoff's and Magic's top-plate-first order put the bottom plate on fb, against the cell's own comment. The drawing has the bottom plate on the string's top, and the schematic line is now `Xlead fb top`. The kit's MIM model is symmetric, so no schematic figure moved.
 
-The faults that slip the gain string (one strip with both ends on tap_100, the gain-100 switch pair on tap_50) patched the schematic, which the chain's benches no longer simulate once the gain stage is extracted. As patches of the drawing alone they made `make extract` fail, because `signoff extract` writes no netlist for a layout that fails LVS, and signoff counts a failed build as a crash and not as a catch. Each now carries the same slip in the drawing script and in the schematic, and the drawing-only slip (one strip drawn 43 um long) is a fault of signoff/pga.toml, caught by LVS and by the gain row.
+The faults that slip the gain string (one strip with both ends on tap_100, the gain-100 switch pair on tap_50) patched the schematic, which the chain's benches no longer simulate once the gain stage is extracted. As patches of the drawing alone they made `make extract` fail, because `signoff extract` writes no netlist for a layout that fails LVS, and signoff counts a failed build as a crash and not as a catch. Each now carries the same slip in the drawing script and in the schematic, and the drawing-only slip (one strip drawn 43 um long) is a fault of signoff/pga.toml, caught by LVS and by the gain row. A later edit of the string's script, which sized the chain's two halves from its length, changed the lines around the unit-open slip, so that patch no longer applied (`git apply --check`, tree of commit ab3a411); it was written again on the present script.
 
 The extracted wiring on the gain stage's inverting input is 278 fF against the 20 fF estimated before, and the output's 193 fF against 50 fF, mostly in the op-amp's own inverting-input wiring, as in the INA (180 to 211 fF on f1, f2 and m).
 
