@@ -199,6 +199,16 @@ save out x1.xdut.ref x1.xdut.xservo.p x1.xdut.xservo.m x1.vref
 * a release that is still moving at its end is run once more at twice the length, and the
 * checks below judge the longer one
 set settle_w2 = "$&settle_time"
+
+* From 50 C up the stacks conduct a thousand times more than at 27 C and the servo settles in
+* seconds, so half the release is run there (the means moved by at most 1.2 uV between the last
+* windows of a full release at ff_hot); the checks still judge it.
+if $?temp
+  if $temp > 50
+    let settle_hot = settle_time / 2
+    set settle_w2 = "$&settle_hot"
+  end
+end
 foreach settle_try 1 2
   let settle_w0 = $settle_w2 - 2000
   let settle_w1 = $settle_w2 - 1000
