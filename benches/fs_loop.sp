@@ -38,6 +38,74 @@ vsettle_p settle_p2 0 {vref + settle_pu*1e-6}
 lsettle_m xservo.m settle_m1 1e24
 rsettle_m settle_m1 settle_m2 {settle_lhold}
 vsettle_m settle_m2 0 {vref + settle_mu*1e-6}
+.param settle_pin=0
+* Pinned decks and held starts also hold every inner node of the servo's two stacks, at
+* even steps from vref to the held p or m, while settle_pin is 1 and only at the operating
+* point. Each stack carries femtoamperes at most, so these holds move no node that the
+* analyses see, and they let Newton solve the held state at ss_cold, where the stacks
+* alone defeat it (doc/failures.rst).
+bpin_s_mid1 xservo.xnet.s_mid1 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid1) - ({vref + settle_pu*1e-6*1/32}))
+bpin_s1 xservo.xnet.s1 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s1) - ({vref + settle_pu*1e-6*1/16}))
+bpin_s_mid2 xservo.xnet.s_mid2 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid2) - ({vref + settle_pu*1e-6*3/32}))
+bpin_s2 xservo.xnet.s2 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s2) - ({vref + settle_pu*1e-6*2/16}))
+bpin_s_mid3 xservo.xnet.s_mid3 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid3) - ({vref + settle_pu*1e-6*5/32}))
+bpin_s3 xservo.xnet.s3 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s3) - ({vref + settle_pu*1e-6*3/16}))
+bpin_s_mid4 xservo.xnet.s_mid4 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid4) - ({vref + settle_pu*1e-6*7/32}))
+bpin_s4 xservo.xnet.s4 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s4) - ({vref + settle_pu*1e-6*4/16}))
+bpin_s_mid5 xservo.xnet.s_mid5 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid5) - ({vref + settle_pu*1e-6*9/32}))
+bpin_s5 xservo.xnet.s5 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s5) - ({vref + settle_pu*1e-6*5/16}))
+bpin_s_mid6 xservo.xnet.s_mid6 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid6) - ({vref + settle_pu*1e-6*11/32}))
+bpin_s6 xservo.xnet.s6 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s6) - ({vref + settle_pu*1e-6*6/16}))
+bpin_s_mid7 xservo.xnet.s_mid7 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid7) - ({vref + settle_pu*1e-6*13/32}))
+bpin_s7 xservo.xnet.s7 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s7) - ({vref + settle_pu*1e-6*7/16}))
+bpin_s_mid8 xservo.xnet.s_mid8 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid8) - ({vref + settle_pu*1e-6*15/32}))
+bpin_s8 xservo.xnet.s8 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s8) - ({vref + settle_pu*1e-6*8/16}))
+bpin_s_mid9 xservo.xnet.s_mid9 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid9) - ({vref + settle_pu*1e-6*17/32}))
+bpin_s9 xservo.xnet.s9 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s9) - ({vref + settle_pu*1e-6*9/16}))
+bpin_s_mid10 xservo.xnet.s_mid10 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid10) - ({vref + settle_pu*1e-6*19/32}))
+bpin_s10 xservo.xnet.s10 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s10) - ({vref + settle_pu*1e-6*10/16}))
+bpin_s_mid11 xservo.xnet.s_mid11 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid11) - ({vref + settle_pu*1e-6*21/32}))
+bpin_s11 xservo.xnet.s11 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s11) - ({vref + settle_pu*1e-6*11/16}))
+bpin_s_mid12 xservo.xnet.s_mid12 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid12) - ({vref + settle_pu*1e-6*23/32}))
+bpin_s12 xservo.xnet.s12 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s12) - ({vref + settle_pu*1e-6*12/16}))
+bpin_s_mid13 xservo.xnet.s_mid13 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid13) - ({vref + settle_pu*1e-6*25/32}))
+bpin_s13 xservo.xnet.s13 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s13) - ({vref + settle_pu*1e-6*13/16}))
+bpin_s_mid14 xservo.xnet.s_mid14 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid14) - ({vref + settle_pu*1e-6*27/32}))
+bpin_s14 xservo.xnet.s14 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s14) - ({vref + settle_pu*1e-6*14/16}))
+bpin_s_mid15 xservo.xnet.s_mid15 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid15) - ({vref + settle_pu*1e-6*29/32}))
+bpin_s15 xservo.xnet.s15 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s15) - ({vref + settle_pu*1e-6*15/16}))
+bpin_s_mid16 xservo.xnet.s_mid16 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.s_mid16) - ({vref + settle_pu*1e-6*31/32}))
+bpin_r_mid1 xservo.xnet.r_mid1 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid1) - ({vref + settle_mu*1e-6*1/32}))
+bpin_r1 xservo.xnet.r1 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r1) - ({vref + settle_mu*1e-6*1/16}))
+bpin_r_mid2 xservo.xnet.r_mid2 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid2) - ({vref + settle_mu*1e-6*3/32}))
+bpin_r2 xservo.xnet.r2 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r2) - ({vref + settle_mu*1e-6*2/16}))
+bpin_r_mid3 xservo.xnet.r_mid3 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid3) - ({vref + settle_mu*1e-6*5/32}))
+bpin_r3 xservo.xnet.r3 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r3) - ({vref + settle_mu*1e-6*3/16}))
+bpin_r_mid4 xservo.xnet.r_mid4 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid4) - ({vref + settle_mu*1e-6*7/32}))
+bpin_r4 xservo.xnet.r4 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r4) - ({vref + settle_mu*1e-6*4/16}))
+bpin_r_mid5 xservo.xnet.r_mid5 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid5) - ({vref + settle_mu*1e-6*9/32}))
+bpin_r5 xservo.xnet.r5 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r5) - ({vref + settle_mu*1e-6*5/16}))
+bpin_r_mid6 xservo.xnet.r_mid6 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid6) - ({vref + settle_mu*1e-6*11/32}))
+bpin_r6 xservo.xnet.r6 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r6) - ({vref + settle_mu*1e-6*6/16}))
+bpin_r_mid7 xservo.xnet.r_mid7 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid7) - ({vref + settle_mu*1e-6*13/32}))
+bpin_r7 xservo.xnet.r7 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r7) - ({vref + settle_mu*1e-6*7/16}))
+bpin_r_mid8 xservo.xnet.r_mid8 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid8) - ({vref + settle_mu*1e-6*15/32}))
+bpin_r8 xservo.xnet.r8 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r8) - ({vref + settle_mu*1e-6*8/16}))
+bpin_r_mid9 xservo.xnet.r_mid9 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid9) - ({vref + settle_mu*1e-6*17/32}))
+bpin_r9 xservo.xnet.r9 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r9) - ({vref + settle_mu*1e-6*9/16}))
+bpin_r_mid10 xservo.xnet.r_mid10 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid10) - ({vref + settle_mu*1e-6*19/32}))
+bpin_r10 xservo.xnet.r10 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r10) - ({vref + settle_mu*1e-6*10/16}))
+bpin_r_mid11 xservo.xnet.r_mid11 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid11) - ({vref + settle_mu*1e-6*21/32}))
+bpin_r11 xservo.xnet.r11 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r11) - ({vref + settle_mu*1e-6*11/16}))
+bpin_r_mid12 xservo.xnet.r_mid12 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid12) - ({vref + settle_mu*1e-6*23/32}))
+bpin_r12 xservo.xnet.r12 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r12) - ({vref + settle_mu*1e-6*12/16}))
+bpin_r_mid13 xservo.xnet.r_mid13 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid13) - ({vref + settle_mu*1e-6*25/32}))
+bpin_r13 xservo.xnet.r13 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r13) - ({vref + settle_mu*1e-6*13/16}))
+bpin_r_mid14 xservo.xnet.r_mid14 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid14) - ({vref + settle_mu*1e-6*27/32}))
+bpin_r14 xservo.xnet.r14 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r14) - ({vref + settle_mu*1e-6*14/16}))
+bpin_r_mid15 xservo.xnet.r_mid15 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid15) - ({vref + settle_mu*1e-6*29/32}))
+bpin_r15 xservo.xnet.r15 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r15) - ({vref + settle_mu*1e-6*15/16}))
+bpin_r_mid16 xservo.xnet.r_mid16 0 i={settle_pin} * (time <= 0) * 100 * (v(xservo.xnet.r_mid16) - ({vref + settle_mu*1e-6*31/32}))
 * end settle
 
 * The loop is measured at the state that 15 ms of fast settle from the held start leaves, with
@@ -56,6 +124,7 @@ alterparam settle_lhold = 1e30
 alterparam settle_ru = 0
 alterparam settle_pu = -30000
 alterparam settle_mu = -30000
+alterparam settle_pin = 1
 reset
 optran 1 1 1 10u 10m 0
 * end held

@@ -37,9 +37,9 @@ lsettle_m x1.xdut.xservo.m settle_m1 1e24
 rsettle_m settle_m1 settle_m2 {settle_lhold}
 vsettle_m settle_m2 0 {vref + settle_mu*1e-6}
 .param settle_pin=0
-* Pinned decks alone also hold every inner node of the servo's two stacks, at even steps
-* from vref to the held p or m, while settle_pin is 1 and only at the operating point.
-* Each stack carries femtoamperes at most, so these holds move no node that the pinned
+* Pinned decks and held starts also hold every inner node of the servo's two stacks, at
+* even steps from vref to the held p or m, while settle_pin is 1 and only at the operating
+* point. Each stack carries femtoamperes at most, so these holds move no node that the
 * analyses see, and they let Newton solve the held state at ss_cold, where the stacks
 * alone defeat it (doc/failures.rst).
 bpin_s_mid1 x1.xdut.xservo.xnet.s_mid1 0 i={settle_pin} * (time <= 0) * 100 * (v(x1.xdut.xservo.xnet.s_mid1) - ({vref + settle_pu*1e-6*1/32}))

@@ -121,11 +121,11 @@ STACK_PAIRS = 16
 
 
 def stack_pins():
-    """Holds on every inner node of the stacks, for the pinned decks only."""
+    """Holds on every inner node of the stacks, for the pinned decks and the held starts."""
     lines = [
-        "* Pinned decks alone also hold every inner node of the servo's two stacks, at even steps",
-        "* from vref to the held p or m, while settle_pin is 1 and only at the operating point.",
-        "* Each stack carries femtoamperes at most, so these holds move no node that the pinned",
+        "* Pinned decks and held starts also hold every inner node of the servo's two stacks, at",
+        "* even steps from vref to the held p or m, while settle_pin is 1 and only at the operating",
+        "* point. Each stack carries femtoamperes at most, so these holds move no node that the",
         "* analyses see, and they let Newton solve the held state at ss_cold, where the stacks",
         "* alone defeat it (doc/failures.rst).",
     ]
@@ -253,7 +253,7 @@ reset
 optran 1 1 1 10u 10m 0
 """
 
-HELD = HELD_NOTE + HOLDS + HELD_START
+HELD = HELD_NOTE + HOLDS + "alterparam settle_pin = 1\n" + HELD_START
 
 # the pinned decks also hold the stacks' inner nodes at every operating point (PINS)
 PINNED = HELD_NOTE + HOLDS + "alterparam settle_pin = 1\n" + HELD_START + """\
@@ -428,7 +428,7 @@ def fill(deck):
             raise ValueError(f"'* begin {kind}' without '* end {kind}'")
         inside_control = any(l.strip().lower() == ".control" for l in lines[:index])
         if not inside_control:
-            template = NETLIST + (PINS if "* begin pinned" in deck else "")
+            template = NETLIST + (PINS if "* begin pinned" in deck or "* begin held" in deck else "")
         elif kind == "settle":
             template = PROBE + "\n" + CHOOSE + "\n" + RELEASE
         elif kind == "held":

@@ -55,12 +55,13 @@ def test_pinned_block_holds_the_fast_settled_state():
 
 
 @pytest.mark.parametrize("bench", SETTLED + HELD + PINNED + FAST_LOOP)
-def test_only_pinned_decks_hold_the_stacks_inner_nodes(bench):
+def test_only_held_and_pinned_decks_hold_the_stacks_inner_nodes(bench):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     pins = [line for line in text.splitlines() if line.startswith("bpin_")]
+    held = bench in HELD + PINNED + FAST_LOOP
     # 16 well nodes and 15 joins in each of the two stacks
-    assert len(pins) == (62 if bench in PINNED else 0)
-    assert ("alterparam settle_pin = 1" in text) == (bench in PINNED)
+    assert len(pins) == (62 if held else 0)
+    assert ("alterparam settle_pin = 1" in text) == held
 
 
 def test_stack_pins_step_evenly_from_vref_to_p_and_m():
