@@ -118,6 +118,13 @@ In the dc bench at tt with the extracted low-pass and the schematic gain stage, 
 
 With the gain stage extracted, the stability bench read the gain stage at setting 10 as 171.3 degrees at 97.6 MHz (`signoff sim signoff/bodia.toml stability --corner tt`, tree of commit 2fd898e). The port reading falls through 0 dB at 398 kHz, the loop's crossover, then climbs back to 2 dB between 16 and 89 MHz, where the network's own path from the inverting input to the output outweighs the op-amp, and the bench took the last fall. The op-amp loops now take the first fall; the servo loop, read by Tian's method, keeps the last.
 
+Run time with the drawn blocks extracted
+----------------------------------------
+
+The CI-form run of commit ab3a411, the first with the gain stage and the low-pass extracted, took 33.5 minutes on 8 cores and 205.6 CPU-minutes (203.7 user, 1.8 system), over both bounds, against 18.8 minutes and 118.4 CPU-minutes for commit 70f24fc. Its settled benches took 1.4 to 1.8 times their earlier run time (dc 3710 s summed over its runs, cmrr 1860 s, stability 936 s, ac 821 s). Run alone, the nominal dc deck at tt took 92.9 s of CPU against 73.6 s on the tree of commit e805f4d, and one of its mismatch samples 75.5 s with the extracted gain stage and low-pass against 56.8 s with their schematics, each 5000 s release 25 s against 16.5 s at the same count of time points. The extraction draws every resistor as its drawn segments in series, each with the kit's two heads and their inner nodes: 240 segments for the low-pass's 30 units and 36 in each op-amp, where the schematic has one device for each. Dropping every parasitic capacitor under 1 fF (2181 of 2883, 2.8 percent of the capacitance) saved nothing (78 s). Merging the segments back into one device each would drop the heads that the drawing really has, 0.33 percent of a 2 Mohm unit (one 2033 um device at 2.0237 Mohm against eight of 254 um at 2.0304 Mohm at tt) and about 5 percent of the op-amp's short 130 kohm and 40 kohm resistors, so it was not done. A release that paused halfway (`stop when`) and resumed when the state still moved cost 8.4 Newton iterations a time point after the resume against 3.7 before it, and the nominal dc deck at tt took 116 s in place of 93 s, so that was dropped.
+
+Three changes bring the run back within its bounds, with every corner and sample kept. From 50 C up the release is 2500 s, because at ff_hot the means moved by at most 1.2 uV (out and ref) and 0.1 uV (p and m) between the last 1000 s windows of the full release in every settled bench of that run; the stationarity checks judge the shorter release, and a release that fails them still runs again at twice its length. The held starts (tran, tran_settings, thd, supply, range, fs_loop and the model bench's chain deck) hold the stacks' inner nodes at the operating point, as the pinned decks do, so that Newton solves them at ss_cold without ngspice's transient fallback: the tran bench at ss_cold took 116 s in place of 236 s (under the run's load), and thd 114 s in place of 287 s, with main_tone 992.30 at ss_cold and 992.60 at tt (`signoff sim signoff/bodia.toml tran --corner ss_cold` and `--corner tt`, and thd at ss_cold, tree of commit 0df2daa). The gain stage's two faults in signoff/bodia.toml are caught by pinned_gain_1000, whose bench takes about a minute a corner, in place of main_settings_typ and main_tone, whose five-setting and three-corner transients took 338 s and 499 s.
+
 Behavioural model
 -----------------
 
@@ -154,7 +161,7 @@ settle_ctl makes every operating point and time step of the chain dearer. Its 10
 
 The CI-form run of commit b533de7 took 27.2 minutes on 8 cores and 163.7 CPU-minutes, against 32.9 minutes and 216 CPU-minutes for commit 854b301. Most of the saving is the pinned_cmrr bench at ss_cold, whose twenty samples each ran the held search there, every one of its operating points falling back on ngspice's transient, and which now run one fast-settle transient and two operating points each.
 
-The CI-form run of commit 9697c1e then took 33.5 minutes on 8 cores and 195.4 CPU-minutes (193.5 user, 1.9 system), over the 30-minute bound, for nearly the same benches that had taken 26.2 minutes and 172.9 CPU-minutes on commit ee076b7; each run of the same decks took longer in this one. Summed over their runs, pinned_cmrr still took 2925 s and the pinned bench's run at ss_cold 575 s. Each of their operating points at ss_cold failed Newton, dynamic and true gmin stepping and source stepping before ngspice's transient fallback found it: three times in each pinned_cmrr sample, 76 s of one sample's 76 s run alone. Skipping the stepping made it slower (146 s, and with both steppings skipped the transient fallback itself failed). The cause is the stacks' numerical floor at ss_cold (section Operating point of the whole chain). The pinned decks now also hold every inner node of both stacks, at even steps from vref to the held p or m, at the operating point only: dynamic gmin stepping then solves it, one sample ran in 9.5 s, and its 60 Hz responses moved by 2e-6 (differential) and 7e-6 (common mode). Over the twenty samples the CMRR moved by at most 0.0002 dB and every pinned gain, band and noise figure at the three corners was the same to the digits printed (`signoff sim signoff/bodia.toml pinned_cmrr --corner ss_cold` and `pinned --corner tt,ss_cold,ff_hot`, working tree of commit 9697c1e with the change, against that commit's CI-form run). The stacks carry femtoamperes, so holding their inner nodes moves nothing that the pinned analyses see; the settled and held benches do not carry these holds. The CI-form run of commit 70f24fc, with this change, took 18.8 minutes on 8 cores and 118.4 CPU-minutes; in it the pinned_cmrr runs summed to 161 s and the pinned run at ss_cold took 30 s, and the spec group took 878 s against 1719 s in the run of commit 9697c1e. The unchanged settled benches also ran faster in it (dc 2030 s against 2684 s summed over their runs, cmrr 1311 s against 1966 s, ac 498 s against 675 s, stability 569 s against 1046 s), so part of the difference is the machine's load and not the change.
+The CI-form run of commit 9697c1e then took 33.5 minutes on 8 cores and 195.4 CPU-minutes (193.5 user, 1.9 system), over the 30-minute bound, for nearly the same benches that had taken 26.2 minutes and 172.9 CPU-minutes on commit ee076b7; each run of the same decks took longer in this one. Summed over their runs, pinned_cmrr still took 2925 s and the pinned bench's run at ss_cold 575 s. Each of their operating points at ss_cold failed Newton, dynamic and true gmin stepping and source stepping before ngspice's transient fallback found it: three times in each pinned_cmrr sample, 76 s of one sample's 76 s run alone. Skipping the stepping made it slower (146 s, and with both steppings skipped the transient fallback itself failed). The cause is the stacks' numerical floor at ss_cold (section Operating point of the whole chain). The pinned decks now also hold every inner node of both stacks, at even steps from vref to the held p or m, at the operating point only: dynamic gmin stepping then solves it, one sample ran in 9.5 s, and its 60 Hz responses moved by 2e-6 (differential) and 7e-6 (common mode). Over the twenty samples the CMRR moved by at most 0.0002 dB and every pinned gain, band and noise figure at the three corners was the same to the digits printed (`signoff sim signoff/bodia.toml pinned_cmrr --corner ss_cold` and `pinned --corner tt,ss_cold,ff_hot`, working tree of commit 9697c1e with the change, against that commit's CI-form run). The stacks carry femtoamperes, so holding their inner nodes moves nothing that the pinned analyses see; the settled benches do not carry these holds, and the held starts carry them since the drawn blocks were extracted (section Run time with the drawn blocks extracted). The CI-form run of commit 70f24fc, with this change, took 18.8 minutes on 8 cores and 118.4 CPU-minutes; in it the pinned_cmrr runs summed to 161 s and the pinned run at ss_cold took 30 s, and the spec group took 878 s against 1719 s in the run of commit 9697c1e. The unchanged settled benches also ran faster in it (dc 2030 s against 2684 s summed over their runs, cmrr 1311 s against 1966 s, ac 498 s against 675 s, stability 569 s against 1046 s), so part of the difference is the machine's load and not the change.
 
 Two other ways were tried first and dropped. In the ac and stability benches, releasing from fast settle at settings 100 to 1000 in place of the held search was no cheaper (ac at tt 291 s of CPU against 251 s), because the 5000 s release dominates: 2675 time points, 2500 of them at its 2 s step limit, in 25 s of a dc run's 85 s. The KLU solver in place of ngspice's default was no faster on a dc run (90 s against 86 s) and moved its out_dc from 14.5 mV to 20.8 mV, so the settled DC state is sensitive to the solver's rounding at the level of a few millivolts.
 
