@@ -29,9 +29,15 @@ extract: layout
 
 PENDING = echo "signoff/pending:"; grep -Ev '^[[:space:]]*(\#|$$)' signoff/pending || true
 
-# the pending list is printed whatever the verdict
+# every configuration runs at once, the drawn blocks' beside the whole chain's, and their reports
+# follow in order; the pending list is printed whatever the verdict
 signoff: extract
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); rm -f build/logs/$$name.status; \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; done; \
 	$(PENDING); exit $$status
 
 pending:
