@@ -35,7 +35,24 @@ def _chain(run):
     if not match:
         raise measure.MeasureError(f"{path} does not name its corner")
     corner, vdd, temp = match.groups()
-    return f"transistor chain, INA {record.ina_view(run)}, {corner} ({vdd} V, {temp} C)", corner
+    return f"transistor chain, {_views(run)}, {corner} ({vdd} V, {temp} C)", corner
+
+
+BLOCKS = {"ina": "INA", "pga": "gain stage", "lpf": "low-pass"}
+
+
+def _views(run):
+    """The drawn blocks of a run, by how it simulated them, for a title."""
+    groups = {}
+    for cell, name in BLOCKS.items():
+        groups.setdefault(record.cell_view(run, cell), []).append(name)
+    parts = []
+    for view in ("extracted", "schematic"):
+        names = groups.get(view)
+        if names:
+            listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+            parts.append(f"{listed} {view}")
+    return ", ".join(parts)
 
 
 def _finish(figure, source, path):

@@ -232,19 +232,23 @@ def model_files(folder):
     return found
 
 
-def ina_view(folder):
-    """Whether a run simulated the INA as extracted or from its schematic, from the cells that signoff gave it."""
+def cell_view(folder, cell="ina"):
+    """Whether a run simulated a block as extracted or from its schematic, from the cells that signoff gave it."""
     path = pathlib.Path(folder) / "cells.spice"
     try:
         text = path.read_text()
     except OSError as error:
         raise measure.MeasureError(f"cannot read {path}: {error}") from error
     # signoff names an extracted cell in a comment above it, or included its netlist by path
-    if re.search(r"^\* ina, extracted\b", text, re.MULTILINE) or "/build/extracted/ina" in text:
+    if re.search(rf"^\* {cell}, extracted\b", text, re.MULTILINE) or f"/build/extracted/{cell}" in text:
         return "extracted"
-    if re.search(r"^\.subckt ina ", text, re.MULTILINE | re.IGNORECASE):
+    if re.search(rf"^\.subckt {cell} ", text, re.MULTILINE | re.IGNORECASE):
         return "schematic"
-    raise measure.MeasureError(f"{path} holds no INA")
+    raise measure.MeasureError(f"{path} holds no {cell}")
+
+
+def ina_view(folder):
+    return cell_view(folder, "ina")
 
 
 def corner_values(name=CORNER):

@@ -115,7 +115,7 @@ fsi is high while the fs pin is high, and for one pulse from settle_ctl's timer 
      - Output within 0.25 V of vref
    * - power-up, supply ramp of 1 us to 1 ms from 0 V
      - from the start of the ramp to 10.6 to 20.4 ms after its end
-     - 2.0 to 3.6 ms after the ramp, setting 1000, either offset sign
+     - 2.1 to 3.7 ms after the ramp, setting 1000, either offset sign
    * - supply dip to 0.4 V for 10 us, or to 0.7 V for 1 ms
      - 10.6 to 20.4 ms after the supply returns
      - as at power-up
@@ -129,7 +129,7 @@ fsi is high while the fs pin is high, and for one pulse from settle_ctl's timer 
      - low, 0.0025 uA idle in settle_ctl at tt, 0.23 uA at ff_hot
      - normal operation
 
-The pulse ranges cover the specification's corners and the crossings of its ranges (Recorded runs, section Fast-settle controller). After fsi falls the output sits at G_PGA (Vos_servo + Vos_pga) + 2 Vos_lpf from vref, set by the op-amps' offsets: up to 0.146 V at setting 1000 over twenty mismatch samples at ss_cold. The normal loop removes it at its own rate. The system should pulse fs for a few milliseconds after any event that drives the electrodes' offset by more than about 5 mV, such as an electrode pop or a lead reconnection. While fsi is high the chain passes no signal below a few kilohertz.
+The pulse ranges cover the specification's corners and the crossings of its ranges (Recorded runs, section Fast-settle controller). After fsi falls the output sits at G_PGA (Vos_servo + Vos_pga) + 2 Vos_lpf from vref, set by the op-amps' offsets: up to 0.117 V at setting 1000 over twenty mismatch samples at ss_cold. The normal loop removes it at its own rate. The system should pulse fs for a few milliseconds after any event that drives the electrodes' offset by more than about 5 mV, such as an electrode pop or a lead reconnection. While fsi is high the chain passes no signal below a few kilohertz.
 
 Operating conditions
 --------------------
@@ -177,14 +177,14 @@ In the band, the output follows out - vref = G (inp - inn). Below it, the servo 
      - ff_hot
      - Source
    * - Passband, within 1 dB of the 10 Hz gain
-     - 2 to 70 Hz (0.114 dB)
-     - 2 to 70 Hz (0.260 dB, servo held)
-     - 2 to 70 Hz (0.405 dB)
+     - 2 to 70 Hz (0.151 dB)
+     - 2 to 70 Hz (0.325 dB, servo held)
+     - 2 to 70 Hz (0.406 dB)
      - ext., ac bench
    * - Stopband attenuation at 500 Hz
-     - 20.77 dB
-     - 24.26 dB (servo held)
-     - 16.96 dB
+     - 21.64 dB
+     - 25.04 dB (servo held)
+     - 17.92 dB
      - ext., ac bench
    * - High-pass corner at setting 1000, -3 dB
      - 0.0033 Hz
@@ -197,17 +197,17 @@ In the band, the output follows out - vref = G (inp - inn). Below it, the servo 
      - 0.716 Hz
      - model
    * - Low-pass pole pair f0, Q
-     - 150.6 Hz, 0.716
-     - 123.4 Hz, 0.718
-     - 188.6 Hz, 0.715
+     - 143.8 Hz, 0.708
+     - 118.3 Hz, 0.710
+     - 179.2 Hz, 0.706
      - low-pass block run, fit
 
-The high-pass corner scales with the PGA gain, so at setting 10 it is a hundred times lower than at setting 1000. The model's corner is gpga_100 glpf / (2 pi tau_servo_s), with tau_servo_s from the servo's block run at tt and ff_hot and, at ss_cold, where the servo's stacks have no operating point in ngspice, from one stack device's zero-bias conductance and the integrating capacitors (Design failures, section Behavioural model). The model and low-pass figures come from the model bench of the sign-off run named under Electrical characteristics. The passband and stopband figures are the worst of the five settings. The low-pass pole pair comes from a fit of the low-pass block's ac response, on its schematic, with the servo's sense divider and the 10 pF converter load.
+The high-pass corner scales with the PGA gain, so at setting 10 it is a hundred times lower than at setting 1000. The model's corner is gpga_100 glpf / (2 pi tau_servo_s), with tau_servo_s from the servo's block run at tt and ff_hot and, at ss_cold, where the servo's stacks have no operating point in ngspice, from one stack device's zero-bias conductance and the integrating capacitors (Design failures, section Behavioural model). The model and low-pass figures come from the model bench of the sign-off run named under Electrical characteristics. The passband and stopband figures are the worst of the five settings. The low-pass pole pair comes from a fit of the low-pass block's ac response, on its extracted netlist, with the servo's sense divider and the 10 pF converter load. The pole spreads from 118 to 179 Hz over the corners with the kit's resistor and MIM corners, so the block's own 150 Hz within 10 percent row (signoff/lpf.toml) is not met at ss_cold and ff_hot, while the passband and stopband hold at every corner.
 
 Electrical characteristics
 --------------------------
 
-The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 70f24fc, which took 18.8 minutes on 8 cores and 118.4 CPU-minutes. "ext." marks a figure from the whole chain with the INA as Magic extracts it from its layout (parallel fingers merged, as in LVS) and every other block from its SPICE netlist. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
+The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 3597e53, which took 28.1 minutes on 8 cores and 186.1 CPU-minutes. "ext." marks a figure from the whole chain with the INA, the gain stage and the low-pass as Magic extracts them from their layouts (parallel fingers merged, as in LVS) and the bias block, settle_ctl and the servo from their SPICE netlists. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +238,7 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - 10 Hz
      - 99.91
      - -
-     - 100.12
+     - 100.13
      - 98 to 102
      - ext.
    * - Gain, setting 500
@@ -252,14 +252,14 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - 10 Hz
      - 992.6
      - -
-     - 1014.0
+     - 1014.3
      - 980 to 1020
      - ext.
    * - Tone gain, setting 1000
      - 10 Hz transient with interference and offset, worse sign
      - 992.6
-     - 992.2
-     - 1014.0
+     - 992.3
+     - 1014.3
      - 980 to 1020
      - ext.
    * - Tone gain error, worst setting
@@ -271,16 +271,16 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - ext.
    * - Passband flatness
      - 2 to 70 Hz from the 10 Hz gain, worst setting
-     - 0.114 dB
+     - 0.151 dB
      - -
      - 0.406 dB
      - 1 dB
      - ext.
    * - Stopband attenuation
      - 500 Hz below the 10 Hz gain, worst setting
-     - 20.77 dB
+     - 21.64 dB
      - -
-     - 16.96 dB
+     - 17.92 dB
      - at least 12 dB
      - ext.
    * - High-pass corner
@@ -292,107 +292,107 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - ext.
    * - Input-referred noise
      - 0.5 to 100 Hz, setting 1000, electrodes included
-     - 1.360 uVrms
+     - 1.372 uVrms
      - -
-     - 1.562 uVrms
+     - 1.576 uVrms
      - 3 uVrms
      - ext.
    * - CMRR
      - 60 Hz, setting 1000, worst of 20 mismatch samples
-     - 81.7 dB
+     - 84.2 dB
      - -
-     - 77.8 dB
+     - 81.0 dB
      - at least 70 dB
      - ext.
    * - Output DC from VREF
      - setting 1000, 30 mV offset of either sign, worst of 20 samples
-     - 0.0145 V
+     - 0.0210 V
      - -
-     - 0.0251 V
+     - 0.0230 V
      - 0.25 V
      - ext.
    * - THD
      - 1 Vpp at 10 Hz, setting 100, worse offset sign
-     - -101.0 dB
-     - -101.5 dB
+     - -100.9 dB
+     - -101.8 dB
      - -86.8 dB
      - -50 dB
      - ext.
    * - Least phase margin
      - every op-amp loop in place, and the servo loop
-     - 65.0 deg
+     - 65.4 deg
      - -
-     - 65.5 deg
+     - 64.4 deg
      - 45 deg
      - ext.
    * - Supply current
      - 1.8 V, 27 C
-     - 77.3 uA
+     - 77.6 uA
      -
      -
      - 110 uA
      - ext.
    * - Bias start-up
      - supply ramp end to reference within 5 percent
-     - 36.2 us
-     - 41.0 us
-     - 29.3 us
+     - 33.3 us
+     - 36.4 us
+     - 29.5 us
      - 100 us
      - ext.
    * - Input-referred PSRR
      - 60 Hz
-     - 87.8 dB
+     - 89.0 dB
      -
      -
      - 70 dB (goal)
      - ext.
    * - Gain, servo held, settings 10 to 1000
      - 10 Hz
-     - 9.999 / 49.99 / 99.98 / 499.8 / 999.5
-     - 9.998 / 49.99 / 99.98 / 499.8 / 999.4
-     - 9.996 / 49.98 / 99.96 / 499.7 / 999.2
+     - 9.998 / 49.99 / 99.98 / 499.8 / 999.5
+     - 9.998 / 49.99 / 99.98 / 499.8 / 999.5
+     - 9.996 / 49.98 / 99.96 / 499.7 / 999.1
      - 2 %
      - ext., stand-in
    * - Passband and stopband, servo held
      - as above
-     - 0.115 dB, 20.82 dB
-     - 0.260 dB, 24.26 dB
-     - 0.045 dB, 16.96 dB
+     - 0.152 dB, 21.68 dB
+     - 0.325 dB, 25.04 dB
+     - 0.064 dB, 17.91 dB
      - 1 dB, 12 dB
      - ext., stand-in
    * - Input-referred noise, servo held
      - as above, without the servo's share
-     - 1.356 uVrms
-     - 1.357 uVrms
-     - 1.466 uVrms
+     - 1.368 uVrms
+     - 1.327 uVrms
+     - 1.482 uVrms
      - 3 uVrms
      - ext., stand-in
    * - CMRR, servo held
      - as above, worst of 20 samples
      -
-     - 82.2 dB
+     - 84.9 dB
      -
      - at least 70 dB
      - ext., stand-in
    * - Output DC from VREF, by parts
      - ten times the servo op-amp's offset, the stacks' and switches' leakage difference and the GIDL bound, worst of 20 samples
      -
-     - 0.0217 V
+     - 0.0218 V
      -
      - 0.25 V
      - stand-in
    * - Model against transistors
      - 10 Hz gain at setting 1000
-     - 0.0003 dB
-     - 0.0004 dB
-     - 0.0042 dB
+     - 0.0005 dB
+     - 0.0006 dB
+     - 0.0043 dB
      - 0.2 dB
      - model and ext.
    * - Settling after power-up
      - output within 0.25 V of vref after a 1 ms supply ramp, setting 1000, worse offset sign
-     - 2.78 ms
-     - 3.64 ms
-     - 2.03 ms
+     - 2.85 ms
+     - 3.74 ms
+     - 2.06 ms
      - 50 ms (own)
      - ext.
    * - Settling after a gain change
@@ -412,7 +412,7 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
    * - Output after fast settle
      - setting 1000, worst of 20 samples, from vref
      -
-     - 0.146 V
+     - 0.117 V
      -
      - 0.25 V (own)
      - ext.
@@ -437,17 +437,24 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - 16.04 to 16.08 ms
      - 5 to 50 ms (own)
      - schematic
+   * - Output range at setting 10
+     - least excursion from vref within 10 mV of the tone, either direction and offset sign
+     - 0.648 V
+     - 0.359 V
+     - 0.522 V
+     - 0.35 V (own)
+     - ext.
 
 A limit marked (own) is the project's own, beyond the specification (signoff/bodia.toml); the fast-settle figures are those of Fast settle above, and a settling time of 0 ms means that the output never left the band.
 
 The held and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the held rows stand in where no settled state exists and are not a substitute.
 
-The drawn INA alone, with its own op-amps and bias extracted (signoff/ina.toml, same run): gain 9.998, 9.995 and 9.994 at tt, ss_cold and ff_hot (limit 9.8 to 10.2), with Magic DRC and netgen LVS clean.
+Each drawn block alone, extracted with the bias block of its testbench, same run, with Magic DRC and netgen LVS clean: the INA's gain 9.998, 9.998 and 9.994 at tt, ss_cold and ff_hot (signoff/ina.toml, limit 9.8 to 10.2); the gain stage's gain at setting 1000 99.993, 99.992 and 99.984 (signoff/pga.toml, limit 99 to 101); the low-pass's -3 dB frequency 144.1, 118.7 and 179.2 Hz (signoff/lpf.toml, limit 135 to 165 Hz, missed at ss_cold and ff_hot and pending) and its attenuation at 500 Hz 21.69, 25.05 and 17.92 dB (at least 12 dB).
 
 Behavioural model
 -----------------
 
-models/bodia.va is a Verilog-A model of the whole front end with the same ports, compiled with OpenVAF for ngspice. It is continuous-time. It carries the gain of each setting, the INA's common-mode gain, the low-pass pole pair, the servo as an integrator, input-referred white and 1/f noise, input-referred offset and clipping at the measured output swing. Its parameters come from block simulations at the same corner, which the model bench makes and fits on every sign-off run. The figures below were printed by that bench in the sign-off run named under Electrical characteristics, with the INA extracted and the other blocks schematic.
+models/bodia.va is a Verilog-A model of the whole front end with the same ports, compiled with OpenVAF for ngspice. It is continuous-time. It carries the gain of each setting, the INA's common-mode gain, the low-pass pole pair, the servo as an integrator, input-referred white and 1/f noise, input-referred offset and clipping at the measured output swing. Its parameters come from block simulations at the same corner, which the model bench makes and fits on every sign-off run. The figures below were printed by that bench in the sign-off run named under Electrical characteristics, with the INA, the gain stage and the low-pass extracted and the other blocks schematic.
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -459,25 +466,25 @@ models/bodia.va is a Verilog-A model of the whole front end with the same ports,
      - ff_hot
      - Block run
    * - gina, INA gain at 10 Hz (inverting)
-     - 9.9975
-     - 9.9964
+     - 9.9977
+     - 9.9977
      - 9.9936
      - INA, extracted, loaded by the PGA
    * - acm_ina, INA common-mode gain at 60 Hz
-     - 4.95e-5
-     - 7.19e-5
-     - 1.05e-4
+     - 4.71e-5
+     - 4.99e-5
+     - 1.07e-4
      - INA, extracted, nominal devices
    * - gpga_1 / 5 / 10 / 50 / 100
-     - 1.0000 / 5.0000 / 9.9999 / 49.998 / 99.992
-     - 1.0000 / 5.0000 / 10.000 / 49.997 / 99.986
-     - 1.0000 / 5.0000 / 9.9999 / 49.996 / 99.983
-     - PGA with the decoder, loaded by the low-pass
+     - 1.0000 / 5.0000 / 9.9999 / 49.998 / 99.994
+     - 1.0000 / 5.0000 / 9.9999 / 49.998 / 99.993
+     - 1.0000 / 5.0000 / 9.9999 / 49.996 / 99.984
+     - PGA with the decoder, extracted, loaded by the low-pass
    * - f0_hz, q, glpf
-     - 150.6 Hz, 0.716, 1.000
-     - 123.4 Hz, 0.718, 1.000
-     - 188.6 Hz, 0.715, 1.000
-     - low-pass, fit of its ac response
+     - 143.8 Hz, 0.708, 1.000
+     - 118.3 Hz, 0.710, 1.000
+     - 179.2 Hz, 0.706, 1.000
+     - low-pass, extracted, fit of its ac response
    * - tau_servo_s
      - 4749 s
      - 1.23e6 s (by parts)
@@ -494,14 +501,14 @@ models/bodia.va is a Verilog-A model of the whole front end with the same ports,
      - -1.15e-4
      - servo
    * - en_white_v, fc_flicker_hz
-     - 68.6 nV/rtHz, 49.2 Hz
-     - 64.4 nV/rtHz, 59.1 Hz
-     - 76.5 nV/rtHz, 45.2 Hz
+     - 68.8 nV/rtHz, 50.0 Hz
+     - 65.0 nV/rtHz, 54.0 Hz
+     - 76.7 nV/rtHz, 46.3 Hz
      - INA and PGA, .noise at setting 1000, fit over 0.5 to 100 Hz
    * - vos_in_v
-     - -1.9 uV
-     - -14.5 uV
-     - 6.0 uV
+     - 0.4 uV
+     - -6.1 uV
+     - 7.1 uV
      - INA, PGA and low-pass operating points, nominal devices
    * - ina_low_v to ina_high_v
      - 0.007 to 1.721 V
@@ -520,30 +527,30 @@ models/bodia.va is a Verilog-A model of the whole front end with the same ports,
      - low-pass, DC sweep
    * - Chain gain at 10 Hz, setting 1000, transistors
      - 992.60
-     - 992.18
-     - 1014.0
+     - 992.30
+     - 1014.3
      - the whole chain (main_tone's transient, +30 mV offset)
    * - Model gain, same transient
-     - 992.63
+     - 992.54
      - 992.22
-     - 1013.6
+     - 1013.8
      - model
    * - Agreement (model_agreement, limit 0.2 dB)
-     - 0.0003 dB
-     - 0.0004 dB
-     - 0.0042 dB
+     - 0.0005 dB
+     - 0.0006 dB
+     - 0.0043 dB
      -
 
 The low-pass inverts, so the output stage's swing reaches the chain's output through the PGA's: with the PGA's output at 0 V, the output is 2 VREF, 1.5 V, which is where the chain stops in the recorded output-range run.
 
-The model's own figures differ from the chain's in these ways. The common-mode gain is that of nominal devices and carries no phase, so the model's CMRR (about 106 dB at tt) is far above the chain's worst mismatch sample (81.7 dB), and the offset is the nominal devices' systematic offset only. The noise covers the INA and the PGA at setting 1000, without the electrodes, the servo or the low-pass. The servo senses a copy of the low-pass ahead of every clipping, so the model does not reproduce recovery from a clipped output. The follower input range of the PGA at setting 10 is not modelled. Supply current is not modelled, and only out (through 10 ohm) and ibias carry current.
+The model's own figures differ from the chain's in these ways. The common-mode gain is that of nominal devices and carries no phase, so the model's CMRR (about 106 dB at tt) is far above the chain's worst mismatch sample (81.0 dB at ff_hot), and the offset is the nominal devices' systematic offset only. The noise covers the INA and the PGA at setting 1000, without the electrodes, the servo or the low-pass. The servo senses a copy of the low-pass ahead of every clipping, so the model does not reproduce recovery from a clipped output. The follower input range of the PGA at setting 10 is not modelled. Supply current is not modelled, and only out (through 10 ohm) and ibias carry current.
 
-On the 30 s synthetic record at tt, setting 1000 (5 uV of alpha at 10 Hz, delta below 4 Hz, 100 mVpp of 60 Hz interference, 30 mV of electrode offset, input-referred noise drawn from the fitted density with a fixed seed, and a 30 mV electrode pop at 15 s with 5 ms of fs), the recovered alpha SNR in the 8 to 13 Hz band is 19.43 dB before the pop and 20.78 dB after it, each the source's own within 0.01 dB. The output stays within 0.25 V of vref through the pop (largest excursion 78 mV). `make record` on the tree of commit c102bd6; Recorded runs, section Synthetic record, states how it is measured.
+On the 30 s synthetic record at tt, setting 1000 (5 uV of alpha at 10 Hz, delta below 4 Hz, 100 mVpp of 60 Hz interference, 30 mV of electrode offset, input-referred noise drawn from the fitted density with a fixed seed, and a 30 mV electrode pop at 15 s with 5 ms of fs), the recovered alpha SNR in the 8 to 13 Hz band is 19.33 dB before the pop and 20.69 dB after it, each the source's own within 0.01 dB. The output stays within 0.25 V of vref through the pop (largest excursion 75 mV). `make record` on the tree of commit 3597e53; Recorded runs, section Synthetic record, states how it is measured.
 
 Gain decoder
 ------------
 
-The decoder that drives the PGA's transmission gates is static CMOS in the product (cells/gain_decode.spice). rtl/gain_decode.sv is its logic view, equal to it for all eight codes.
+The decoder that drives the PGA's transmission gates is static CMOS in the product (cells/gain_decode.spice), drawn from kit devices inside the gain stage's layout (layout/gain_decode.py). rtl/gain_decode.sv is its logic view, equal to it for all eight codes.
 
 .. list-table::
    :header-rows: 1
@@ -665,7 +672,7 @@ Limits of use
 -------------
 
 - An electrode step does not start a fast-settle pulse by itself, because nothing inside detects it. Without a pulse on fs the output stays at a rail until the servo's stacks catch up, about half an hour at tt and more than 35 days at ss_cold. The system must drive fs after a pop or a lead change.
-- After fast settle the output is left up to about 0.15 V from vref at setting 1000 by the op-amps' offsets, and at ss_cold the normal loop takes hours to remove it. Headroom for the signal is reduced by that much.
+- After fast settle the output is left up to about 0.12 V from vref at setting 1000 by the op-amps' offsets, and at ss_cold the normal loop takes hours to remove it. Headroom for the signal is reduced by that much.
 - While fsi is high, for 10.6 to 20.4 ms after power-up, a supply dip or a gain change, the output carries no signal below a few kilohertz.
 - A supply dip that stays above about 1.0 V does not re-arm the power-on pulse; one to 0.4 V for 10 us or to 0.7 V for 1 ms does at every corner run.
 - At setting 10 the output's low side ends about 0.36 V below vref at ss_cold, where the PGA's follower input stops at about 1.15 V.
@@ -678,19 +685,19 @@ Limits of use
 Plots
 -----
 
-The plots are made by `make plots` (bodia/plots.py) on the tree of commit c102bd6, after `make record`, and the layout plot by `make layout`.
+The plots are made by `make plots` (bodia/plots.py) on the tree of commit 3597e53, after `make record`, and the layout plots by `make layout`.
 
 .. figure:: plots/ac.png
 
-   Frequency response at the five settings, transistor chain from the servo's settled state at tt, INA extracted (the ac bench). The gains at 10 Hz are 9.998, 49.97, 99.91, 498.1 and 992.6, and the high-pass corner falls a hundredfold from setting 1000 to setting 10.
+   Frequency response at the five settings, transistor chain from the servo's settled state at tt, INA, gain stage and low-pass extracted (the ac bench). The gains at 10 Hz are 9.998, 49.97, 99.91, 498.1 and 992.6, and the high-pass corner falls a hundredfold from setting 1000 to setting 10.
 
 .. figure:: plots/noise.png
 
-   Input-referred noise density at setting 1000 with the electrodes, transistor chain from the settled state at tt, INA extracted (the noise bench): 1.360 uVrms from 0.5 to 100 Hz.
+   Input-referred noise density at setting 1000 with the electrodes, transistor chain from the settled state at tt, INA, gain stage and low-pass extracted (the noise bench): 1.372 uVrms from 0.5 to 100 Hz.
 
 .. figure:: plots/fast_settle.png
 
-   Fast settle at tt, setting 1000, transistor chain with the INA extracted (the fast bench): power-up from a dead circuit with the power-on pulse alone, and a 30 mV electrode pop with 5 ms of fs from the pin, at both offset signs. After the 1 ms supply ramp the output runs to 0.78 V and 0.90 V from vref and is within 0.25 V of it 2.4 and 2.8 ms after the ramp, while the pulse lasts 14.9 ms. The pop moves the output by 65 and 75 mV, so it never leaves the band.
+   Fast settle at tt, setting 1000, transistor chain with the INA, the gain stage and the low-pass extracted (the fast bench): power-up from a dead circuit with the power-on pulse alone, and a 30 mV electrode pop with 5 ms of fs from the pin, at both offset signs. After the 1 ms supply ramp the output runs to 0.78 V and 0.91 V from vref and is within 0.25 V of it 2.7 and 2.9 ms after the ramp, while the pulse lasts 14.8 to 14.9 ms. The pop moves the output by 64 and 71 mV, so it never leaves the band.
 
 .. figure:: plots/record.png
 

@@ -110,7 +110,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - The stability bench simulates a hand copy of the INA, which would go on simulating the schematic once the INA is drawn.
      - minor
      - Every bench instantiates cells by name, so the chain's benches reach the extracted INA. The stability bench reads A3's margin and A1 and A2's differential-mode margin from the INA's closed-loop response at its ports (loop gain h / (1 - h)), and keeps a Tian probe only in the servo loop, at the top level. The gain stage's, the low-pass's and the servo op-amp's loops are read from their op-amps' inputs and outputs, which are ports or named nets of the drawn and extracted blocks: two ac runs with a current into the + input and into the output give the feedback factor and the input coupling, and the loop gain follows with no assumed order. The network's own path from the - input to the output counts as op-amp gain, which reads at most 3.6 degrees above Tian's method on the same state (gain stage at setting 10, ff_hot) and never below it. A1 and A2's common-mode loop is not visible at the ports; the last Tian figures for it were 71.9 and 70.2 degrees at tt on the schematic.
-     - stability at tt and ff_hot (signoff run), 65.1 degrees least at tt with the INA extracted (A3); the bench holds no copy of a cell, which a test in tests/test_benches.py checks. The comparison with Tian's method on the hand copies, loop by loop at tt and ff_hot, is in doc/records.rst (section Op-amp loops read at the ports).
+     - stability at tt and ff_hot (signoff run), 65.4 and 64.4 degrees least (A3) with the INA, the gain stage and the low-pass extracted in the CI-form run of commit 3597e53; the bench holds no copy of a cell, which a test in tests/test_benches.py checks. The comparison with Tian's method on the hand copies, loop by loop at tt and ff_hot, is in doc/records.rst (section Op-amp loops read at the ports).
    * - 20
      - The n-well of every pseudo-resistor pair sits about 0.75 V above the substrate, a reverse-biased junction that the kit's four-terminal PFET model leaves out. At ff_hot a stack of 2 Tohm would drop about 1 V for 1 pA of total leakage, and the well capacitance loads the first pairs at 10 Hz.
      - serious
@@ -149,7 +149,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 27
      - A clean-clone CI run of commit 854b301 took 32.9 minutes on 8 cores and 216 CPU-minutes, over both bounds.
      - moderate
-     - The tone benches and the pinned stand-ins start from the chain's own fast settle in place of the held search, which removed the held search's twenty operating points per run, each falling back on ngspice's transient at ss_cold. The pinned decks also hold the stacks' inner nodes at the operating point, so that Newton solves their held state at ss_cold without the fallback. Every corner and sample is kept.
+     - The tone benches and the pinned stand-ins start from the chain's own fast settle in place of the held search, which removed the held search's twenty operating points per run, each falling back on ngspice's transient at ss_cold. The pinned decks also hold the stacks' inner nodes at the operating point, so that Newton solves their held state at ss_cold without the fallback. Every corner and sample is kept. With the gain stage and low-pass extracted (33.5 minutes and 205.6 CPU-minutes for commit ab3a411), the held starts hold the stacks' inner nodes in the same way, the release is 2500 s from 50 C up, the gain stage's faults are caught by the pinned gain, and the configurations run at once.
      - The CI run's time and CPU time (README, section Results).
    * - 28
      - Sensing ina_out in fast settle with the servo's non-inverting integrator is positive feedback, because the normal loop is negative only through the inverting low-pass: 1 mV of error grows to 0.5 V in 1.3 ms.

@@ -409,31 +409,31 @@ The SNR is measured over two windows, 7 s to 15 s before the pop and 15.005 s to
    * - Figure (tt, setting 1000)
      - Value
    * - model gain at 10 Hz
-     - 992.63
+     - 992.54
    * - recovered alpha amplitude, before the pop
-     - 4.931 uV
+     - 4.930 uV
    * - noise, 8 to 13 Hz, before the pop
-     - 372.5 nVrms
+     - 376.4 nVrms
    * - alpha SNR before the pop, and of the source alone
-     - 19.43 dB, 19.43 dB
+     - 19.33 dB, 19.34 dB
    * - largest excursion after the pop (out - vref)
-     - -77.7 mV, 1.09 ms after the pop
+     - -74.6 mV, 1.12 ms after the pop
    * - recovery to within 0.25 V of vref
      - 0 ms
    * - recovered alpha amplitude, after the pop
      - 4.979 uV
    * - noise, 8 to 13 Hz, after the pop
-     - 321.8 nVrms
+     - 325.2 nVrms
    * - alpha SNR after the pop, and of the source alone
-     - 20.78 dB, 20.78 dB
+     - 20.69 dB, 20.69 dB
 
-In both windows the output's SNR is the source's within 0.01 dB. The two windows' SNRs differ by 1.35 dB because each holds a different stretch of one seeded noise sequence; an 8 s or 14 s window scatters more than the 24 s window of earlier runs, which read 20.21 dB. The fitted density itself gives 369 nVrms from 8 to 13 Hz, or 19.6 dB. The 60 Hz interference comes through at about 0.25 uV peak referred to the input, outside the band, and the servo holds the offset out. In the model the fs input switches the servo to its fast-settle time constant tau_fs_s (32.5 us at tt), so the pop moves the output by 78 mV at most, and 4 ms after the pop it is back within 5 mV of vref, where the signal and the interference ride (build/record/trace.txt, read around the pop). The chain's own density with the electrodes and the INA extracted (noise.png below) gives 403 nVrms in that band, which would make the SNR 18.8 dB. In the plot the recovered trace sits below the source, because the model's operating point is the servo's settled state and takes the source's value at 0 s as offset, which the servo then releases with its 47 s time constant at setting 1000.
+In both windows the output's SNR is the source's within 0.01 dB. The two windows' SNRs differ by 1.36 dB because each holds a different stretch of one seeded noise sequence; an 8 s or 14 s window scatters more than the 24 s window of earlier runs, which read 20.21 dB. The fitted density itself gives 372 nVrms from 8 to 13 Hz, or 19.6 dB. The 60 Hz interference comes through at about 0.25 uV peak referred to the input, outside the band, and the servo holds the offset out. In the model the fs input switches the servo to its fast-settle time constant tau_fs_s (32.5 us at tt), so the pop moves the output by 75 mV at most; in the run of commit c102bd6 the output was back within 5 mV of vref 4 ms after the pop, where the signal and the interference ride (build/record/trace.txt, read around the pop). The chain's own density with the electrodes and the INA extracted gave 403 nVrms in that band in the noise plot of commit c102bd6, which would make the SNR 18.8 dB. In the plot the recovered trace sits below the source, because the model's operating point is the servo's settled state and takes the source's value at 0 s as offset, which the servo then releases with its 47 s time constant at setting 1000.
 
 .. figure:: plots/record.png
 
-Run: `make record` on the tree of commit c102bd6, in 45 s.
+Run: `make record` on the tree of commit 3597e53, with the INA, the gain stage and the low-pass extracted in the model's block runs.
 
-`make plots` writes doc/plots/ac.png, noise.png, fast_settle.png and record.png with bodia/plots.py, and record.png is drawn from build/record, so `make record` must run first. It runs the ac, noise and fast benches of signoff/bodia.toml at tt, with the INA extracted, and plots the curves that they write: the response at the five settings from 1 uHz to 2 kHz, the input-referred density at setting 1000 from 0.4 to 125 Hz, and the output through power-up and an electrode pop at both offset signs. Their figures were those of the sign-off run (gains at 10 Hz of 9.998, 49.97, 99.91, 498.1 and 992.6, 1.360 uVrms from 0.5 to 100 Hz, and settle_powerup_ms 2.78 ms, settle_pop_ms 0 ms). Run: `make plots` on the tree of commit c102bd6, after `make record`, in 7 minutes.
+`make plots` writes doc/plots/ac.png, noise.png, fast_settle.png and record.png with bodia/plots.py, and record.png is drawn from build/record, so `make record` must run first. It runs the ac, noise and fast benches of signoff/bodia.toml at tt, with the INA, the gain stage and the low-pass extracted, and plots the curves that they write: the response at the five settings from 1 uHz to 2 kHz, the input-referred density at setting 1000 from 0.4 to 125 Hz, and the output through power-up and an electrode pop at both offset signs. Their figures were those of the sign-off run (gains at 10 Hz of 9.998, 49.97, 99.91, 498.1 and 992.6, 1.360 uVrms from 0.5 to 100 Hz, and settle_powerup_ms 2.78 ms, settle_pop_ms 0 ms). Run: `make plots` on the tree of commit c102bd6, after `make record`, in 7 minutes.
 
 .. figure:: plots/ac.png
 

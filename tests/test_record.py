@@ -326,6 +326,15 @@ def test_ina_view_from_the_cells_of_a_run(tmp_path, text, view):
     assert record.ina_view(tmp_path) == view
 
 
+def test_cell_view_tells_each_block_apart(tmp_path):
+    (tmp_path / "cells.spice").write_text("* ina, extracted by the project\n.subckt ina a b\n.ends\n"
+                                          "* pga\n.subckt pga a b\n.ends\n")
+    assert record.cell_view(tmp_path, "ina") == "extracted"
+    assert record.cell_view(tmp_path, "pga") == "schematic"
+    with pytest.raises(measure.MeasureError):
+        record.cell_view(tmp_path, "lpf")
+
+
 def test_ina_view_without_an_ina_raises(tmp_path):
     with pytest.raises(measure.MeasureError):
         record.ina_view(tmp_path)

@@ -45,56 +45,70 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 
 ## Results
 
-The figures below come from `signoff run` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it, and an empty HOME) on commit 70f24fc (2026-12-25). That run took 18.8 minutes on 8 cores and 118.4 CPU-minutes (117.0 user, 1.4 system), and ended SIGNOFF OPEN for bodia (every failed row in `signoff/pending`) and SIGNOFF PASS for ina. The same run of commit 9697c1e, before the pinned decks held the stacks' inner nodes, took 33.5 minutes and 195.4 CPU-minutes here; the unchanged settled benches (dc, cmrr, ac, stability) took 24 to 46 percent less run time in the later run, so the time of a run here varies with the machine's load (doc/failures.rst, section Fast settle).
+The figures below come from `signoff run` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it, and an empty HOME) on commit 3597e53 (2026-12-25). That run took 28.1 minutes on 8 cores and 186.1 CPU-minutes (184.3 user, 1.7 system), and ended SIGNOFF OPEN for bodia and lpf (every failed row in `signoff/pending`) and SIGNOFF PASS for ina and pga. The first such run with the gain stage and the low-pass extracted, of commit ab3a411, took 33.5 minutes and 205.6 CPU-minutes; doc/failures.rst (section Run time with the drawn blocks extracted) says why and what brought it back within CI's bounds.
 
-In signoff/bodia.toml every bench simulates the INA as Magic extracts it from its drawn layout, with each transistor's parallel fingers merged into one device as in LVS (`make extract`), given to signoff under the INA's `extracted` key, which signoff matches against the schematic. Every other block (bias, settle_ctl, opamp, pga_net, gain_decode, lpf_net, servo_net) is simulated from its SPICE netlist, so signoff labels each chain row "met on the schematic", and the State column below uses its labels. Every small-signal figure is taken at the servo's settled state: a held search or a release from fast settle, a 5000 s transient shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold ngspice's Newton method fails on the held state, so no settled state can be simulated; those rows have no figure there (a dash), each settled bench stops with that error, and the rows stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows and bound_out_dc stand in for them under their own names. Rows from pinned_gain down are the project's own, in signoff/bodia.toml; the others are the locked rows of the specification.
+In signoff/bodia.toml every bench simulates the INA, the gain stage and the low-pass as Magic extracts them from their drawn layouts, with each transistor's parallel fingers merged into one device as in LVS (`make extract`), given to signoff under each cell's `extracted` key, which signoff matches against the schematic. The bias block, settle_ctl, and the servo (its op-amp and servo_net) are not drawn yet and are simulated from their SPICE netlists, so signoff labels each chain row "met on the schematic", and the State column below uses its labels. Every small-signal figure is taken at the servo's settled state: a held search or a release from fast settle, a 5000 s transient (2500 s from 50 C up, and run again at twice its length where it still moves) shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold ngspice's Newton method fails on the held state, so no settled state can be simulated; those rows have no figure there (a dash), each settled bench stops with that error, and the rows stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows and bound_out_dc stand in for them under their own names. Rows from pinned_gain down are the project's own, in signoff/bodia.toml; the others are the locked rows of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| gain_10 / 50 / 100 / 500 / 1000 at 10 Hz | 2 % | 9.998 / 49.97 / 99.91 / 498.1 / 992.6 | - | 9.998 / 50.02 / 100.12 / 503.7 / 1014.0 | met on the schematic at tt and ff_hot; pending (ss_cold) |
-| passband, 2 to 70 Hz | 1 dB | 0.114 dB | - | 0.406 dB | as above |
-| stopband, 500 Hz | 12 dB | 20.77 dB | - | 16.96 dB | as above |
+| gain_10 / 50 / 100 / 500 / 1000 at 10 Hz | 2 % | 9.998 / 49.97 / 99.91 / 498.1 / 992.6 | - | 9.998 / 50.02 / 100.13 / 503.7 / 1014.3 | met on the schematic at tt and ff_hot; pending (ss_cold) |
+| passband, 2 to 70 Hz | 1 dB | 0.151 dB | - | 0.406 dB | as above |
+| stopband, 500 Hz | 12 dB | 21.64 dB | - | 17.92 dB | as above |
 | highpass_1000 | 1 Hz | 0.0033 Hz | - | 0.727 Hz | as above |
-| noise_in, 0.5 to 100 Hz | 3 uVrms | 1.360 uVrms | - | 1.562 uVrms | as above |
-| cmrr_60hz, worst of 20 samples | 70 dB | 81.7 dB | - | 77.8 dB | as above |
-| out_dc, worst of 20 samples, both signs | 0.25 V | 0.0145 V | - | 0.0251 V | as above |
-| stability, least phase margin | 45 deg | 65.0 deg (A3) | - | 65.5 deg (A3) | as above |
-| thd, 1 Vpp at 10 Hz, setting 100, worse sign | -50 dB | -101.0 dB | -101.5 dB | -86.8 dB | met on the schematic |
-| main_tone, setting 1000, worse sign | 980 to 1020 | 992.6 | 992.2 | 1014.0 | met on the schematic |
+| noise_in, 0.5 to 100 Hz | 3 uVrms | 1.372 uVrms | - | 1.576 uVrms | as above |
+| cmrr_60hz, worst of 20 samples | 70 dB | 84.2 dB | - | 81.0 dB | as above |
+| out_dc, worst of 20 samples, both signs | 0.25 V | 0.0210 V | - | 0.0230 V | as above |
+| stability, least phase margin | 45 deg | 65.4 deg (A3) | - | 64.4 deg (A3) | as above |
+| thd, 1 Vpp at 10 Hz, setting 100, worse sign | -50 dB | -100.9 dB | -101.8 dB | -86.8 dB | met on the schematic |
+| main_tone, setting 1000, worse sign | 980 to 1020 | 992.6 | 992.3 | 1014.3 | met on the schematic |
 | main_settings_typ, worst of five settings | 2 % | 0.74 % | | | met on the schematic |
-| supply current, 1.8 V, 27 C | 110 uA | 77.3 uA | | | met on the schematic |
-| startup, bias settling after the supply ramp | 100 us | 36.2 us | 41.0 us | 29.3 us | met on the schematic |
+| supply current, 1.8 V, 27 C | 110 uA | 77.6 uA | | | met on the schematic |
+| startup, bias settling after the supply ramp | 100 us | 33.3 us | 36.4 us | 29.5 us | met on the schematic |
 | decode, errors over eight codes | 0 | 0 | 0 | 0 | met on the schematic |
-| noise_in_stretch | 2 uVrms | 1.360 uVrms | | | met on the schematic (stretch) |
-| psrr_60hz_stretch | 70 dB | 87.8 dB | | | met on the schematic (stretch) |
-| model_agreement, 10 Hz gain at setting 1000, Verilog-A model against the chain | 0.2 dB | 0.0003 dB | 0.0004 dB | 0.0042 dB | met on the schematic |
+| noise_in_stretch | 2 uVrms | 1.372 uVrms | | | met on the schematic (stretch) |
+| psrr_60hz_stretch | 70 dB | 89.0 dB | | | met on the schematic (stretch) |
+| model_agreement, 10 Hz gain at setting 1000, Verilog-A model against the chain | 0.2 dB | 0.0005 dB | 0.0006 dB | 0.0043 dB | met on the schematic |
 | logic, RTL decoder testbench and reset test failures | 0 | 0 | | | met |
 | flow_setup / flow_hold, routed decoder, slow and fast Liberty, 5 % derate | 0 ns | 3.251 / 0.530 ns | | | met |
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | met |
-| pinned_gain_10 / 50 / 100 / 500 / 1000 | 2 % | 9.999 / 49.99 / 99.98 / 499.8 / 999.5 | 9.998 / 49.99 / 99.98 / 499.8 / 999.4 | 9.996 / 49.98 / 99.96 / 499.7 / 999.2 | met on the schematic |
-| pinned_passband / pinned_stopband | 1 dB / 12 dB | 0.115 / 20.82 dB | 0.260 / 24.26 dB | 0.045 / 16.96 dB | met on the schematic |
-| pinned_noise_in, without the servo's share | 3 uVrms | 1.356 uVrms | 1.357 uVrms | 1.466 uVrms | met on the schematic |
-| pinned_cmrr_60hz, worst of 20 samples | 70 dB | | 82.2 dB | | met on the schematic |
-| bound_out_dc, the servo's DC errors by parts, worst of 20 samples | 0.25 V | | 0.0217 V | | met on the schematic |
-| settle_powerup_ms, output within 0.25 V of vref after the supply ramp, worse sign | 50 ms | 2.78 ms | 3.64 ms | 2.03 ms | met on the schematic |
+| pinned_gain_10 / 50 / 100 / 500 / 1000 | 2 % | 9.998 / 49.99 / 99.98 / 499.8 / 999.5 | 9.998 / 49.99 / 99.98 / 499.8 / 999.5 | 9.996 / 49.98 / 99.96 / 499.7 / 999.1 | met on the schematic |
+| pinned_passband / pinned_stopband | 1 dB / 12 dB | 0.152 / 21.68 dB | 0.325 / 25.04 dB | 0.064 / 17.91 dB | met on the schematic |
+| pinned_noise_in, without the servo's share | 3 uVrms | 1.368 uVrms | 1.327 uVrms | 1.482 uVrms | met on the schematic |
+| pinned_cmrr_60hz, worst of 20 samples | 70 dB | | 84.9 dB | | met on the schematic |
+| bound_out_dc, the servo's DC errors by parts, worst of 20 samples | 0.25 V | | 0.0218 V | | met on the schematic |
+| settle_powerup_ms, output within 0.25 V of vref after the supply ramp, worse sign | 50 ms | 2.85 ms | 3.74 ms | 2.06 ms | met on the schematic |
 | settle_code_ms, after a gain change from setting 10 to 1000 | 50 ms | 0 ms | 0 ms | 0 ms | met on the schematic |
 | settle_pop_ms, after a 30 mV electrode pop with 5 ms of fs | 50 ms | 0 ms | 0 ms | 0 ms | met on the schematic |
-| settle_residual_v, output from vref after fast settle, worst of 20 samples | 0.25 V | | 0.146 V | | met on the schematic |
+| settle_residual_v, output from vref after fast settle, worst of 20 samples | 0.25 V | | 0.117 V | | met on the schematic |
 | fs_margin, phase margin of the fast-settle loop, Tian's method | 45 deg | 88.5 deg | 89.2 deg | 87.8 deg | met on the schematic |
 | fs_pulse_powerup, fsi pulse after power-up | 5 to 50 ms | 14.87 ms | 13.58 ms | 15.73 ms | met on the schematic |
 | fs_pulse_code, fsi pulse after a gain-pin edge, each edge | 5 to 50 ms | 15.11 to 15.15 ms | 13.74 to 13.80 ms | 16.04 to 16.08 ms | met on the schematic |
+| range_10, least output excursion from vref at setting 10 | 0.35 V | 0.648 V | 0.359 V | 0.522 V | met on the schematic |
 
 A settle figure of 0 ms means that the output never left the 0.25 V band after the event.
 
-The drawn INA, in signoff/ina.toml on the same run: Magic DRC and netgen LVS clean for ina, opamp and bias (the op-amp and bias are drawn too so that the INA's testbench is wholly extracted), ina_gain 9.998 / 9.995 / 9.994 at tt / ss_cold / ff_hot on the extracted netlist (limit 9.8 to 10.2), 0.249 mm2 (435.2 x 572.0 um) and 8.9 pF of wiring capacitance, with its planted layout fault (an Rg unit drawn short) caught by both LVS and ina_gain. SIGNOFF PASS.
+Each drawn block has a configuration of its own, on the same run, with Magic DRC and netgen LVS of the block and of the bias block of its testbench, and rows on its extracted netlist alone:
 
-The five planted faults of signoff/bodia.toml were each caught in the same run: a gain-string unit left open (main_settings_typ), the setting-1000 tap switch on the wrong unit, which also halves the model's fitted gpga_100 (main_tone), two decoder terms with their pins swapped in the RTL (logic), the fast-settle sense taken to the servo's p side, which makes the fast loop positive feedback (settle_powerup_ms), and the one-shot's timing capacitor drawn as one unit of eight (fs_pulse_code).
+| Block | Size, um | Area, mm2 | Wiring capacitance | Row, limit | tt | ss_cold | ff_hot | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| ina (signoff/ina.toml) | 435.2 x 572.0 | 0.249 | 8.9 pF | ina_gain, 9.8 to 10.2 | 9.998 | 9.998 | 9.994 | SIGNOFF PASS |
+| pga (signoff/pga.toml) | 447.1 x 219.8 | 0.098 | 3.9 pF | pga_gain_100, gain at setting 1000, 99 to 101 | 99.993 | 99.992 | 99.984 | SIGNOFF PASS |
+| lpf (signoff/lpf.toml) | 617.5 x 298.0 | 0.184 | 11.4 pF | lpf_pole, 135 to 165 Hz | 144.1 Hz | 118.7 Hz | 179.2 Hz | SIGNOFF OPEN |
+| | | | | lpf_stopband, attenuation at 500 Hz, at least 12 dB | 21.69 dB | 25.05 dB | 17.92 dB | |
 
-The Verilog-A model (models/bodia.va) is fitted at every corner from block runs of the INA, the gain stage, the low-pass and the servo, with the fs input switching its servo to the fast-settle time constant, and in that run it agrees with the chain's 10 Hz gain at setting 1000 within 0.005 dB. On the 30 s synthetic record at tt, with a 30 mV electrode pop at 15 s and 5 ms of fs, the recovered alpha SNR is 19.43 dB before the pop and 20.78 dB after it, each the source's own within 0.01 dB, and the output never leaves the 0.25 V band (`make record` on the tree of commit c102bd6, doc/records.rst). doc/datasheet.rst gives the bands, the fast-settle timing, the electrical characteristics, the fitted parameters, the area of every block and the limits of use.
+The op-amp and the bias block are drawn on their own too, so that each block's testbench is wholly extracted. lpf_pole is missed at ss_cold and ff_hot and stays in `signoff/pending`: the kit's resistor and MIM corners move the pole by about 20 percent either way, which a 10 percent window can't hold without a trim; the specification's passband and stopband rows hold at every corner. The planted layout faults were caught in the same run: an Rg unit drawn short in the INA (LVS and ina_gain), a string strip drawn 43 um long in the gain stage (LVS and pga_gain_100) and a C2 unit of the low-pass left unconnected (LVS).
 
-The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. Runs too long for CI (power-up, gain change and pop recovery at tt, ss_cold, sf and fs, the gain-code step over twenty samples, power-up from any state of p and m, the switches' leakage, the output range, a tenfold-lower gmin, the crossings of the specification's ranges and the op-amp's common-mode sweep) are `make` targets recorded in doc/records.rst; those were made on the schematic INA.
+The five planted faults of signoff/bodia.toml were each caught in the same run: a gain-string strip with both ends on one tap and the setting-1000 tap switch on the wrong unit, each drawn and in the schematic (pinned_gain_1000), two decoder terms with their pins swapped in the RTL (logic), the fast-settle sense taken to the servo's p side, which makes the fast loop positive feedback (settle_powerup_ms), and the one-shot's timing capacitor drawn as one unit of eight (fs_pulse_code).
+
+The Verilog-A model (models/bodia.va) is fitted at every corner from block runs of the INA, the gain stage, the low-pass and the servo, with the fs input switching its servo to the fast-settle time constant, and in that run it agrees with the chain's 10 Hz gain at setting 1000 within 0.005 dB. On the 30 s synthetic record at tt, with a 30 mV electrode pop at 15 s and 5 ms of fs, the recovered alpha SNR is 19.33 dB before the pop and 20.69 dB after it, each the source's own within 0.01 dB, and the output never leaves the 0.25 V band (`make record` on the tree of commit 3597e53, doc/records.rst). doc/datasheet.rst gives the bands, the fast-settle timing, the electrical characteristics, the fitted parameters, the area of every block and the limits of use.
+
+The pinned and settled gains at setting 1000 differ by 0.7 percent at tt and 1.5 percent at ff_hot, because the servo still acts at 10 Hz there, so the pinned rows are a stand-in and not a substitute. Runs too long for CI (power-up, gain change and pop recovery at tt, ss_cold, sf and fs, the gain-code step over twenty samples, power-up from any state of p and m, the switches' leakage, the output range, a tenfold-lower gmin, the crossings of the specification's ranges and the op-amp's common-mode sweep) are `make` targets recorded in doc/records.rst; those were made on the schematic blocks (runs/records.toml).
 
 ![INA layout](doc/ina_layout.png)
+
+![Gain stage layout](doc/pga_layout.png)
+
+![Low-pass layout](doc/lpf_layout.png)
 
 ## Tools and running
 
@@ -102,7 +116,7 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 
 | Command | What it does |
 |---|---|
-| `make test` | Python tests, then the layout and its extraction, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make test` | Python tests, then the layouts and their extraction, then `signoff run` on every configuration in signoff/ at once (their reports follow in order), then the pending list |
 | `make layout` | draws the INA, the gain stage and the low-pass, and the op-amp and bias block of their testbenches, into build/layout/*.gds, and their PNGs in doc/ |
 | `make extract` | the INA, the gain stage and the low-pass as Magic extracts them (build/extracted/*.spice), and with their fingers merged (*_merged.spice), which the whole chain's benches simulate |
 | `make sim` | the layout and its extraction, then the main transient at tt with its figures (71 s on a fresh clone on 8 cores, of which about 10 s is the layout and its extraction) |
