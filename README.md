@@ -119,7 +119,7 @@ The project needs ngspice, Magic, netgen, the klayout Python module (under `$PYT
 | `make test` | Python tests, then the layouts and their extraction, then `signoff run` on every configuration in signoff/ at once (their reports follow in order), then the pending list |
 | `make layout` | draws the INA, the gain stage and the low-pass, and the op-amp and bias block of their testbenches, into build/layout/*.gds, and their PNGs in doc/ |
 | `make extract` | the INA, the gain stage and the low-pass as Magic extracts them (build/extracted/*.spice), and with their fingers merged (*_merged.spice), which the whole chain's benches simulate |
-| `make sim` | the layout and its extraction, then the main transient at tt with its figures (71 s on a fresh clone on 8 cores, of which about 10 s is the layout and its extraction) |
+| `make sim` | the layouts and their extraction, then the main transient at tt with its figures (80 s on a fresh clone of commit 7aac310 on 8 cores, of which about 30 s is the layouts and their extraction) |
 | `signoff sim signoff/bodia.toml BENCH --corner tt` | one bench at one corner (`model` fits and runs the Verilog-A model) |
 | `make logic`, `make flow` | the decoder's RTL testbenches, and its stock OpenROAD flow, into build/ |
 | `make record` | the fitted model at tt on the 30 s synthetic record, with its alpha SNR (build/record) |
