@@ -38,18 +38,22 @@ DROPS = ["m", "out", "f2", "p", "ref", "o2"]
 DROP_TOP = -13.0
 
 
+# cut from a landing layer up or down to the met3 trunks
+CUT = {"met2": "via2", "met4": "via3"}
+
+
 class Channel:
-    """Vertical met3 trunks beside the port column, one per net, landed on met2 by via2."""
+    """Vertical met3 trunks beside the port column, one per net, landed on met2 by via2 or on met4 by via3."""
 
     def __init__(self, cell, nets, x_first, step):
         self.cell = cell
         self.x = {net: round(x_first + index * step, 3) for index, net in enumerate(nets)}
         self.span = {}
 
-    def land(self, net, y1, y2):
+    def land(self, net, y1, y2, layer="met2"):
         x = self.x[net]
         area = box(x - TRUNK / 2, y1, x + TRUNK / 2, y2)
-        cut_array(self.cell, "via2", area)
+        cut_array(self.cell, CUT[layer], area)
         self.reach(net, y1)
         self.reach(net, y2)
 

@@ -8,7 +8,7 @@ sys.path.insert(0, HERE)
 
 from tech import box, cut_array, label, rect, write_cell  # noqa: E402
 from lpf_net import draw_lpf_net  # noqa: E402
-from ina import render  # noqa: E402
+from ina import CLEAR, TRUNK, TRUNK_PITCH, Channel, render  # noqa: E402
 import opamp  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
@@ -21,39 +21,10 @@ AMPLIFIER = {"inp": "vref", "inn": "m", "out": "out"}
 # trunk order from the op-amp to the network
 NETS = ["vdd", "pbias", "nbias", "pcas", "ncas", "vref", "vss", "m", "out", "x", "in"]
 
-TRUNK = 0.6
-TRUNK_PITCH = 1.4
-CLEAR = 2.0
-CUT = {"met2": "via2", "met4": "via3"}
-
 # the op-amp's ports sit this far above the network's lowest met2 track, clear of the row's exits,
 # and the ring's tie to vss lies between the two
 AMPLIFIER_LIFT = 60.0
 RING_TIE = 40.0
-
-
-class Channel:
-    """Vertical met3 trunks, one per net, landed on met2 by via2 and on met4 by via3."""
-
-    def __init__(self, cell, nets, x_first, step):
-        self.cell = cell
-        self.x = {net: round(x_first + index * step, 3) for index, net in enumerate(nets)}
-        self.span = {}
-
-    def land(self, net, y1, y2, layer="met2"):
-        x = self.x[net]
-        cut_array(self.cell, CUT[layer], box(x - TRUNK / 2, y1, x + TRUNK / 2, y2))
-        self.reach(net, y1)
-        self.reach(net, y2)
-
-    def reach(self, net, y):
-        low, high = self.span.get(net, (y, y))
-        self.span[net] = (min(low, y), max(high, y))
-
-    def draw(self):
-        for net, (low, high) in self.span.items():
-            x = self.x[net]
-            rect(self.cell, "met3", x - TRUNK / 2, low, x + TRUNK / 2, high)
 
 
 def draw_lpf(layout):
