@@ -65,7 +65,7 @@ Ports
      - 1 uA flowing into the pin, sunk by a diode-connected NMOS
    * - g0, g1, g2
      - input
-     - static gain select, CMOS levels; any edge starts a fast-settle pulse
+     - static gain select, CMOS levels; a fast edge starts a fast-settle pulse (see Gain setting)
    * - fs
      - input
      - fast settle while high, CMOS level, pulled low inside by about 7 uA while driven high, so an open pin means normal operation
@@ -98,14 +98,14 @@ Gain setting
      - 500
      - 1000
 
-The pins are static. Any edge on g0, g1 or g2 starts a fast-settle pulse (see Fast settle), so the output holds within 0.25 V of vref through a gain change.
+The pins are static. An edge on g0, g1 or g2 that is fast against the edge detector's delay of about 1 us starts a fast-settle pulse (see Fast settle), so the output holds within 0.25 V of vref through a gain change. A slower edge can start none: a g0 edge that falls over 100 us fails to at tt and ss_cold. After a gain change made with slow edges the system must drive fs.
 
 Fast settle
 -----------
 
 The servo's pseudo-resistor stacks set a high-pass corner below 1 Hz, so on its own the servo takes half an hour at tt, and days at ss_cold, to bring the output back from a rail. While the internal signal fsi is high, switches in the servo send the INA output to the integrator's reference side (m) through about 0.8 Mohm and tie its sense side (p) to vref, so the integrator inverts and holds the INA output at vref through the difference amplifier's reference. This loop leaves the low-pass out, crosses over at 2.3 to 7.9 kHz with 87.8 to 89.2 degrees of margin at the three corners (fs_loop bench), and settles in about 1 ms. The stacks stay connected. When fsi falls every switch opens, each through a T whose middle node is then held at vref, and the normal loop takes over.
 
-fsi is high while the fs pin is high, and for one pulse from settle_ctl's timer after power-up, after the supply dips, and after any edge on a gain pin. An edge within a pulse restarts it. The timer is a MIM capacitor charged by a current copied from the ibias pin, so the pulse follows the system's reference.
+fsi is high while the fs pin is high, and for one pulse from settle_ctl's timer after power-up, after the supply dips, and after a fast edge on a gain pin. An edge within a pulse restarts it. The timer is a MIM capacitor charged by a current copied from the ibias pin, so the pulse follows the system's reference.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ fsi is high while the fs pin is high, and for one pulse from settle_ctl's timer 
    * - supply dip to 0.4 V for 10 us, or to 0.7 V for 1 ms
      - 10.6 to 20.4 ms after the supply returns
      - as at power-up
-   * - any edge on g0, g1 or g2
+   * - a fast edge on g0, g1 or g2 (see Gain setting)
      - 10.9 to 20.4 ms from the edge
      - never leaves the band from setting 10 to 1000
    * - fs pin high
@@ -129,7 +129,7 @@ fsi is high while the fs pin is high, and for one pulse from settle_ctl's timer 
      - low, 0.0025 uA idle in settle_ctl at tt, 0.23 uA at ff_hot
      - normal operation
 
-The pulse ranges cover the specification's corners and the crossings of its ranges (Recorded runs, section Fast-settle controller). After fsi falls the output sits at G_PGA (Vos_servo + Vos_pga) + 2 Vos_lpf from vref, set by the op-amps' offsets: up to 0.117 V at setting 1000 over twenty mismatch samples at ss_cold. The normal loop removes it at its own rate. The system should pulse fs for a few milliseconds after any event that drives the electrodes' offset by more than about 5 mV, such as an electrode pop or a lead reconnection. While fsi is high the chain passes no signal below a few kilohertz.
+The pulse ranges cover the specification's corners and the crossings of its ranges (Recorded runs, section Fast-settle controller). After fsi falls the output sits at G_PGA (Vos_servo + Vos_pga) + 2 Vos_lpf from vref, set by the op-amps' offsets: up to 0.117 V at setting 1000 over twenty mismatch samples at ss_cold. At tt and ff_hot the normal loop then removes it at its own rate. At ss_cold it does not: with mismatch the output drifts out of the 0.25 V band within hours of fast settle and can reach the rail. The system should pulse fs for a few milliseconds after any event that drives the electrodes' offset by more than about 5 mV, such as an electrode pop or a lead reconnection. While fsi is high the chain passes no signal below a few kilohertz.
 
 Operating conditions
 --------------------
@@ -207,7 +207,7 @@ The high-pass corner scales with the PGA gain, so at setting 10 it is a hundred 
 Electrical characteristics
 --------------------------
 
-The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 3597e53, which took 28.1 minutes on 8 cores and 186.1 CPU-minutes. "ext." marks a figure from the whole chain with the INA, the gain stage and the low-pass as Magic extracts them from their layouts (parallel fingers merged, as in LVS) and the bias block, settle_ctl and the servo from their SPICE netlists. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
+The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 3597e53, which took 28.1 minutes on 8 cores and 186.1 CPU-minutes. "ext." marks a figure from the whole chain with the INA, the gain stage and the low-pass as Magic extracts them from their layouts (parallel fingers merged, as in LVS) and the bias block, settle_ctl and the servo from their SPICE netlists. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash, except output DC, which fails there in transient runs, section Fast settle), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,7 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
    * - Output DC from VREF
      - setting 1000, 30 mV offset of either sign, worst of 20 samples
      - 0.0210 V
-     - -
+     - fails (drifts out of the band within hours of fast settle)
      - 0.0230 V
      - 0.25 V
      - ext.
@@ -375,7 +375,7 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - at least 70 dB
      - ext., stand-in
    * - Output DC from VREF, by parts
-     - ten times the servo op-amp's offset, the stacks' and switches' leakage difference and the GIDL bound, worst of 20 samples
+     - ten times the servo op-amp's offset, the stacks' and switches' leakage difference and the GIDL bound, end state only, worst of 20 samples
      -
      - 0.0218 V
      -
@@ -431,7 +431,7 @@ The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/ru
      - 5 to 50 ms (own)
      - schematic
    * - fsi pulse after a gain-pin edge
-     - each of a rising and a falling edge
+     - each of a rising and a falling edge of 10 ns
      - 15.11 to 15.15 ms
      - 13.74 to 13.80 ms
      - 16.04 to 16.08 ms
@@ -672,12 +672,13 @@ Limits of use
 -------------
 
 - An electrode step does not start a fast-settle pulse by itself, because nothing inside detects it. Without a pulse on fs the output stays at a rail until the servo's stacks catch up, about half an hour at tt and more than 35 days at ss_cold. The system must drive fs after a pop or a lead change.
-- After fast settle the output is left up to about 0.12 V from vref at setting 1000 by the op-amps' offsets, and at ss_cold the normal loop takes hours to remove it. Headroom for the signal is reduced by that much.
+- After fast settle the output is left up to about 0.12 V from vref at setting 1000 by the op-amps' offsets, which reduces the signal's headroom by that much, and at ss_cold, with mismatch, the output then drifts out of the 0.25 V band within hours and can reach the rail, so out_dc fails there.
 - While fsi is high, for 10.6 to 20.4 ms after power-up, a supply dip or a gain change, the output carries no signal below a few kilohertz.
+- A slow edge on a gain pin can start no fast-settle pulse (a g0 edge falling over 100 us fails to at tt and ss_cold), so the system must drive fs after such a gain change.
 - A supply dip that stays above about 1.0 V does not re-arm the power-on pulse; one to 0.4 V for 10 us or to 0.7 V for 1 ms does at every corner run.
 - At setting 10 the output's low side ends about 0.36 V below vref at ss_cold, where the PGA's follower input stops at about 1.15 V.
 - The high-pass corner at setting 1000 spreads from 0.727 Hz at ff_hot to millihertz at tt and below at ss_cold. The band below 0.5 Hz is therefore not defined.
-- The small-signal figures at ss_cold are stand-ins with the servo held at its operating point, because ngspice finds no settled servo state at that corner. The servo corner, CMRR, output DC and the normal loops' phase margins have no transistor figure there; the fast-settle loop's margin has (fs_loop bench).
+- The small-signal figures at ss_cold are stand-ins with the servo held at its operating point, because ngspice finds no settled servo state at that corner. The servo corner, CMRR and the normal loops' phase margins have no transistor figure there; the fast-settle loop's margin has (fs_loop bench).
 - CMRR is set by resistor mismatch in the difference amplifier and is untrimmed. The 70 dB limit holds over 20 mismatch samples, which is a short run, not a yield figure.
 - The electrode impedances are taken as equal. An imbalance between the two electrodes converts common-mode interference to a differential signal ahead of the INA, and no figure here includes it.
 - The areas of the servo and settle_ctl are estimates until they are drawn.

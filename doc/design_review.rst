@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases by hand from the kit's model cards and ran no simulation. Every case below was checked against the plan and the model cards, and the plan was changed as shown. No limit was eased.
 
-Cases 1 to 12 come from that reading. Cases 13 to 19 come from a review of the first transistor cut by a reviewer who had no part in it, and cases 20 to 24 were found while the circuit and its model were built and are kept here in the same form. Cases 25 to 31 come from a review of the built specification and of the fast-settle plan: 25 to 27 and 31 from reading the landed project and running its CI on a clean clone, 28 to 30 from a reviewer of the plan, each checked by its arithmetic before the plan was changed. Cases from 32 on were found while the gain stage, the low-pass and the decoder were drawn.
+Cases 1 to 12 come from that reading. Cases 13 to 19 come from a review of the first transistor cut by a reviewer who had no part in it, and cases 20 to 24 were found while the circuit and its model were built and are kept here in the same form. Cases 25 to 31 come from a review of the built specification and of the fast-settle plan: 25 to 27 and 31 from reading the landed project and running its CI on a clean clone, 28 to 30 from a reviewer of the plan, each checked by its arithmetic before the plan was changed. Cases 32 to 35 were found while the gain stage, the low-pass and the decoder were drawn, and case 36 in runs of settle_ctl and of the chain after that.
 
 The last column names the test or run that covers each case. Figures in rows 20 and 21 come from block runs, scratch ngspice decks of the block alone at the named corners that were not kept in the project. Figures named "CI-form run" come from `.ci/run` on a fresh clone of the named commit.
 
@@ -104,7 +104,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 18
      - An upward gain change moves the output by twice the low-pass op-amp's offset times the gain ratio less one, 0.28 V at 3 sigma from setting 10 to 1000, for the servo's recovery time.
      - moderate
-     - Fast settle after every gain-pin edge (case 25). The step before it was set by the servo op-amp's offset times 1000, not by the low-pass op-amp's (doc/records.rst, section Gain-code step).
+     - Fast settle after every fast gain-pin edge (case 25). The step before it was set by the servo op-amp's offset times 1000, not by the low-pass op-amp's (doc/records.rst, section Gain-code step).
      - settle_code_ms at every corner (signoff run); make codestep at tt over twenty samples (doc/records.rst): at most 0.155 V, and no sample left the 0.25 V band. Before fast settle: 0.12 to 0.81 V, a rail in 12 samples.
    * - 19
      - The stability bench simulates a hand copy of the INA, which would go on simulating the schematic once the INA is drawn.
@@ -139,7 +139,7 @@ The last column names the test or run that covers each case. Figures in rows 20 
    * - 25
      - Power-up leaves the output at a rail for 1912 s at tt and for more than 35 days at ss_cold, a gain change from setting 10 to 1000 rails it in 12 of 20 samples at tt, and an electrode pop would do the same. No row named recovery, so CI was green on an IP a headset can't use.
      - serious
-     - Fast settle: an fs pin and settle_ctl's one-shot (power-on, supply dip, any gain-pin edge) switch the servo to sense ina_out for 10.6 to 20.4 ms. Rows of the project's own hold power-up, gain change and pop to 50 ms at every corner.
+     - Fast settle: an fs pin and settle_ctl's one-shot (power-on, supply dip, a fast gain-pin edge) switch the servo to sense ina_out for 10.6 to 20.4 ms. Rows of the project's own hold power-up, gain change and pop to 50 ms at every corner.
      - settle_powerup_ms, settle_code_ms, settle_pop_ms at every corner and fs_pulse_powerup, fs_pulse_code (signoff run); make recovery at tt, ss_cold, sf and fs, make codestep over twenty samples at tt, make anystate (doc/records.rst).
    * - 26
      - The chain's benches took the extracted INA by signoff's netlist key, so signoff printed every chain row as met on the schematic while the README called them extracted.
@@ -191,3 +191,8 @@ The last column names the test or run that covers each case. Figures in rows 20 
      - moderate
      - Not fixed: it needs a trim, which the specification's ports do not provide. The row lpf_pole stays pending with its figures, and the specification's passband and stopband rows, which allow about 118 to 200 Hz, hold at every corner.
      - lpf_pole and lpf_stopband at every corner (signoff run of signoff/lpf.toml); passband and stopband of the chain (signoff run).
+   * - 36
+     - A g0 edge falling over 100 us starts no fast-settle pulse (tt, ss_cold). At ss_cold out_dc drifts out of band within hours.
+     - serious
+     - None; documents corrected, out_dc pending.
+     - Scratch runs (Design failures, Fast settle, Output DC at ss_cold).

@@ -38,11 +38,13 @@ With the fingers merged, the CI-form run of commit d39e7ef still took over 40 mi
 Output DC at ss_cold
 --------------------
 
-With no settled servo state at ss_cold, out_dc has no figure there. The dc_bound bench stands in under its own row, bound_out_dc. At the settled state no current flows in the servo's capacitors, so out - vref is ten times the sum of the servo op-amp's input offset and the difference of the two stacks' leakage drops. The bench measures the parts where Newton does converge: the op-amp's offset as a follower with its output at either sign's ref and the INA's ref input as its load, and every stack device and well diode inside servo_net with every node of the network held, sweeping the odd and the even pairs in turn so that each outer node's ammeter reads one device. The post script then solves each stack from its open end.
+With no settled servo state at ss_cold, out_dc has no settled figure there. The dc_bound bench stands in under its own row, bound_out_dc, for the end state. At the settled state no current flows in the servo's capacitors, so out - vref is ten times the sum of the servo op-amp's input offset and the difference of the two stacks' leakage drops. The bench measures the parts where Newton does converge: the op-amp's offset as a follower with its output at either sign's ref and the INA's ref input as its load, and every stack device and well diode inside servo_net with every node of the network held, sweeping the odd and the even pairs in turn so that each outer node's ammeter reads one device. The post script then solves each stack from its open end.
 
 The first form ran at the benches' gmin of 1e-18 S, which the diode model puts across each well junction: at ss_cold that is 0.0007 fA against 0.0022 fA of junction current, and with gmin tenfold lower the worst figure fell from 31.1 to 24.0 mV. Since every node is held, the deck now lowers gmin a thousandfold for itself, and the worst figure at ss_cold is then 23.55 mV at 1e-18 S and 23.55 mV at 1e-19 S.
 
 On the nominal devices the drops are 23.75 mV per stack at tt, 45.35 mV at ss_cold and 61.08 mV at ff_hot, against 25.0 mV at tt in the settled state of the stability bench (p 0.72501 V against tap 0.75002 V) and the 61 mV expected at ff_hot. Over twenty mismatch samples the worst stand-in figures are 14.8 mV at tt, 23.6 mV at ss_cold and 21.8 mV at ff_hot, where out_dc itself gave 24 mV and 33 mV on the schematic INA in the CI-form run of commit 2374e7a, and 13.9 mV and 24.9 mV with the INA extracted in that of commit c87396b. The stand-in's worst cases differ from the settled ones by up to a factor of 1.6 either way, as two sets of twenty draws of different netlists may. In these samples the sense stack's drops spread twice as widely as the reference stack's (1.38 against 0.63 mV at ss_cold). The draws are the same at every corner, and the cause was not looked into. Runs: `signoff sim signoff/bodia.toml dc_bound` at each corner with `--samples 0` and with the row's twenty samples, and at ss_cold with `-D gmin=1e-19`, on the schematic, on the working tree of commit f66edc7.
+
+That end state is not reached at ss_cold, and out_dc fails there. Transient runs of the whole chain were made from a 1 ms supply ramp from 0 V, every block schematic, at ss_cold with gmin 1e-18 S as in the benches, setting 1000 (g2 high through 10 kohm), the channel's electrode, body and bias-electrode models with 30 mV of offset at either sign, VREF 0.75 V through 10 ohm and 1 uA of bias current present from t = 0, 10 pF on out, fs open, and three mismatch samples. Fast settle brought the output within about 0.12 V of vref, and it then drifted in normal operation. One sample at +30 mV was 0.36 V from vref at 10000 s and 0.55 V at 20000 s. Another was 0.60 V away at 30000 s at -30 mV, while at +30 mV it stayed within 0.12 V; with VREF and the bias current ramped with the supply, that sample sat at the 1.5 V rail from 30000 s at either sign. Halving the time step moved a 20000 s figure by 1 mV, and other time-step limits moved the paths by a few tens of millivolts, far less than the drift. Cause: through the whole run the servo's p and m fell steadily, by about 40 mV after 20000 s, toward the stacks' leakage drop of about 45 mV at ss_cold (above). While they fall, the mismatch between the two sides moves ref, and at ss_cold the loop's time constant at setting 1000 is hours, so the output leaves the band long before the by-parts end state is reached. The settled benches' 5000 s releases at ss_cold, which left p and m creeping 2 mV per 1000 s, stop inside this drift. The README and the datasheet had shown a dash for out_dc at ss_cold, with a pending reason that named only the missing settled state, and had said that the normal loop removes the residue of fast settle; that holds at tt and ff_hot. They now say that out_dc fails at ss_cold, and out_dc stays pending there as a failed row. No circuit was changed. The runs were scratch ngspice decks, not kept in the project; this note gives their figures and they were not run again for it.
 
 Release kick at ss_cold
 -----------------------
@@ -150,6 +152,8 @@ The kit's transistors carry 50 ohm body resistors (rbodymod = 1). On the vref no
 The first settle_ctl, a placeholder of two inverters, carried an fs pull-down of nfet_01v8 W 0.42 L 20, which falls in a model bin with a negative Pclm at ss, and ngspice stopped with a fatal model check. Together with a non-increasing time in the channel fixture's fs source, this made every transient from a dead circuit at ss_cold stop at its first time point ("timestep too small; initial timepoint"), while the original tree ran. The pull-down was moved to L 8 and the fixture's fs source given increasing times. The kit's combined models, which signoff includes, bin the 1.8 V devices only up to L 20.2 um ("could not find a valid modelname" at L 25), so the timer's nanoampere source in settle_ctl is 24 devices of L 20 in series.
 
 The settle_ctl bench with the default trapezoidal integration and 50 us steps gave pulses of 10 ms after gain-pin edges against 15 ms after power-up. After a fast edge the Schmitt trigger's outputs rang 16 to 30 mV above vdd for milliseconds and its threshold fell from 1.13 to 0.72 V. The bench now integrates with gear, which agreed within 0.03 ms with a run at 5 us steps. The chain's fast bench reads pulses of 13.6 to 15.1 ms with trapezoidal integration and 200 us steps, within 0.3 ms of the block bench at each corner.
+
+The settle_ctl bench drives the gain pins with 10 ns edges only. Transient runs, not kept in the project, of settle_ctl with the bias block and, on pbias and nbias, the six op-amps that load them in the top level, with the pins driven through 10 kohm, gear integration as in the bench and steps of at most 1 us, found that a g0 edge falling over 100 us started no pulse at tt and ss_cold. The same pin rising over 100 us pulsed at tt, ss_cold and ff_hot, a 100 us fall pulsed at ff_hot, and edges of 1 us (every pin, three corners) and of 10 and 30 us (g0, tt) pulsed normally. Cause: each detector XORs the pin with a copy delayed by a current-starved inverter (about 1 us falling, 4 us rising), with no hysteresis on the pin, and a slow edge passes the XOR's threshold and the inverter's too far apart in time to empty the timer. The specification calls the pins static, so no requirement is missed, but without the pulse a step from setting 10 to 1000 can rail the output for minutes (Recorded runs, section Gain-code step). The README and the datasheet had said that any edge on a gain pin starts a pulse; they now say that a fast edge does, and the datasheet's limits of use state the slow g0 fall. No circuit was changed. The runs were scratch ngspice decks; this note gives their figures and they were not run again for it.
 
 A first retrigger check measured the last gain-edge pulse with the retriggering edge inside it and read 20.2 ms, so the retrigger check moved to the other copy of the bench. With one timing unit planted, the bench first stopped on its ramp check, whose window ran to 5 ms, so a short pulse gave an error in place of a figure. The windows now end 0.5 ms after each ramp, and a short pulse is printed and fails its row.
 

@@ -15,7 +15,7 @@ BODIA is a single-channel EEG analog front end on SKY130 1.8 V devices, for a sc
 
 In the passband, out - vref = G (inp - inn) with G = 10, 50, 100, 500 or 1000.
 
-The servo's stacks make its corner low and slow, so after power-up, a supply dip or a change of the gain pins the chain fast-settles: for about 15 ms the servo senses ina_out through switches and holds it at vref, which brings the output within 0.25 V of vref in 2 to 4 ms at every corner. Driving fs high does the same after an electrode pop.
+The servo's stacks make its corner low and slow, so after power-up, a supply dip or a fast change of the gain pins the chain fast-settles: for about 15 ms the servo senses ina_out through switches and holds it at vref, which brings the output within 0.25 V of vref in 2 to 4 ms at every corner. Driving fs high does the same after an electrode pop.
 
 It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Integrated Circuit for Amplification and Treatment of the Brain Electrical Signal, sections 2 and 3.2) to a single 1.8 V supply. What changed and why:
 
@@ -35,7 +35,7 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 | inp, inn | input | electrodes, near vref |
 | vref | input | 0.75 V reference from the system |
 | ibias | input | 1 uA into the pin |
-| g0, g1, g2 | input | static gain select, CMOS levels; any edge starts a fast-settle pulse |
+| g0, g1, g2 | input | static gain select, CMOS levels; a fast edge starts a fast-settle pulse (datasheet, Gain setting) |
 | fs | input | fast settle while high, CMOS level, pulled low inside (open means normal operation) |
 | out | output | about vref, drives a 10 pF sampling capacitor |
 
@@ -47,7 +47,7 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 
 The figures below come from `signoff run` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it, and an empty HOME) on commit 3597e53 (2026-12-25). That run took 28.1 minutes on 8 cores and 186.1 CPU-minutes (184.3 user, 1.7 system), and ended SIGNOFF OPEN for bodia and lpf (every failed row in `signoff/pending`) and SIGNOFF PASS for ina and pga. The first such run with the gain stage and the low-pass extracted, of commit ab3a411, took 33.5 minutes and 205.6 CPU-minutes; doc/failures.rst (section Run time with the drawn blocks extracted) says why and what brought it back within CI's bounds.
 
-In signoff/bodia.toml every bench simulates the INA, the gain stage and the low-pass as Magic extracts them from their drawn layouts, with each transistor's parallel fingers merged into one device as in LVS (`make extract`), given to signoff under each cell's `extracted` key, which signoff matches against the schematic. The bias block, settle_ctl, and the servo (its op-amp and servo_net) are not drawn yet and are simulated from their SPICE netlists, so signoff labels each chain row "met on the schematic", and the State column below uses its labels. Every small-signal figure is taken at the servo's settled state: a held search or a release from fast settle, a 5000 s transient (2500 s from 50 C up, and run again at twice its length where it still moves) shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold ngspice's Newton method fails on the held state, so no settled state can be simulated; those rows have no figure there (a dash), each settled bench stops with that error, and the rows stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows and bound_out_dc stand in for them under their own names. Rows from pinned_gain down are the project's own, in signoff/bodia.toml; the others are the locked rows of the specification.
+In signoff/bodia.toml every bench simulates the INA, the gain stage and the low-pass as Magic extracts them from their drawn layouts, with each transistor's parallel fingers merged into one device as in LVS (`make extract`), given to signoff under each cell's `extracted` key, which signoff matches against the schematic. The bias block, settle_ctl, and the servo (its op-amp and servo_net) are not drawn yet and are simulated from their SPICE netlists, so signoff labels each chain row "met on the schematic", and the State column below uses its labels. Every small-signal figure is taken at the servo's settled state: a held search or a release from fast settle, a 5000 s transient (2500 s from 50 C up, and run again at twice its length where it still moves) shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold ngspice's Newton method fails on the held state, so no settled state can be simulated; those rows have no figure there (a dash, except out_dc, which fails there in transient runs), each settled bench stops with that error, and the rows stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows and bound_out_dc stand in for them under their own names. Rows from pinned_gain down are the project's own, in signoff/bodia.toml; the others are the locked rows of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ In signoff/bodia.toml every bench simulates the INA, the gain stage and the low-
 | highpass_1000 | 1 Hz | 0.0033 Hz | - | 0.727 Hz | as above |
 | noise_in, 0.5 to 100 Hz | 3 uVrms | 1.372 uVrms | - | 1.576 uVrms | as above |
 | cmrr_60hz, worst of 20 samples | 70 dB | 84.2 dB | - | 81.0 dB | as above |
-| out_dc, worst of 20 samples, both signs | 0.25 V | 0.0210 V | - | 0.0230 V | as above |
+| out_dc, worst of 20 samples, both signs | 0.25 V | 0.0210 V | fails (drifts out of the band within hours of fast settle) | 0.0230 V | as above |
 | stability, least phase margin | 45 deg | 65.4 deg (A3) | - | 64.4 deg (A3) | as above |
 | thd, 1 Vpp at 10 Hz, setting 100, worse sign | -50 dB | -100.9 dB | -101.8 dB | -86.8 dB | met on the schematic |
 | main_tone, setting 1000, worse sign | 980 to 1020 | 992.6 | 992.3 | 1014.3 | met on the schematic |
@@ -75,14 +75,14 @@ In signoff/bodia.toml every bench simulates the INA, the gain stage and the low-
 | pinned_passband / pinned_stopband | 1 dB / 12 dB | 0.152 / 21.68 dB | 0.325 / 25.04 dB | 0.064 / 17.91 dB | met on the schematic |
 | pinned_noise_in, without the servo's share | 3 uVrms | 1.368 uVrms | 1.327 uVrms | 1.482 uVrms | met on the schematic |
 | pinned_cmrr_60hz, worst of 20 samples | 70 dB | | 84.9 dB | | met on the schematic |
-| bound_out_dc, the servo's DC errors by parts, worst of 20 samples | 0.25 V | | 0.0218 V | | met on the schematic |
+| bound_out_dc, the servo's DC errors by parts, end state only, worst of 20 samples | 0.25 V | | 0.0218 V | | met on the schematic |
 | settle_powerup_ms, output within 0.25 V of vref after the supply ramp, worse sign | 50 ms | 2.85 ms | 3.74 ms | 2.06 ms | met on the schematic |
 | settle_code_ms, after a gain change from setting 10 to 1000 | 50 ms | 0 ms | 0 ms | 0 ms | met on the schematic |
 | settle_pop_ms, after a 30 mV electrode pop with 5 ms of fs | 50 ms | 0 ms | 0 ms | 0 ms | met on the schematic |
 | settle_residual_v, output from vref after fast settle, worst of 20 samples | 0.25 V | | 0.117 V | | met on the schematic |
 | fs_margin, phase margin of the fast-settle loop, Tian's method | 45 deg | 88.5 deg | 89.2 deg | 87.8 deg | met on the schematic |
 | fs_pulse_powerup, fsi pulse after power-up | 5 to 50 ms | 14.87 ms | 13.58 ms | 15.73 ms | met on the schematic |
-| fs_pulse_code, fsi pulse after a gain-pin edge, each edge | 5 to 50 ms | 15.11 to 15.15 ms | 13.74 to 13.80 ms | 16.04 to 16.08 ms | met on the schematic |
+| fs_pulse_code, fsi pulse after a 10 ns gain-pin edge, each edge | 5 to 50 ms | 15.11 to 15.15 ms | 13.74 to 13.80 ms | 16.04 to 16.08 ms | met on the schematic |
 | range_10, least output excursion from vref at setting 10 | 0.35 V | 0.648 V | 0.359 V | 0.522 V | met on the schematic |
 
 A settle figure of 0 ms means that the output never left the 0.25 V band after the event.
