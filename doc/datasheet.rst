@@ -98,7 +98,7 @@ Gain setting
      - 500
      - 1000
 
-The pins are static. An edge on g0, g1 or g2 that is fast against the edge detector's delay of about 1 us starts a fast-settle pulse (see Fast settle), so the output holds within 0.25 V of vref through a gain change. A slower edge can start none: a g0 edge that falls over 100 us fails to at tt and ss_cold. After a gain change made with slow edges the system must drive fs.
+The pins are static. An edge on g0, g1 or g2 that is fast against the edge detector's delay of about 1 us starts a fast-settle pulse (see Fast settle), so the output holds within 0.25 V of vref through a gain change. A slower edge can start none: a g0 edge that falls over 100 us fails to at tt and ss_cold (transient runs of settle_ctl, Design failures, section Fast settle). After a gain change made with slow edges the system must drive fs.
 
 Fast settle
 -----------
@@ -129,7 +129,7 @@ fsi is high while the fs pin is high, and for one pulse from settle_ctl's timer 
      - low, 0.0025 uA idle in settle_ctl at tt, 0.23 uA at ff_hot
      - normal operation
 
-The pulse ranges cover the specification's corners and the crossings of its ranges (Recorded runs, section Fast-settle controller). After fsi falls the output sits at G_PGA (Vos_servo + Vos_pga) + 2 Vos_lpf from vref, set by the op-amps' offsets: up to 0.117 V at setting 1000 over twenty mismatch samples at ss_cold. At tt and ff_hot the normal loop then removes it at its own rate. At ss_cold it does not: with mismatch the output drifts out of the 0.25 V band within hours of fast settle and can reach the rail. The system should pulse fs for a few milliseconds after any event that drives the electrodes' offset by more than about 5 mV, such as an electrode pop or a lead reconnection. While fsi is high the chain passes no signal below a few kilohertz.
+The pulse ranges cover the specification's corners and the crossings of its ranges (Recorded runs, section Fast-settle controller). After fsi falls the output sits at G_PGA (Vos_servo + Vos_pga) + 2 Vos_lpf from vref, set by the op-amps' offsets: up to 0.117 V at setting 1000 over twenty mismatch samples at ss_cold. At tt and ff_hot the normal loop then removes it at its own rate. At ss_cold it does not: with mismatch the output drifts out of the 0.25 V band within hours of fast settle and can reach the rail (transient runs of the chain, Design failures, section Output DC at ss_cold). The system should pulse fs for a few milliseconds after any event that drives the electrodes' offset by more than about 5 mV, such as an electrode pop or a lead reconnection. While fsi is high the chain passes no signal below a few kilohertz.
 
 Operating conditions
 --------------------
@@ -207,7 +207,7 @@ The high-pass corner scales with the PGA gain, so at setting 10 it is a hundred 
 Electrical characteristics
 --------------------------
 
-The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 3597e53, which took 28.1 minutes on 8 cores and 186.1 CPU-minutes. "ext." marks a figure from the whole chain with the INA, the gain stage and the low-pass as Magic extracts them from their layouts (parallel fingers merged, as in LVS) and the bias block, settle_ctl and the servo from their SPICE netlists. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash, except output DC, which fails there in transient runs, section Fast settle), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
+The figures come from `signoff run signoff/bodia.toml` in CI's own form (`.ci/run` on a fresh clone) on commit 3597e53, which took 28.1 minutes on 8 cores and 186.1 CPU-minutes. "ext." marks a figure from the whole chain with the INA, the gain stage and the low-pass as Magic extracts them from their layouts (parallel fingers merged, as in LVS) and the bias block, settle_ctl and the servo from their SPICE netlists. Every small-signal figure is taken at the servo's settled state, shown stationary by its bench. At ss_cold ngspice finds no settled servo state, so those rows have no figure there (a dash; output DC fails there, section Fast settle), and the stand-ins below them, with the servo held at its operating point, give the in-band figures at that corner.
 
 .. list-table::
    :header-rows: 1

@@ -153,7 +153,7 @@ The first settle_ctl, a placeholder of two inverters, carried an fs pull-down of
 
 The settle_ctl bench with the default trapezoidal integration and 50 us steps gave pulses of 10 ms after gain-pin edges against 15 ms after power-up. After a fast edge the Schmitt trigger's outputs rang 16 to 30 mV above vdd for milliseconds and its threshold fell from 1.13 to 0.72 V. The bench now integrates with gear, which agreed within 0.03 ms with a run at 5 us steps. The chain's fast bench reads pulses of 13.6 to 15.1 ms with trapezoidal integration and 200 us steps, within 0.3 ms of the block bench at each corner.
 
-The settle_ctl bench drives the gain pins with 10 ns edges only. Transient runs, not kept in the project, of settle_ctl with the bias block and, on pbias and nbias, the six op-amps that load them in the top level, with the pins driven through 10 kohm, gear integration as in the bench and steps of at most 1 us, found that a g0 edge falling over 100 us started no pulse at tt and ss_cold. The same pin rising over 100 us pulsed at tt, ss_cold and ff_hot, a 100 us fall pulsed at ff_hot, and edges of 1 us (every pin, three corners) and of 10 and 30 us (g0, tt) pulsed normally. Cause: each detector XORs the pin with a copy delayed by a current-starved inverter (about 1 us falling, 4 us rising), with no hysteresis on the pin, and a slow edge passes the XOR's threshold and the inverter's too far apart in time to empty the timer. The specification calls the pins static, so no requirement is missed, but without the pulse a step from setting 10 to 1000 can rail the output for minutes (Recorded runs, section Gain-code step). The README and the datasheet had said that any edge on a gain pin starts a pulse; they now say that a fast edge does, and the datasheet's limits of use state the slow g0 fall. No circuit was changed. The runs were scratch ngspice decks; this note gives their figures and they were not run again for it.
+The settle_ctl bench drives the gain pins with 10 ns edges only. Transient runs, not kept in the project, of settle_ctl with the bias block and, on pbias and nbias, the six op-amps that load them in the top level, with the pins driven through 10 kohm, gear integration as in the bench and steps of at most 1 us, found that a g0 edge falling over 100 us started no pulse at tt and ss_cold. The same pin rising over 100 us pulsed at tt, ss_cold and ff_hot, a 100 us fall pulsed at ff_hot, and edges of 1 us (every pin, three corners) and of 10 and 30 us (g0, tt) pulsed normally. Cause: each detector XORs the pin with a copy delayed by a current-starved inverter (about 1 us falling, 4 us rising), with no hysteresis on the pin, and a slow edge passes the XOR's threshold and the inverter's too far apart in time to empty the timer. The specification calls the pins static, so no requirement is missed, but without the pulse a step from setting 10 to 1000 can rail the output for minutes (Recorded runs, section Gain-code step). The README and the datasheet had said that any edge on a gain pin starts a pulse; they now say that a fast edge does, and the datasheet's limits of use state the slow g0 fall. No circuit was changed; hysteresis on each pin ahead of its detector is the likely circuit fix, and it was neither built nor simulated. The runs were scratch ngspice decks; this note gives their figures and they were not run again for it.
 
 A first retrigger check measured the last gain-edge pulse with the retriggering edge inside it and read 20.2 ms, so the retrigger check moved to the other copy of the bench. With one timing unit planted, the bench first stopped on its ramp check, whose window ran to 5 ms, so a short pulse gave an error in place of a figure. The windows now end 0.5 ms after each ramp, and a short pulse is printed and fails its row.
 

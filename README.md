@@ -47,7 +47,7 @@ It carries the classic 1 um, plus-and-minus 5 V EEG amplifier (Design of an Inte
 
 The figures below come from `signoff run` in CI's own form (`.ci/run` on a fresh clone with ../shared beside it, and an empty HOME) on commit 3597e53 (2026-12-25). That run took 28.1 minutes on 8 cores and 186.1 CPU-minutes (184.3 user, 1.7 system), and ended SIGNOFF OPEN for bodia and lpf (every failed row in `signoff/pending`) and SIGNOFF PASS for ina and pga. The first such run with the gain stage and the low-pass extracted, of commit ab3a411, took 33.5 minutes and 205.6 CPU-minutes; doc/failures.rst (section Run time with the drawn blocks extracted) says why and what brought it back within CI's bounds.
 
-In signoff/bodia.toml every bench simulates the INA, the gain stage and the low-pass as Magic extracts them from their drawn layouts, with each transistor's parallel fingers merged into one device as in LVS (`make extract`), given to signoff under each cell's `extracted` key, which signoff matches against the schematic. The bias block, settle_ctl, and the servo (its op-amp and servo_net) are not drawn yet and are simulated from their SPICE netlists, so signoff labels each chain row "met on the schematic", and the State column below uses its labels. Every small-signal figure is taken at the servo's settled state: a held search or a release from fast settle, a 5000 s transient (2500 s from 50 C up, and run again at twice its length where it still moves) shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold ngspice's Newton method fails on the held state, so no settled state can be simulated; those rows have no figure there (a dash, except out_dc, which fails there in transient runs), each settled bench stops with that error, and the rows stay in `signoff/pending` with a 'tool:' reason. The pinned_* rows and bound_out_dc stand in for them under their own names. Rows from pinned_gain down are the project's own, in signoff/bodia.toml; the others are the locked rows of the specification.
+In signoff/bodia.toml every bench simulates the INA, the gain stage and the low-pass as Magic extracts them from their drawn layouts, with each transistor's parallel fingers merged into one device as in LVS (`make extract`), given to signoff under each cell's `extracted` key, which signoff matches against the schematic. The bias block, settle_ctl, and the servo (its op-amp and servo_net) are not drawn yet and are simulated from their SPICE netlists, so signoff labels each chain row "met on the schematic", and the State column below uses its labels. Every small-signal figure is taken at the servo's settled state: a held search or a release from fast settle, a 5000 s transient (2500 s from 50 C up, and run again at twice its length where it still moves) shown stationary, then an inductive hold of its end state (doc/failures.rst). At ss_cold ngspice's Newton method fails on the held state, so no settled state can be simulated; each settled bench stops with that error, and its rows stay in `signoff/pending`. They show a dash there and have a 'tool:' reason, except out_dc, which fails there (datasheet, Fast settle). The pinned_* rows and bound_out_dc stand in for them under their own names. Rows from pinned_gain down are the project's own, in signoff/bodia.toml; the others are the locked rows of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
